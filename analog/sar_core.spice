@@ -1,0 +1,83 @@
+* ==============================================================================
+* sar_core.spice : Snecta analog top, sampler to comparator
+* ==============================================================================
+
+.subckt sar_core vinp vinn vref vrefmid sample cmp_clk
++ set8 set7 set6 set5 set4 set3 set2 set1 set0
++ bitp8 bitp7 bitp6 bitp5 bitp4 bitp3 bitp2 bitp1 bitp0
++ bitn8 bitn7 bitn6 bitn5 bitn4 bitn3 bitn2 bitn1 bitn0
++ cmp vdd vss
+
+* ------------------------------------------------------------------------------
+* Sampler and arrays
+* ------------------------------------------------------------------------------
+
+xsampler vinp vinn topp topn sample vdd vss sampler
+
+xcdacp   topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefmid cdac
+xcdacn   topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vrefmid cdac
+
+* ------------------------------------------------------------------------------
+* Bottom-plate drivers, P side
+* ------------------------------------------------------------------------------
+
+xdrvp8 set8 bitp8 bp8 vref vrefmid vdd vss dac_driver units=256
+xdrvp7 set7 bitp7 bp7 vref vrefmid vdd vss dac_driver units=128
+xdrvp6 set6 bitp6 bp6 vref vrefmid vdd vss dac_driver units=64
+xdrvp5 set5 bitp5 bp5 vref vrefmid vdd vss dac_driver units=32
+xdrvp4 set4 bitp4 bp4 vref vrefmid vdd vss dac_driver units=16
+xdrvp3 set3 bitp3 bp3 vref vrefmid vdd vss dac_driver units=8
+xdrvp2 set2 bitp2 bp2 vref vrefmid vdd vss dac_driver units=4
+xdrvp1 set1 bitp1 bp1 vref vrefmid vdd vss dac_driver units=2
+xdrvp0 set0 bitp0 bp0 vref vrefmid vdd vss dac_driver units=1
+
+* ------------------------------------------------------------------------------
+* Bottom-plate drivers, N side
+* ------------------------------------------------------------------------------
+
+xdrvn8 set8 bitn8 bn8 vref vrefmid vdd vss dac_driver units=256
+xdrvn7 set7 bitn7 bn7 vref vrefmid vdd vss dac_driver units=128
+xdrvn6 set6 bitn6 bn6 vref vrefmid vdd vss dac_driver units=64
+xdrvn5 set5 bitn5 bn5 vref vrefmid vdd vss dac_driver units=32
+xdrvn4 set4 bitn4 bn4 vref vrefmid vdd vss dac_driver units=16
+xdrvn3 set3 bitn3 bn3 vref vrefmid vdd vss dac_driver units=8
+xdrvn2 set2 bitn2 bn2 vref vrefmid vdd vss dac_driver units=4
+xdrvn1 set1 bitn1 bn1 vref vrefmid vdd vss dac_driver units=2
+xdrvn0 set0 bitn0 bn0 vref vrefmid vdd vss dac_driver units=1
+
+* ------------------------------------------------------------------------------
+* Comparator
+* ------------------------------------------------------------------------------
+
+xcomparator topp topn cmp_clk cmp cmpb vdd vss comparator
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+ctopp  topp  vss 30f
+ctopn  topn  vss 30f
+ccmp   cmp   vss 50f
+ccmpb  cmpb  vss 50f
+
+* Bottom plates: 5 % of the bit's capacitance and 10 fF of wiring
+cbp8   bp8   vss 130f
+cbp7   bp7   vss 70f
+cbp6   bp6   vss 40f
+cbp5   bp5   vss 25f
+cbp4   bp4   vss 17f
+cbp3   bp3   vss 14f
+cbp2   bp2   vss 12f
+cbp1   bp1   vss 11f
+cbp0   bp0   vss 11f
+cbn8   bn8   vss 130f
+cbn7   bn7   vss 70f
+cbn6   bn6   vss 40f
+cbn5   bn5   vss 25f
+cbn4   bn4   vss 17f
+cbn3   bn3   vss 14f
+cbn2   bn2   vss 12f
+cbn1   bn1   vss 11f
+cbn0   bn0   vss 11f
+
+.ends sar_core

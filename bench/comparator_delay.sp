@@ -1,0 +1,285 @@
+comparator_delay : decision time, hold and reset level of the comparator
+* ==============================================================================
+* comparator_delay.sp : decision time, SR latch hold and reset level
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supply and clock
+* ------------------------------------------------------------------------------
+* The clock stays low for 64 ns, the reset between conversions, and then
+* runs 20 decisions with 7 ns resets between them.
+
+vsup    vdd   0     {vdd}
+vgnd    vss   0     0
+vclk    clk   vss   pulse(0 {vdd} 64n 100p 100p {0.5/fclk-100p} {1/fclk})
+
+* ------------------------------------------------------------------------------
+* Inputs
+* ------------------------------------------------------------------------------
+* The difference changes sign every cycle, so every decision flips q.
+* Decisions 1 to 13 are at 1 mV, and 13 to 20 step through 1 to 200 mV for
+* the delay fit. The sources switch 0.2 ns after each falling clock edge.
+
+vsigp sigp vss pwl(
++ 0 {vincm+0.5m}
++ {64n+0.5/fclk+0.2n} {vincm+0.5m}
++ {64n+0.5/fclk+0.3n} {vincm-0.5m}
++ {64n+1.5/fclk+0.2n} {vincm-0.5m}
++ {64n+1.5/fclk+0.3n} {vincm+0.5m}
++ {64n+2.5/fclk+0.2n} {vincm+0.5m}
++ {64n+2.5/fclk+0.3n} {vincm-0.5m}
++ {64n+3.5/fclk+0.2n} {vincm-0.5m}
++ {64n+3.5/fclk+0.3n} {vincm+0.5m}
++ {64n+4.5/fclk+0.2n} {vincm+0.5m}
++ {64n+4.5/fclk+0.3n} {vincm-0.5m}
++ {64n+5.5/fclk+0.2n} {vincm-0.5m}
++ {64n+5.5/fclk+0.3n} {vincm+0.5m}
++ {64n+6.5/fclk+0.2n} {vincm+0.5m}
++ {64n+6.5/fclk+0.3n} {vincm-0.5m}
++ {64n+7.5/fclk+0.2n} {vincm-0.5m}
++ {64n+7.5/fclk+0.3n} {vincm+0.5m}
++ {64n+8.5/fclk+0.2n} {vincm+0.5m}
++ {64n+8.5/fclk+0.3n} {vincm-0.5m}
++ {64n+9.5/fclk+0.2n} {vincm-0.5m}
++ {64n+9.5/fclk+0.3n} {vincm+0.5m}
++ {64n+10.5/fclk+0.2n} {vincm+0.5m}
++ {64n+10.5/fclk+0.3n} {vincm-0.5m}
++ {64n+11.5/fclk+0.2n} {vincm-0.5m}
++ {64n+11.5/fclk+0.3n} {vincm+0.5m}
++ {64n+12.5/fclk+0.2n} {vincm+0.5m}
++ {64n+12.5/fclk+0.3n} {vincm-1.0m}
++ {64n+13.5/fclk+0.2n} {vincm-1.0m}
++ {64n+13.5/fclk+0.3n} {vincm+2.5m}
++ {64n+14.5/fclk+0.2n} {vincm+2.5m}
++ {64n+14.5/fclk+0.3n} {vincm-5.0m}
++ {64n+15.5/fclk+0.2n} {vincm-5.0m}
++ {64n+15.5/fclk+0.3n} {vincm+10.0m}
++ {64n+16.5/fclk+0.2n} {vincm+10.0m}
++ {64n+16.5/fclk+0.3n} {vincm-25.0m}
++ {64n+17.5/fclk+0.2n} {vincm-25.0m}
++ {64n+17.5/fclk+0.3n} {vincm+50.0m}
++ {64n+18.5/fclk+0.2n} {vincm+50.0m}
++ {64n+18.5/fclk+0.3n} {vincm-100.0m}
++ )
+
+vsign sign vss pwl(
++ 0 {vincm-0.5m}
++ {64n+0.5/fclk+0.2n} {vincm-0.5m}
++ {64n+0.5/fclk+0.3n} {vincm+0.5m}
++ {64n+1.5/fclk+0.2n} {vincm+0.5m}
++ {64n+1.5/fclk+0.3n} {vincm-0.5m}
++ {64n+2.5/fclk+0.2n} {vincm-0.5m}
++ {64n+2.5/fclk+0.3n} {vincm+0.5m}
++ {64n+3.5/fclk+0.2n} {vincm+0.5m}
++ {64n+3.5/fclk+0.3n} {vincm-0.5m}
++ {64n+4.5/fclk+0.2n} {vincm-0.5m}
++ {64n+4.5/fclk+0.3n} {vincm+0.5m}
++ {64n+5.5/fclk+0.2n} {vincm+0.5m}
++ {64n+5.5/fclk+0.3n} {vincm-0.5m}
++ {64n+6.5/fclk+0.2n} {vincm-0.5m}
++ {64n+6.5/fclk+0.3n} {vincm+0.5m}
++ {64n+7.5/fclk+0.2n} {vincm+0.5m}
++ {64n+7.5/fclk+0.3n} {vincm-0.5m}
++ {64n+8.5/fclk+0.2n} {vincm-0.5m}
++ {64n+8.5/fclk+0.3n} {vincm+0.5m}
++ {64n+9.5/fclk+0.2n} {vincm+0.5m}
++ {64n+9.5/fclk+0.3n} {vincm-0.5m}
++ {64n+10.5/fclk+0.2n} {vincm-0.5m}
++ {64n+10.5/fclk+0.3n} {vincm+0.5m}
++ {64n+11.5/fclk+0.2n} {vincm+0.5m}
++ {64n+11.5/fclk+0.3n} {vincm-0.5m}
++ {64n+12.5/fclk+0.2n} {vincm-0.5m}
++ {64n+12.5/fclk+0.3n} {vincm+1.0m}
++ {64n+13.5/fclk+0.2n} {vincm+1.0m}
++ {64n+13.5/fclk+0.3n} {vincm-2.5m}
++ {64n+14.5/fclk+0.2n} {vincm-2.5m}
++ {64n+14.5/fclk+0.3n} {vincm+5.0m}
++ {64n+15.5/fclk+0.2n} {vincm+5.0m}
++ {64n+15.5/fclk+0.3n} {vincm-10.0m}
++ {64n+16.5/fclk+0.2n} {vincm-10.0m}
++ {64n+16.5/fclk+0.3n} {vincm+25.0m}
++ {64n+17.5/fclk+0.2n} {vincm+25.0m}
++ {64n+17.5/fclk+0.3n} {vincm-50.0m}
++ {64n+18.5/fclk+0.2n} {vincm-50.0m}
++ {64n+18.5/fclk+0.3n} {vincm+100.0m}
++ )
+
+rinp    sigp  inp   100
+rinn    sign  inn   100
+* stand-in for the held DAC array, one side each
+cdacp   inp   vss   4.7p
+cdacn   inn   vss   4.7p
+
+* ------------------------------------------------------------------------------
+* Comparator and load
+* ------------------------------------------------------------------------------
+* The SR latch starts with q low, so that the first decision also flips it.
+
+xdut    inp   inn   clk   q     qb    vdd   vss   comparator
+* estimated cmp net, logic inputs and wiring
+cq      q     vss   50f
+cqb     qb    vss   50f
+.ic v(q)=0 v(qb)={vdd}
+
+.save v(clk) v(q) v(qb) v(vdd) v(xdut.outp) v(xdut.outn) i(vsup)
+.tran 20p {64n+20/fclk}
+
+.control
+set num_threads=1
+run
+
+* ------------------------------------------------------------------------------
+* Expected decisions
+* ------------------------------------------------------------------------------
+
+let vsupply = v(vdd)[0]
+let vh      = vsupply/2
+let vmove   = 0.1*vsupply
+let tstop   = time[length(time)-1]
+let index   = vector(20)
+let signs   = 1 - 2*(index - 2*floor(index/2))
+compose mags  values 1 1 1 1 1 1 1 1 1 1 1 1 1 2 5 10 20 50 100 200
+if length(signs) ne 20 or length(mags) ne 20
+  echo error: decision table
+  quit 1
+end
+let qmin2   = (v(q) + v(qb) - abs(v(q) - v(qb)))/2
+
+* ------------------------------------------------------------------------------
+* Each decision and the reset before it
+* ------------------------------------------------------------------------------
+* A failed meas keeps its old value, so every result is preset to a value
+* that the checks reject.
+
+let delay    = vector(20)
+let bad      = 0
+let wrong    = 0
+let holderr  = 0
+let level    = 0
+let tbegin   = 1e-9
+let k = 1
+while k le 20
+  let tr = -1
+  meas tran tr when v(clk)=$&vh rise=$&k
+  let tf = -1
+  meas tran tf when v(clk)=$&vh fall=$&k
+  if tr lt tbegin or tf lt tr
+    let bad = bad + 1
+    let tr = tbegin
+    let tf = tbegin
+  end
+
+  * reset level at the end of the reset before this decision
+  let tlevel = tr - 0.15e-9
+  let vp = -10
+  meas tran vp find v(xdut.outp) at=$&tlevel
+  let vn = -10
+  meas tran vn find v(xdut.outn) at=$&tlevel
+  let dev = abs(vp - vh)
+  if abs(vn - vh) gt dev
+    let dev = abs(vn - vh)
+  end
+  if dev gt level
+    let level = dev
+  end
+
+  * SR latch hold over the reset before this decision
+  let qmax = 1e3
+  meas tran qmax max v(q) from=$&tbegin to=$&tr
+  let qmin = -1e3
+  meas tran qmin min v(q) from=$&tbegin to=$&tr
+  let qbmax = 1e3
+  meas tran qbmax max v(qb) from=$&tbegin to=$&tr
+  let qbmin = -1e3
+  meas tran qbmin min v(qb) from=$&tbegin to=$&tr
+  let both = 1e3
+  meas tran both max qmin2 from=$&tbegin to=$&tr
+  if qmax - qmin gt vmove or qbmax - qbmin gt vmove or both gt vh
+    let holderr = holderr + 1
+  end
+
+  * decision time, first of q and qb to cross vdd/2, within the high phase
+  let tq = -1
+  meas tran tq when v(q)=$&vh td=$&tr cross=1
+  let tqb = -1
+  meas tran tqb when v(qb)=$&vh td=$&tr cross=1
+  if tq lt tr or tqb lt tr
+    let bad = bad + 1
+  end
+  let delay[k-1] = tq - tr
+  if tqb lt tq
+    let delay[k-1] = tqb - tr
+  end
+  if delay[k-1] gt tf - tr or delay[k-1] le 0
+    let bad = bad + 1
+  end
+
+  * decision held at the falling edge
+  let qend = -1
+  meas tran qend find v(q) at=$&tf
+  if (qend gt vh) ne (signs[k-1] gt 0)
+    let wrong = wrong + 1
+  end
+
+  let tbegin = tf
+  let k = k + 1
+end
+
+* last reset, to the end of the run
+let qmax = 1e3
+meas tran qmax max v(q) from=$&tbegin to=$&tstop
+let qmin = -1e3
+meas tran qmin min v(q) from=$&tbegin to=$&tstop
+let qbmax = 1e3
+meas tran qbmax max v(qb) from=$&tbegin to=$&tstop
+let qbmin = -1e3
+meas tran qbmin min v(qb) from=$&tbegin to=$&tstop
+let both = 1e3
+meas tran both max qmin2 from=$&tbegin to=$&tstop
+if qmax - qmin gt vmove or qbmax - qbmin gt vmove or both gt vh
+  let holderr = holderr + 1
+end
+
+* ------------------------------------------------------------------------------
+* Energy over decisions 2 to 11
+* ------------------------------------------------------------------------------
+
+let tr2 = -1
+meas tran tr2 when v(clk)=$&vh rise=2
+let tr12 = -1
+meas tran tr12 when v(clk)=$&vh rise=12
+let charge = 1
+meas tran charge integ i(vsup) from=$&tr2 to=$&tr12
+if tr2 lt 0 or tr12 lt tr2 or charge gt 0
+  let bad = bad + 1
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+* A missed or wrong decision leaves decision_ns unprinted, so the row fails.
+
+if bad gt 0 or wrong gt 0
+  echo error: $&bad missed and $&wrong wrong decisions
+else
+  let decision_ns = 1e9*vecmax(delay[0,12])
+  print decision_ns
+  let delay_1mv_ns   = 1e9*delay[12]
+  let delay_2mv_ns   = 1e9*delay[13]
+  let delay_5mv_ns   = 1e9*delay[14]
+  let delay_10mv_ns  = 1e9*delay[15]
+  let delay_20mv_ns  = 1e9*delay[16]
+  let delay_50mv_ns  = 1e9*delay[17]
+  let delay_100mv_ns = 1e9*delay[18]
+  let delay_200mv_ns = 1e9*delay[19]
+  print delay_1mv_ns delay_2mv_ns delay_5mv_ns delay_10mv_ns
+  print delay_20mv_ns delay_50mv_ns delay_100mv_ns delay_200mv_ns
+  let energy_pj = -1e12*charge*vsupply/10
+  print energy_pj
+end
+let hold_errors    = holderr
+let reset_level_mv = 1e3*level
+print hold_errors reset_level_mv
+.endc
+
+.end

@@ -1,0 +1,175 @@
+.. ============================================================================
+.. design_review.rst : faults found in the plan and their cover
+.. ============================================================================
+
+Design review
+=============
+
+1 Review of the plan
+--------------------
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and were given only the requirements and the plan. Each pass worked
+concrete cases by hand with the PDK's numbers, without circuit simulation.
+Every fault that could be shown with a failing case was fixed in the plan.
+No requirement was eased.
+
+The faults are listed below with their fix and the test or run that covers
+each. Status gives the state of the cover in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 6 26 18 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - One bit bus fed the inverting drivers of both sides, so for +0.3 V
+       every decision after D9 was 1 and the top-plate common mode fell to
+       0.3 V, where the NMOS pair is off.
+     - high
+     - sar_logic drives bitp and bitn from separate registers on one edge,
+       and bitn is the complement of bitp while set is high.
+     - converter at every corner, inputs of both signs, row top_plate_cm
+       (10 mV after D9)
+     - STATUS_R1
+   * - R2
+     - A tracking time constant of 6 ns was set by settling alone. The
+       input-dependent on-resistance of a small switch gives 57 to 68 dB
+       SFDR at ss.
+     - high
+     - Tracking tau, source included, at most 1.5 ns at ss_hot.
+     - sampler_sfdr at every corner
+     - STATUS_R2
+   * - R3
+     - The slow corner was cold only. Hot, the switch resistance rises 30 %
+       at the top of the swing against 7 % at the bottom, taking SFDR from
+       about 70 dB to 65 dB.
+     - high
+     - Fourth corner ss_hot. The other crossings run outside CI as a
+       recorded make target.
+     - every row at ss_hot; make crossings
+     - STATUS_R3
+   * - R4
+     - Only the switching driver was counted in DAC settling. The 256 parked
+       units hold the top plate through their vrefmid switches, giving tau
+       near 2.2 ns and a 5 to 20 LSB residue at 5.5 ns, so D8 is wrong near
+       ±0.6 V.
+     - high
+     - Tau at most 0.7 ns for driver, parked vrefmid switches and reference
+       pins in series. Each vrefmid switch is matched to its driver at ss.
+     - dac_settling at every corner (row dac_settling, 0.59 mV); converter
+       inputs either side of ±0.6 V
+     - STATUS_R4
+   * - R5
+     - The model carried no top-plate attenuation, so a +1.08 V input read
+       461 in the model against 466 on transistors.
+     - high
+     - The model takes each bit's step measured on sar_core at the corner.
+     - model_dc at every corner and a model test with 1 % attenuation
+     - STATUS_R5
+   * - R6
+     - The 1.95 V rule failed on every bootstrapped gate against its bulk,
+       and the usual turn-off stack holds 2.0 to 2.1 V across its upper
+       device at ff, -20 C, 1.9 V. Nothing measured it.
+     - medium
+     - The rule covers \|Vgs\|, \|Vgd\| and \|Vds\| at every corner and
+       crossing. Gate to bulk of a conducting bootstrapped switch is exempt.
+     - sampler_sfdr device_v (row device_voltage, 1.95 V) at every corner and
+       at the ff, -20 C, 1.9 V crossing; test_devices
+     - STATUS_R6
+   * - R7
+     - With no reset state, sample stayed high in reset, the bootstrap
+       capacitors never charged and the first code was stale yet valid.
+     - medium
+     - In reset sample, cmp_clk, set, bitp, bitn and valid are low, and the
+       conversion starts at cycle 0 on release.
+     - converter deck starts with empty bootstrap capacitors, holds rst_n
+       low 100 ns and counts the first conversion; logic reset test
+     - STATUS_R7
+   * - R8
+     - Full scale is about ±1.188 V, so a ±1.2 V sine or DC input clips by
+       about 5 LSB and the -0.5 dBFS row cannot see it.
+     - medium
+     - Usable range ±1.17 V stated. The model prints SNDR at 0 dBFS without
+       claiming it. DC inputs lie within ±1.1 V.
+     - model sndr_0dbfs_db; converter inputs
+     - STATUS_R8
+   * - R9
+     - The delay bench loaded q with one flip-flop and held the input sign,
+       so the slow case after an opposite decision never ran and the cmp
+       net's 20 to 60 fF was missing.
+     - medium
+     - q and qb carry 50 fF each until the routed logic gives the real load,
+       and the input sign alternates every cycle.
+     - comparator_delay at every corner
+     - STATUS_R9
+   * - R10
+     - A 68 dB spur is 0.24 mV on nodes near 1.5 V, below what the default
+       reltol resolves, and a tighter tolerance in every model run pushed CI
+       past an hour.
+     - medium
+     - The sampler deck sets its own reltol, checked once against a run ten
+       times tighter. The model takes distortion from a 32-point run.
+     - make reltol, recorded in doc/design_notes.rst
+     - STATUS_R10
+
+2 Second review of the plan
+---------------------------
+
+A second reading of the plan and the specification, again without
+simulation, gave four more cases. Each was checked with the shortest run
+that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 6 26 18 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - A NAND SR latch holds only with both inputs high. With the latch
+       outputs shorted near mid-supply in reset, q and qb can both rise, or
+       the NANDs draw static current, and routed logic that samples cmp late
+       takes a lost decision.
+     - high
+     - STATUS_S1_FIX
+     - comparator_delay hold_errors (row comparator_hold) at every corner
+     - STATUS_S1
+   * - S2
+     - In reset the latch PMOS pair is diode-connected from vdd and pulls
+       the shorted outputs to vdd - \|Vtp\|, by an amount that depends on
+       the reset length (7 ns between bits, 64 ns before D9).
+     - high
+     - STATUS_S2_FIX
+     - comparator_delay reset_level_mv after 7 ns and 64 ns resets (row
+       comparator_reset_level) at every corner
+     - STATUS_S2
+   * - S3
+     - DC inputs 2 LSB either side of 0.6 V both lie above the D8 transition
+       at 594 mV, so a slow 256-unit step still reads within 3 LSB.
+     - medium
+     - The pairs sit 5 LSB either side of the transitions, the D8 one placed
+       from the attenuation of the arrays, so a wrong D8 or D9 costs more than
+       3 LSB.
+     - converter inputs; test_dcfit
+     - STATUS_S3
+   * - S4
+     - A held-against-input transfer curve averages the slope-dependent
+       sampling error of rising and falling edges to nearly zero, so the
+       model loses the sampler's main distortion and can pass at 56.1 dB
+       where the circuit gives 55.9 dB.
+     - medium
+     - The model must take the amplitude and phase of each harmonic from the
+       2.42 MHz sampler run, or an error fitted against both input and slope,
+       and must reproduce the sampler's SFDR.
+     - model bench, not built
+     - not built; on signoff/pending
