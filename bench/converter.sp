@@ -17,16 +17,18 @@
 .param step     = {14*period}
 .param change   = {7.6*period}
 .param ramp     = 1n
-.param stop     = {(8 + 14*8)*period + 3n}
+.param stop     = {(8 + 14*8)*period + 10n}
 
 * ------------------------------------------------------------------------------
 * DC inputs
 * ------------------------------------------------------------------------------
-* Pairs lie 5 LSB either side of the D9 and D8 transitions. The D8 transition
-* sits at 0.6 V times the top-plate attenuation of the arrays.
+* Pairs lie 5 LSB either side of the actual D9 and D8 transitions, so that a
+* code off by a few LSB still shows which way each decision went. The D8
+* transition sits at the 256-unit step seen on the top plates, 0.6 V times
+* their attenuation: 593.7 mV in a one-conversion run of this deck at tt.
 
 .param lsb      = 2.34375m
-.param d8edge   = 0.5930
+.param d8edge   = 0.5937
 .param vin1     = {5*lsb}
 .param vin2     = {-5*lsb}
 .param vin3     = {d8edge + 5*lsb}
@@ -37,13 +39,13 @@
 .param vin8     = -1.05
 
 vdiff vdiff 0 pwl(0 {vin1}
-+ {change+0*step} {vin1} {change+0*step+ramp} {vin2}
-+ {change+1*step} {vin2} {change+1*step+ramp} {vin3}
-+ {change+2*step} {vin3} {change+2*step+ramp} {vin4}
-+ {change+3*step} {vin4} {change+3*step+ramp} {vin5}
-+ {change+4*step} {vin5} {change+4*step+ramp} {vin6}
-+ {change+5*step} {vin6} {change+5*step+ramp} {vin7}
-+ {change+6*step} {vin7} {change+6*step+ramp} {vin8})
++ {change+1*step} {vin1} {change+1*step+ramp} {vin2}
++ {change+2*step} {vin2} {change+2*step+ramp} {vin3}
++ {change+3*step} {vin3} {change+3*step+ramp} {vin4}
++ {change+4*step} {vin4} {change+4*step+ramp} {vin5}
++ {change+5*step} {vin5} {change+5*step+ramp} {vin6}
++ {change+6*step} {vin6} {change+6*step+ramp} {vin7}
++ {change+7*step} {vin7} {change+7*step+ramp} {vin8})
 
 * Differential drive about the common mode, 100 ohm a side
 einp  inp_src  cm   vdiff 0  0.5
@@ -74,8 +76,10 @@ vrst  rst_n 0  pwl(0 0 {release} 0 {release+100p} {vdd})
 * Conversion logic under d_cosim
 * ------------------------------------------------------------------------------
 * Bridges get 100 ps edges; their 1 ns default would slow every logic edge.
+* The input bridge has one threshold at mid-supply: a band between in_low and
+* in_high reads as unknown, and 0 to x to 1 is two rising edges to the logic.
 
-.model to_logic  adc_bridge in_low={0.45*vdd} in_high={0.55*vdd}
+.model to_logic  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"]
 
@@ -152,7 +156,7 @@ xcore vinp vinn vref vrefmid sample cmp_clk
 * Run
 * ------------------------------------------------------------------------------
 * Bootstrap capacitors start empty, as at power-up: no operating point.
-.tran 20p {stop} uic
+.tran 100p {stop} uic
 
 .control
 set num_threads=1

@@ -2,12 +2,18 @@
 // sar_cosim.sv : sar_logic behind one input and one output vector
 // =============================================================================
 // ngspice's d_cosim lists each vector's bits from the highest index down.
+// Its Icarus bridge passes at most 32 bits a port: a 33-bit output port was
+// seen to stop the run. The outputs are therefore two vectors, the controls
+// that go to the analog cells and the result. Each is a variable written by
+// procedural code, as a port driven by a continuous assignment was seen to
+// keep its first value.
 
 `timescale 1ns / 1ps
 
 module sar_cosim (
     input  logic [2:0]  in_vec,
-    output logic [39:0] out_vec
+    output logic [28:0] ctl_vec,
+    output logic [10:0] code_vec
 );
 
     logic       sample;
@@ -31,6 +37,7 @@ module sar_cosim (
         .valid   (valid)
     );
 
-    assign out_vec = {sample, cmp_clk, set, bitp, bitn, code, valid};
+    always_comb ctl_vec  = {sample, cmp_clk, set, bitp, bitn};
+    always_comb code_vec = {code, valid};
 
 endmodule
