@@ -1,6 +1,6 @@
 dac_settling : top-plate settling after the largest DAC step
 * ==============================================================================
-* dac_settling.sp : both arrays, bit 8 switched alone and held 100 ns
+* dac_settling.sp : sar_core, bit 8 switched alone and held 100 ns
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -54,85 +54,37 @@ xbbitn1  vss      vss vss vdd vdd bitn1  sky130_fd_sc_hd__buf_2
 xbbitn0  vss      vss vss vdd vdd bitn0  sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* P side
+* Analog top
 * ------------------------------------------------------------------------------
+* sample stays low, so the off switches hold the top plates, and cmp_clk
+* stays low, so the comparator sits in reset and loads them as in a
+* conversion. The inputs sit at the common mode through 100 ohm.
 
-xcdacp  topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefmid cdac
+.include $ROOT/analog/sar_core.spice
 
-xdrvp8  set8 bitp8 bp8 vref vrefmid vdd vss dac_driver units=256
-xdrvp7  set7 bitp7 bp7 vref vrefmid vdd vss dac_driver units=128
-xdrvp6  set6 bitp6 bp6 vref vrefmid vdd vss dac_driver units=64
-xdrvp5  set5 bitp5 bp5 vref vrefmid vdd vss dac_driver units=32
-xdrvp4  set4 bitp4 bp4 vref vrefmid vdd vss dac_driver units=16
-xdrvp3  set3 bitp3 bp3 vref vrefmid vdd vss dac_driver units=8
-xdrvp2  set2 bitp2 bp2 vref vrefmid vdd vss dac_driver units=4
-xdrvp1  set1 bitp1 bp1 vref vrefmid vdd vss dac_driver units=2
-xdrvp0  set0 bitp0 bp0 vref vrefmid vdd vss dac_driver units=1
+vcm     cm    0     {vincm}
+rinp    cm    vinp  100
+rinn    cm    vinn  100
 
-* ------------------------------------------------------------------------------
-* N side
-* ------------------------------------------------------------------------------
+xcore vinp vinn vref vrefmid vss vss
++ set8 set7 set6 set5 set4 set3 set2 set1 set0
++ bitp8 bitp7 bitp6 bitp5 bitp4 bitp3 bitp2 bitp1 bitp0
++ bitn8 bitn7 bitn6 bitn5 bitn4 bitn3 bitn2 bitn1 bitn0
++ cmp vdd vss sar_core
 
-xcdacn  topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vrefmid cdac
-
-xdrvn8  set8 bitn8 bn8 vref vrefmid vdd vss dac_driver units=256
-xdrvn7  set7 bitn7 bn7 vref vrefmid vdd vss dac_driver units=128
-xdrvn6  set6 bitn6 bn6 vref vrefmid vdd vss dac_driver units=64
-xdrvn5  set5 bitn5 bn5 vref vrefmid vdd vss dac_driver units=32
-xdrvn4  set4 bitn4 bn4 vref vrefmid vdd vss dac_driver units=16
-xdrvn3  set3 bitn3 bn3 vref vrefmid vdd vss dac_driver units=8
-xdrvn2  set2 bitn2 bn2 vref vrefmid vdd vss dac_driver units=4
-xdrvn1  set1 bitn1 bn1 vref vrefmid vdd vss dac_driver units=2
-xdrvn0  set0 bitn0 bn0 vref vrefmid vdd vss dac_driver units=1
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* Bottom plates carry 5 % of their capacitance plus 10 fF of wiring, top
-* plates 30 fF. These move into sar_core with the rest of the wiring.
-
-cbp8    bp8    vss  130f
-cbp7    bp7    vss  70f
-cbp6    bp6    vss  40f
-cbp5    bp5    vss  25f
-cbp4    bp4    vss  17f
-cbp3    bp3    vss  14f
-cbp2    bp2    vss  12f
-cbp1    bp1    vss  11f
-cbp0    bp0    vss  11f
-ctopp   topp   vss  30f
-
-cbn8    bn8    vss  130f
-cbn7    bn7    vss  70f
-cbn6    bn6    vss  40f
-cbn5    bn5    vss  25f
-cbn4    bn4    vss  17f
-cbn3    bn3    vss  14f
-cbn2    bn2    vss  12f
-cbn1    bn1    vss  11f
-cbn0    bn0    vss  11f
-ctopn   topn   vss  30f
-
-* ------------------------------------------------------------------------------
-* Sampler stand-in
-* ------------------------------------------------------------------------------
-* The sampler's off switch holds the top plates in sar_core. Here 100 Gohm
-* to the input common mode sets them to 0.9 V. Its drift over the 100 ns hold
-* is about 0.1 uV, where 1 Gohm would add 12 uV to settle_mv.
-
-vcm     cm         0    {vincm}
-rholdp  topp       cm   100g
-rholdn  topn       cm   100g
+* The held top plates start at the input common mode.
+.ic v(xcore.topp)={vincm} v(xcore.topn)={vincm}
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 * A quarter LSB is 0.07 % of the top-plate voltage, under the default reltol,
-* so reltol is 1e-5. A run at 1e-6 gave the same settle_mv at ss_hot.
+* so reltol is 1e-5. On the arrays and drivers alone, before this bench moved
+* onto sar_core, a run at 1e-6 gave the same settle_mv at ss_hot.
 
 .option reltol=1e-5 method=gear
 .tran 5p 103n 0 20p
-.save v(set8_in) v(topp) v(topn) v(vdd)
+.save v(set8_in) v(xcore.topp) v(xcore.topn) v(vdd)
 
 .control
 set num_threads=1
@@ -142,7 +94,7 @@ meas tran t0 when v(set8_in)=$&vhalf rise=1
 let ta = t0 - 0.5n
 let tb = t0 + 5.5n
 let tc = t0 + 100n
-let vd = v(topp) - v(topn)
+let vd = v(xcore.topp) - v(xcore.topn)
 meas tran vd_before find vd at=$&ta
 meas tran vd_final  find vd at=$&tc
 

@@ -28,24 +28,28 @@ vclk   clock   0       pulse(0 {vdd} {first} 100p 100p {track-100p} {period})
 xbuf   clock   0       0       vlogic  vlogic  sample  sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
-* Sampler and DAC stand-in
+* Analog top with the DAC held
 * ------------------------------------------------------------------------------
-* The stand-in is one 4.7 pF capacitor a side with its bottom plate on vrefmid;
-* swap these lines for the two cdac arrays.
+* set low parks every bottom plate at vrefmid through its driver, and
+* cmp_clk low keeps the comparator in reset, as during tracking and hold of a
+* conversion before D9. The references come through 10 ohm.
 
-xdut   vinp    vinn    topp    topn    sample  vdd     0       sampler
+.include $ROOT/analog/sar_core.spice
 
-xdacp  topp    bottom  sky130_fd_pr__cap_mim_m3_1 w=48.4 l=48.4
-xdacn  topn    bottom  sky130_fd_pr__cap_mim_m3_1 w=48.4 l=48.4
-vmid   mid     0       {vrefmid}
-rmid   mid     bottom  10
+vvref  vref_src  0  {vref}
+vvrefm vrefm_src 0  {vrefmid}
+rref   vref_src  vref     10
+rrefm  vrefm_src vrefmid  10
+vhold  held      0  0
 
-* estimated top-plate wiring
-cwirep topp    0       30f
-cwiren topn    0       30f
+xcore vinp vinn vref vrefmid sample held
++ held held held held held held held held held
++ held held held held held held held held held
++ held held held held held held held held held
++ cmp vdd 0 sar_core
 
 * empty boost capacitors
-.ic v(xdut.bootp)=0 v(xdut.basep)=0 v(xdut.bootn)=0 v(xdut.basen)=0
+.ic v(xcore.xsampler.bootp)=0 v(xcore.xsampler.basep)=0 v(xcore.xsampler.bootn)=0 v(xcore.xsampler.basen)=0
 
 * ------------------------------------------------------------------------------
 * Run
@@ -53,6 +57,7 @@ cwiren topn    0       30f
 * reltol=1e-5 keeps the held values within 10 uV of a run at reltol=1e-6,
 * so SFDR moves by under 0.1 dB (tt).
 * Sampler devices (analog/sampler.spice) and the inner nodes written for them:
+* (instance xcore.xsampler)
 *   clock    xck*, xdl*, xhd*        phib phi dly phid hold hmid
 *   switch   xswp xswn               gatep gaten
 *   boost    xchp xbop xinp xgrp     bootp basep pgp, and the same on n
@@ -62,22 +67,22 @@ cwiren topn    0       30f
 .options reltol=1e-5
 .tran 0.5n {stop} {window}
 
-.save v(vdd) v(sample) v(vinp) v(vinn) v(topp) v(topn) i(vsup)
-.save v(xdut.phib) v(xdut.phi) v(xdut.dly) v(xdut.phid) v(xdut.hold) v(xdut.hmid)
-.save v(xdut.gatep) v(xdut.bootp) v(xdut.basep) v(xdut.pgp) v(xdut.midp)
-.save v(xdut.gaten) v(xdut.bootn) v(xdut.basen) v(xdut.pgn) v(xdut.midn)
+.save v(vdd) v(sample) v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) i(vsup)
+.save v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.hmid)
+.save v(xcore.xsampler.gatep) v(xcore.xsampler.bootp) v(xcore.xsampler.basep) v(xcore.xsampler.pgp) v(xcore.xsampler.midp)
+.save v(xcore.xsampler.gaten) v(xcore.xsampler.bootn) v(xcore.xsampler.basen) v(xcore.xsampler.pgn) v(xcore.xsampler.midn)
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 run
-wrdata held.txt v(sample) v(topp) v(topn) v(vinp) v(vinn)
+wrdata held.txt v(sample) v(xcore.topp) v(xcore.topn) v(vinp) v(vinn)
 * the window and stop of the stimulus
 meas tran supply_a avg i(vsup) from=450n to=13.25u
 let power_uw = -supply_a * v(vdd)[0] * 1e6
 print power_uw
-wrdata nodes.txt v(vinp) v(vinn) v(topp) v(topn) v(sample) v(vdd) v(xdut.phib) v(xdut.phi) v(xdut.dly) v(xdut.phid) v(xdut.hold) v(xdut.hmid) v(xdut.gatep) v(xdut.bootp) v(xdut.basep) v(xdut.pgp) v(xdut.midp) v(xdut.gaten) v(xdut.bootn) v(xdut.basen) v(xdut.pgn) v(xdut.midn)
+wrdata nodes.txt v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(sample) v(vdd) v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.hmid) v(xcore.xsampler.gatep) v(xcore.xsampler.bootp) v(xcore.xsampler.basep) v(xcore.xsampler.pgp) v(xcore.xsampler.midp) v(xcore.xsampler.gaten) v(xcore.xsampler.bootn) v(xcore.xsampler.basen) v(xcore.xsampler.pgn) v(xcore.xsampler.midn)
 .endc
 
 .end

@@ -33,7 +33,7 @@ def held_samples(table, vdd):
     if falls.size < SAMPLES:
         raise MeasureError(f"{falls.size} hold edges, {SAMPLES} needed")
     instants = falls[-SAMPLES:] + HOLD_DELAY
-    return value_at(time, column(table, "v(topp)") - column(table, "v(topn)"), instants)
+    return value_at(time, column(table, "v(xcore.topp)") - column(table, "v(xcore.topn)"), instants)
 
 
 def column_name(node):
