@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/snecta.toml
 CORNER  ?= tt
 
-.PHONY: all rtl cdac test converter bench signoff pending clean
+.PHONY: all rtl cdac test converter bench reltol signoff pending clean
 
 all: rtl cdac
 
@@ -37,9 +37,22 @@ test: all
 
 converter: rtl
 	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER)
+	@cat build/signoff/snecta.sim.converter/spec/converter/$(CORNER)/post.log
 
 bench: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The sampler deck at tt once more with reltol ten times tighter
+RELTOL_DIR := build/reltol
+
+reltol: all
+	$(SIGNOFF) sim $(CONFIG) sampler_sfdr --corner tt
+	rm -rf $(RELTOL_DIR)
+	cp -r build/signoff/snecta.sim.sampler_sfdr/spec/sampler_sfdr/tt $(RELTOL_DIR)
+	sed -i 's/^\.options reltol=1e-5$$/.options reltol=1e-6/' $(RELTOL_DIR)/run.sp
+	grep -q '^\.options reltol=1e-6$$' $(RELTOL_DIR)/run.sp
+	cd $(RELTOL_DIR) && ngspice -b run.sp > run.log
+	SIGNOFF_VDD=1.8 SIGNOFF_DIR=$(RELTOL_DIR) $(PYTHON) measure/sampler_post.py
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -54,10 +54,12 @@ xcore vinp vinn vref vrefmid sample held
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* reltol=1e-5 keeps the held values within 10 uV of a run at reltol=1e-6,
-* so SFDR moves by under 0.1 dB (tt).
-* Sampler devices (analog/sampler.spice) and the inner nodes written for them:
-* (instance xcore.xsampler)
+* A 68 dB spur is 0.24 mV, below what the default reltol resolves. At tt,
+* reltol=1e-6 gave 87.29 dB and 1.9395 V against 87.30 dB and 1.9396 V here
+* (make reltol).
+*
+* Sampler devices (analog/sampler.spice, instance xcore.xsampler) and the
+* inner nodes written for them:
 *   clock    xck*, xdl*, xhd*        phib phi dly phid hold hmid
 *   switch   xswp xswn               gatep gaten
 *   boost    xchp xbop xinp xgrp     bootp basep pgp, and the same on n

@@ -26,3 +26,63 @@ and its fix, so that the same slip is not made twice.
    PMOS at 0.6 V is nearly off, so a transmission gate adds gate charge but no
    conductance. The vrefmid switch is an lvt NMOS sized to its driver, which
    holds the loop of the largest step near 0.5 ns at ss.
+
+2 Sampler
+---------
+
+2.1 Charge injection of a wide switch
+   A 40 um switch, sized for on-resistance alone, injected a signal-dependent
+   charge on the top plates that cost more SFDR than its low resistance won.
+   The switch is 10 um, which still gives a tracking time constant of
+   1.23 ns at ss_hot against the 1.5 ns budget.
+
+2.2 Device voltage at the hold instant
+   At ff (1.9 V, 105 C) device_v reads 2.04 V across xpup and xpun (Vds)
+   just after sample falls. The boost PMOS is still on while the gate is
+   discharged, so the gate drags the boosted node below vdd against the
+   recharge PMOS, and the boost capacitor pulls its bottom plate and the
+   boost PMOS gate to -0.13 V before the grounding switch is on. The row
+   device_voltage stays open at ff with this figure (run:
+   ``signoff sim signoff/snecta.toml sampler_sfdr --corner ff``). One earlier
+   variant gave 1.971 V at ff and 1.992 V at ss and was not kept.
+
+3 Conversion logic under d_cosim
+--------------------------------
+
+3.1 Output port wider than 32 bits
+   With all 40 logic outputs in one 40-bit port the run hung, and narrower
+   tests showed that d_cosim's Icarus bridge passes a port of up to 32 bits
+   and no wider. The wrapper has two output ports, the 29 controls and the
+   11 result bits, which the deck still lists as one output vector.
+
+3.2 Continuously assigned output ports
+   An output port driven by a continuous assignment kept its first value in
+   ngspice. The wrapper writes its output ports from always_comb blocks.
+
+3.3 Unknown band of the input bridge
+   With in_low and in_high at 45 % and 55 % of vdd, each clock edge passed
+   through an unknown state, which Verilog counts as a second edge, so the
+   conversion ran at twice its rate. The input bridge has one threshold at
+   mid-supply.
+
+4 Converter bench
+-----------------
+
+4.1 Input order
+   The first input changed before the first conversion started, so every
+   code belonged to the next input. Each input now changes 0.4 cycles
+   before the conversion that takes it, after D0 of the one before.
+
+4.2 Run time
+   A 20 ps print step also capped the internal time step, and one conversion
+   took a minute. The print step is 100 ps, and the edges still get their
+   own small steps. The eight conversions take about 2 minutes at tt.
+
+5 Simulator tolerance
+---------------------
+
+5.1 Sampler deck reltol
+   A 68 dB spur on a 1.2 V peak is 0.24 mV, finer than the default reltol
+   resolves, so the sampler deck sets reltol=1e-5. Run once at tt against
+   reltol=1e-6 (``make reltol``, 2026-12-25), it gave 87.30 dB and 1.9396 V
+   against 87.29 dB and 1.9395 V. The tighter run took 3 minutes against 2.

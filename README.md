@@ -1,0 +1,102 @@
+# Snecta
+
+Snecta is a 10-bit, 5 MS/s differential SAR ADC hard IP on SKY130 at 1.8 V.
+It digitises the voltage and thermal telemetry of a processor's power manager.
+Bootstrapped NMOS switches sample the input on the top plates of two binary
+arrays of 512 MIM units a side. Each of the nine decisions after the first
+moves one capacitor's bottom plates from the 0.6 V mid-reference to 1.2 V on
+one side and to ground on the other, so the top plates converge on the 0.9 V
+common mode. A double-tail dynamic comparator with shared-charge reset and a
+NAND SR latch takes every decision. Synchronous logic on the 70 MHz clock runs
+the 14-cycle conversion.
+
+This tree holds the first cut of every block on transistors, the conversion
+logic, its d_cosim wrapper, the benches and their measurement code. Nothing is
+drawn yet, so every figure below is from the schematic.
+
+## 1 Block diagram
+
+```
+             vref  vrefmid
+               |      |
+ vinp --+--------+  topp  +--------+   +------------+
+        | sampler|------->| cdac P |<--| dac_driver |x9 <-- set, bitp
+ vinn --+ boot-  |  topn  +--------+   +------------+
+        | strap  |------->| cdac N |<--| dac_driver |x9 <-- set, bitn
+        +--------+   |    +--------+   +------------+        ^
+            ^        v                                       |
+            |   comparator --------- cmp ---------> sar_logic
+            |   (double tail,                      (clk 70 MHz, rst_n)
+            |    SR latch) <-------- cmp_clk ------    |
+            +------------------------ sample ----------+--> code[9:0], valid
+```
+
+## 2 Pins
+
+The IP's pins are listed below.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vinp, vinn | in | 0.3 to 1.5 V | differential input about 0.9 V |
+| vref | in | 1.2 V | DAC reference |
+| vrefmid | in | 0.6 V | DAC mid-reference |
+| vdd, vss | supply | 1.7 to 1.9 V | analog and logic supply |
+| clk | in | 70 MHz | conversion clock, 14 cycles a conversion |
+| rst_n | in | | reset, asserted low |
+| code[9:0] | out | | result, offset binary, 0 at negative full scale |
+| valid | out | | high for one cycle when code is new |
+
+The usable input range is +-1.17 V differential. Full scale on the top plates
+is about +-1.188 V because of their parasitic capacitance, and a 3-sigma
+comparator offset takes 18 mV more, so a 0 dBFS sine clips. No block needs a
+stability or start-up row: there is no feedback amplifier, bias generator or
+other self-biased circuit, the references come from outside, and every analog
+block is clocked.
+
+## 3 Results
+
+The table gives each row of the specification and the project's own rows with
+the worst figure over the corners run so far. Every figure is from the
+schematic, from the run named in the last column. A row that is not met, or
+whose bench is not built yet, stands in signoff/pending.
+
+RESULTS_TABLE
+
+The converter's eight codes at tt are given below, from
+`make converter CORNER=tt` (which runs `signoff sim signoff/snecta.toml
+converter --corner tt`) on 2026-12-25.
+
+CODES_TABLE
+
+## 4 Set-up
+
+The project needs `signoff`, the sign-off command installed on this machine,
+with ngspice 45 built with d_cosim, Icarus Verilog 13, the sky130A kit under
+PDK_ROOT and Python 3 with numpy, scipy and pytest. Only a last line of
+SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
+failing item is on signoff/pending.
+
+Two commands set the tree up and show that it works:
+
+```
+make converter CORNER=tt    # runs the whole converter at tt and prints its codes
+make test                   # builds the logic and the array netlist, runs pytest
+```
+
+`make signoff` runs every check, and `.ci/run` does what CI does from a clean
+clone: it installs what it uses, builds, runs the tests, runs `signoff run` on
+each configuration in signoff/ and prints signoff/pending.
+
+## 5 Source tree
+
+The folders are listed below.
+
+| Folder | Contents |
+|---|---|
+| analog/ | one subcircuit a file: comparator, sampler, cdac and its generator, dac_driver, sar_core |
+| rtl/ | sar_logic.sv and its d_cosim wrapper |
+| bench/ | ngspice decks, one a bench |
+| measure/ | Python measurement code used by the benches' post scripts |
+| tests/ | pytest of the measurement code, planted faults |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table and design notes |
