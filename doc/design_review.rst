@@ -8,14 +8,14 @@ Design review
 1 Review of the plan
 --------------------
 
-The plan was reviewed before any design work by reviewers who had no part in
-it and were given only the requirements and the plan. Each pass worked
-concrete cases by hand with the PDK's numbers, without circuit simulation.
-Every fault that could be shown with a failing case was fixed in the plan.
-No requirement was eased.
+The plan was reviewed before any design work in three passes, each given only
+the specification and the plan. Each pass worked concrete cases by hand with
+the PDK's numbers, without circuit simulation. Every fault that could be shown
+with a failing case was fixed in the plan, and no requirement was eased.
 
 The faults are listed below with their fix and the test or run that covers
-each. Status gives the state of the cover in this tree.
+each. Status gives the state of the cover in this tree, from the runs of
+``signoff sim signoff/snecta.toml BENCH --corner CORNER`` made on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ each. Status gives the state of the cover in this tree.
        and bitn is the complement of bitp while set is high.
      - converter at every corner, inputs of both signs, row top_plate_cm
        (10 mV after D9)
-     - STATUS_R1
+     - met at all four corners, worst 4.15 mV at ff
    * - R2
      - A tracking time constant of 6 ns was set by settling alone. The
        input-dependent on-resistance of a small switch gives 57 to 68 dB
@@ -44,7 +44,7 @@ each. Status gives the state of the cover in this tree.
      - high
      - Tracking tau, source included, at most 1.5 ns at ss_hot.
      - sampler_sfdr at every corner
-     - STATUS_R2
+     - SFDR met at all four corners, worst 83.3 dB at ss_hot
    * - R3
      - The slow corner was cold only. Hot, the switch resistance rises 30 %
        at the top of the swing against 7 % at the bottom, taking SFDR from
@@ -53,7 +53,7 @@ each. Status gives the state of the cover in this tree.
      - Fourth corner ss_hot. The other crossings run outside CI as a
        recorded make target.
      - every row at ss_hot; make crossings
-     - STATUS_R3
+     - ss_hot runs in every bench; make crossings not written, on signoff/pending
    * - R4
      - Only the switching driver was counted in DAC settling. The 256 parked
        units hold the top plate through their vrefmid switches, giving tau
@@ -64,14 +64,14 @@ each. Status gives the state of the cover in this tree.
        pins in series. Each vrefmid switch is matched to its driver at ss.
      - dac_settling at every corner (row dac_settling, 0.59 mV); converter
        inputs either side of ±0.6 V
-     - STATUS_R4
+     - met at every corner, 0.016 mV at ss_hot; D8 codes correct at every corner
    * - R5
      - The model carried no top-plate attenuation, so a +1.08 V input read
        461 in the model against 466 on transistors.
      - high
      - The model takes each bit's step measured on sar_core at the corner.
      - model_dc at every corner and a model test with 1 % attenuation
-     - STATUS_R5
+     - model not built, on signoff/pending
    * - R6
      - The 1.95 V rule failed on every bootstrapped gate against its bulk,
        and the usual turn-off stack holds 2.0 to 2.1 V across its upper
@@ -81,7 +81,7 @@ each. Status gives the state of the cover in this tree.
        crossing. Gate to bulk of a conducting bootstrapped switch is exempt.
      - sampler_sfdr device_v (row device_voltage, 1.95 V) at every corner and
        at the ff, -20 C, 1.9 V crossing; test_devices
-     - STATUS_R6
+     - open at ff, 2.04 V (xpup and xpun Vds), on signoff/pending; crossing not run
    * - R7
      - With no reset state, sample stayed high in reset, the bootstrap
        capacitors never charged and the first code was stale yet valid.
@@ -90,7 +90,7 @@ each. Status gives the state of the cover in this tree.
        conversion starts at cycle 0 on release.
      - converter deck starts with empty bootstrap capacitors, holds rst_n
        low 100 ns and counts the first conversion; logic reset test
-     - STATUS_R7
+     - converter part done at every corner; logic reset test not built, on signoff/pending
    * - R8
      - Full scale is about ±1.188 V, so a ±1.2 V sine or DC input clips by
        about 5 LSB and the -0.5 dBFS row cannot see it.
@@ -98,7 +98,7 @@ each. Status gives the state of the cover in this tree.
      - Usable range ±1.17 V stated. The model prints SNDR at 0 dBFS without
        claiming it. DC inputs lie within ±1.1 V.
      - model sndr_0dbfs_db; converter inputs
-     - STATUS_R8
+     - range in the README; DC inputs within ±1.05 V; model not built
    * - R9
      - The delay bench loaded q with one flip-flop and held the input sign,
        so the slow case after an opposite decision never ran and the cmp
@@ -107,7 +107,7 @@ each. Status gives the state of the cover in this tree.
      - q and qb carry 50 fF each until the routed logic gives the real load,
        and the input sign alternates every cycle.
      - comparator_delay at every corner
-     - STATUS_R9
+     - met at all four corners, worst 0.96 ns at ss
    * - R10
      - A 68 dB spur is 0.24 mV on nodes near 1.5 V, below what the default
        reltol resolves, and a tighter tolerance in every model run pushed CI
@@ -116,14 +116,15 @@ each. Status gives the state of the cover in this tree.
      - The sampler deck sets its own reltol, checked once against a run ten
        times tighter. The model takes distortion from a 32-point run.
      - make reltol, recorded in doc/design_notes.rst
-     - STATUS_R10
+     - done at tt, 87.30 against 87.29 dB
 
 2 Second review of the plan
 ---------------------------
 
 A second reading of the plan and the specification, again without
-simulation, gave four more cases. Each was checked with the shortest run
-that shows it, where the part exists.
+simulation, gave four more cases. Each was checked with the shortest run that
+shows it, where the part exists: comparator_delay at the four corners for S1
+and S2, and the converter at the four corners for S3.
 
 .. list-table::
    :header-rows: 1
@@ -141,18 +142,18 @@ that shows it, where the part exists.
        the NANDs draw static current, and routed logic that samples cmp late
        takes a lost decision.
      - high
-     - STATUS_S1_FIX
-     - comparator_delay hold_errors (row comparator_hold) at every corner
-     - STATUS_S1
+     - The SR latch is driven through two NAND gates that clkd holds high in reset, so it never sees the mid-rail level. Their lvt pull-ups raise the gate thresholds above the reset level.
+     - comparator_delay hold_errors (row sr_latch_hold) at every corner
+     - already handled by the design; row holds at all four corners (0 errors)
    * - S2
      - In reset the latch PMOS pair is diode-connected from vdd and pulls
        the shorted outputs to vdd - \|Vtp\|, by an amount that depends on
        the reset length (7 ns between bits, 64 ns before D9).
      - high
-     - STATUS_S2_FIX
+     - A PMOS header, off in reset, cuts the latch PMOS from vdd, and a keeper of NMOS devices holds the shorted outputs near mid-supply through the long reset.
      - comparator_delay reset_level_mv after 7 ns and 64 ns resets (row
-       comparator_reset_level) at every corner
-     - STATUS_S2
+       latch_reset_level, 150 mV) at every corner
+     - already handled by the design; row holds at all four corners, worst 56 mV at ff
    * - S3
      - DC inputs 2 LSB either side of 0.6 V both lie above the D8 transition
        at 594 mV, so a slow 256-unit step still reads within 3 LSB.
@@ -161,7 +162,7 @@ that shows it, where the part exists.
        from the attenuation of the arrays, so a wrong D8 or D9 costs more than
        3 LSB.
      - converter inputs; test_dcfit
-     - STATUS_S3
+     - already handled by the bench; D8 edge at 593.7 mV as measured
    * - S4
      - A held-against-input transfer curve averages the slope-dependent
        sampling error of rising and falling edges to nearly zero, so the

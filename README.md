@@ -60,13 +60,49 @@ the worst figure over the corners run so far. Every figure is from the
 schematic, from the run named in the last column. A row that is not met, or
 whose bench is not built yet, stands in signoff/pending.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Run |
+|---|---|---|---|---|
+| decision_time | at most 1.5 ns | 0.960 ns | ss | comparator_delay at tt, ss, ss_hot, ff |
+| offset_sigma | at most 6 mV | 4.51 mV | tt, 30 samples | comparator_offset --samples 30 |
+| noise (stretch, .noise estimate) | at most 0.5 mV rms | 0.462 mV rms | ff | comparator_noise at tt, ss, ss_hot, ff |
+| sampler_sfdr | at least 68 dB | 83.3 dB | ss_hot | sampler_sfdr at tt, ss, ss_hot, ff |
+| converter_dc_tt | at most 3 LSB | 0.531 LSB | tt | converter at tt |
+| converter_dc | at most 3 LSB | 0.531 LSB | tt | converter at tt, ss, ss_hot, ff |
+| power | at most 120 uW | 55.0 uW | tt | converter at tt |
+| sndr | at least 56 dB | not built | | the model is not written |
+| model_agreement | at most 1 LSB | not built | | the model is not written |
+| dnl (stretch) | at most 0.5 LSB | not built | | the model is not written |
+| logic rows | | not built | | logic bench, reset test and flow not written |
+| device_voltage (own) | at most 1.95 V | **2.041 V, not met** | ff | sampler_sfdr at tt, ss, ss_hot, ff |
+| dac_settling (own) | at most 0.59 mV | 0.056 mV | ff | dac_settling at tt, ss, ss_hot, ff |
+| top_plate_cm (own) | at most 10 mV | 4.15 mV | ff | converter at tt, ss, ss_hot, ff |
+| sr_latch_hold (own) | 0 errors | 0 | every corner | comparator_delay at tt, ss, ss_hot, ff |
+| latch_reset_level (own) | at most 150 mV | 56 mV | ff | comparator_delay at tt, ss, ss_hot, ff |
+
+Each run is `signoff sim signoff/snecta.toml BENCH --corner CORNER`, made
+on 2026-12-25 on the tree of this README. device_voltage is met at tt
+(1.940 V), ss (1.875 V) and ss_hot (1.869 V). At ff the sampler's turn-off
+pulls a boost capacitor's bottom plate below ground, as doc/design_notes.rst
+describes, and the row stays open.
 
 The converter's eight codes at tt are given below, from
 `make converter CORNER=tt` (which runs `signoff sim signoff/snecta.toml
 converter --corner tt`) on 2026-12-25.
 
-CODES_TABLE
+| Input | Differential input (mV) | Code |
+|---|---|---|
+| 1 | +11.719 | 517 |
+| 2 | -11.719 | 506 |
+| 3 | +605.419 | 773 |
+| 4 | -605.419 | 250 |
+| 5 | +581.981 | 762 |
+| 6 | -581.981 | 261 |
+| 7 | +1050.000 | 964 |
+| 8 | -1050.000 | 59 |
+
+The pairs lie 5 LSB either side of the first two decisions' transitions (0 V
+and the 593.7 mV step of the largest capacitor). After offset and gain are
+removed the worst code is 0.531 LSB from ideal.
 
 ## 4 Set-up
 
