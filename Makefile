@@ -2,18 +2,29 @@
 # Makefile : build, tests and benches of Snecta
 # ==============================================================================
 
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/snecta.toml
 CORNER  ?= tt
 
-.PHONY: all rtl cdac test converter bench reltol signoff pending clean
+# The benches' post scripts run as python3 and need numpy from the venv.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: rtl cdac
+.PHONY: all venv rtl cdac test converter bench reltol signoff pending clean
+
+all: venv rtl cdac
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
 
 rtl: build/rtl/sar_cosim.vvp
 
@@ -35,7 +46,7 @@ build/analog/cdac.spice: analog/cdac_gen.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
-converter: rtl
+converter: all
 	$(SIGNOFF) sim $(CONFIG) converter --corner $(CORNER)
 	@cat build/signoff/snecta.sim.converter/spec/converter/$(CORNER)/post.log
 
