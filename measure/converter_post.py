@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.dcfit import fit_error_lsb  # noqa: E402
-from measure.waveform import MeasureError, column, crossings, read_table, value_at  # noqa: E402
+from measure.waveform import MeasureError, run_post, column, crossings, read_table, value_at  # noqa: E402
 
 CONVERSIONS = 8
 CYCLES = 14
@@ -81,8 +81,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"converter_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "converter_post")

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.devices import mosfets, worst_terminal_voltage  # noqa: E402
 from measure.spectrum import analyse  # noqa: E402
-from measure.waveform import MeasureError, column, crossings, read_table, value_at  # noqa: E402
+from measure.waveform import MeasureError, run_post, column, crossings, read_table, value_at  # noqa: E402
 
 SAMPLES = 64
 HOLD_DELAY = 10e-9  # after sample falls, where the first decision is taken
@@ -58,8 +58,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except (MeasureError, KeyError, OSError) as error:
-        print(f"sampler_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "sampler_post")

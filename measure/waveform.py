@@ -2,6 +2,8 @@
 # waveform.py : ngspice wrdata tables and edge times
 # =============================================================================
 
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -62,3 +64,12 @@ def value_at(time, value, instants):
     if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
         raise MeasureError("an instant lies outside the record")
     return np.interp(instants, time, value)
+
+
+def run_post(main, name):
+    """Run a post script's main on the run folder; a failed measurement exits 1."""
+    try:
+        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
