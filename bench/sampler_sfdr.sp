@@ -60,19 +60,20 @@ xcore vinp vinn vref vrefmid sample held
 *
 * Sampler devices (analog/sampler.spice, instance xcore.xsampler) and the
 * inner nodes written for them:
-*   clock    xck*, xdl*, xhd*        phib phi dly phid hold hmid
+*   clock    xck*, xdl*, xhd*, xnr*  phib phi dly phid hold off offm
 *   switch   xswp xswn               gatep gaten
-*   boost    xchp xbop xinp xgrp     bootp basep pgp, and the same on n
-*            xpgp xpdp xpup
+*   boost    xchp xbop xinp xgrp     bootp basep pgp qp pdp pup, and the same on n
+*            xpgp xpqp xpdp xpep
+*            xpup xpwp xpfp
 *   turn-off xofp1 xofp2 xmdp        midp, and the same on n
 
 .options reltol=1e-5
 .tran 0.5n {stop} {window}
 
 .save v(vdd) v(sample) v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) i(vsup)
-.save v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.hmid)
-.save v(xcore.xsampler.gatep) v(xcore.xsampler.bootp) v(xcore.xsampler.basep) v(xcore.xsampler.pgp) v(xcore.xsampler.midp)
-.save v(xcore.xsampler.gaten) v(xcore.xsampler.bootn) v(xcore.xsampler.basen) v(xcore.xsampler.pgn) v(xcore.xsampler.midn)
+.save v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.off) v(xcore.xsampler.offm)
+.save v(xcore.xsampler.gatep) v(xcore.xsampler.bootp) v(xcore.xsampler.basep) v(xcore.xsampler.pgp) v(xcore.xsampler.midp) v(xcore.xsampler.qp) v(xcore.xsampler.pdp) v(xcore.xsampler.pup)
+.save v(xcore.xsampler.gaten) v(xcore.xsampler.bootn) v(xcore.xsampler.basen) v(xcore.xsampler.pgn) v(xcore.xsampler.midn) v(xcore.xsampler.qn) v(xcore.xsampler.pdn) v(xcore.xsampler.pun)
 
 .control
 set num_threads=1
@@ -84,7 +85,7 @@ wrdata held.txt v(sample) v(xcore.topp) v(xcore.topn) v(vinp) v(vinn)
 meas tran supply_a avg i(vsup) from=450n to=13.25u
 let power_uw = -supply_a * v(vdd)[0] * 1e6
 print power_uw
-wrdata nodes.txt v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(sample) v(vdd) v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.hmid) v(xcore.xsampler.gatep) v(xcore.xsampler.bootp) v(xcore.xsampler.basep) v(xcore.xsampler.pgp) v(xcore.xsampler.midp) v(xcore.xsampler.gaten) v(xcore.xsampler.bootn) v(xcore.xsampler.basen) v(xcore.xsampler.pgn) v(xcore.xsampler.midn)
+wrdata nodes.txt v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(sample) v(vdd) v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.off) v(xcore.xsampler.offm) v(xcore.xsampler.gatep) v(xcore.xsampler.bootp) v(xcore.xsampler.basep) v(xcore.xsampler.pgp) v(xcore.xsampler.midp) v(xcore.xsampler.qp) v(xcore.xsampler.pdp) v(xcore.xsampler.pup) v(xcore.xsampler.gaten) v(xcore.xsampler.bootn) v(xcore.xsampler.basen) v(xcore.xsampler.pgn) v(xcore.xsampler.midn) v(xcore.xsampler.qn) v(xcore.xsampler.pdn) v(xcore.xsampler.pun)
 .endc
 
 .end

@@ -33,18 +33,35 @@ and its fix, so that the same slip is not made twice.
 2.1 Charge injection of a wide switch
    A 40 um switch, sized for on-resistance alone, injected a signal-dependent
    charge on the top plates that cost more SFDR than its low resistance won.
-   The switch is 10 um, which still gives a tracking time constant of
-   1.23 ns at ss_hot against the 1.5 ns budget.
+   The switch is 10 um. A fit of the tracking lag of that first cut gave a
+   time constant of 1.23 ns at ss_hot against the 1.5 ns budget. No bench
+   prints it yet, and the turn-off change of 2.2 lowers the boost by 20 to
+   25 mV, which a second fit put at 2 % more.
 
 2.2 Device voltage at the hold instant
-   At ff (1.9 V, 105 C) device_v reads 2.04 V across xpup and xpun (Vds)
-   just after sample falls. The boost PMOS is still on while the gate is
-   discharged, so the gate drags the boosted node below vdd against the
-   recharge PMOS, and the boost capacitor pulls its bottom plate and the
-   boost PMOS gate to -0.13 V before the grounding switch is on. The row
-   device_voltage stays open at ff with this figure (run:
-   ``signoff sim signoff/snecta.toml sampler_sfdr --corner ff``). One earlier
-   variant gave 1.971 V at ff and 1.992 V at ss and was not kept.
+   At ff (1.9 V, 105 C) device_v read 2.04 V across xpup and xpun (Vds) just
+   after sample fell. The boost PMOS stayed on while the turn-off stack pulled
+   the gate below vdd, so the gate discharge dragged the boosted node below
+   vdd against the recharge PMOS. The boost capacitor then coupled its bottom
+   plate, and the boost PMOS gate with it, about 0.13 V below ground before
+   the grounding switch was on.
+
+   The fix changes the order of turn-off. An lvt NMOS follower on phib lifts
+   the boost PMOS gate to about vdd - Vtn first, so the boost PMOS opens once
+   the boosted node has come down to about vdd and the recharge PMOS clamps
+   it there. The gate pull-down runs on nor(sample, phi), so it starts only
+   after that lift, and the bottom plates are grounded last, after phid, so
+   a bottom plate never leads its gate. The nodes that the new edges kick
+   carry MIM loads, and the grounding switches are 6 um.
+
+   Of about fifteen variants run on a shortened deck, those that coupled the
+   bottom plate below ground through another path, or grounded it ahead of
+   its gate, failed at ff or ss between 1.95 and 2.37 V. The kept netlist
+   gives device_v of 1.847, 1.928, 1.871 and 1.941 V at tt, ss, ss_hot and
+   ff (sampler_sfdr, 2026-12-25), so the margin is 9 mV at ff and 22 mV at
+   ss. The cost is a later switch-off, 0.36 ns after sample falls at ff and
+   0.74 ns at ss against 0.14 and 0.27 ns, and about 2 uW more on vdd, mostly
+   in the new MIM loads.
 
 3 Conversion logic under d_cosim
 --------------------------------

@@ -36,7 +36,7 @@ each. Status gives the state of the cover in this tree, from the runs of
        and bitn is the complement of bitp while set is high.
      - converter at every corner, inputs of both signs, row top_plate_cm
        (10 mV after D9)
-     - met at all four corners, worst 4.15 mV at ff
+     - met at all four corners, worst 3.97 mV at ff
    * - R2
      - A tracking time constant of 6 ns was set by settling alone. The
        input-dependent on-resistance of a small switch gives 57 to 68 dB
@@ -44,7 +44,7 @@ each. Status gives the state of the cover in this tree, from the runs of
      - high
      - Tracking tau, source included, at most 1.5 ns at ss_hot.
      - sampler_sfdr at every corner
-     - SFDR met at all four corners, worst 83.3 dB at ss_hot
+     - SFDR met at all four corners, worst 83.4 dB at ss_hot
    * - R3
      - The slow corner was cold only. Hot, the switch resistance rises 30 %
        at the top of the swing against 7 % at the bottom, taking SFDR from
@@ -81,7 +81,7 @@ each. Status gives the state of the cover in this tree, from the runs of
        crossing. Gate to bulk of a conducting bootstrapped switch is exempt.
      - sampler_sfdr device_v (row device_voltage, 1.95 V) at every corner and
        at the ff, -20 C, 1.9 V crossing; test_devices
-     - open at ff, 2.04 V (xpup and xpun Vds), on signoff/pending; crossing not run
+     - met at all four corners, worst 1.941 V at ff; the ff, -20 C, 1.9 V crossing not run
    * - R7
      - With no reset state, sample stayed high in reset, the bootstrap
        capacitors never charged and the first code was stale yet valid.

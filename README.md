@@ -65,25 +65,23 @@ whose bench is not built yet, stands in signoff/pending.
 | decision_time | at most 1.5 ns | 0.960 ns | ss | comparator_delay at tt, ss, ss_hot, ff |
 | offset_sigma | at most 6 mV | 4.51 mV | tt, 30 samples | comparator_offset --samples 30 |
 | noise (stretch, .noise estimate) | at most 0.5 mV rms | 0.462 mV rms | ff | comparator_noise at tt, ss, ss_hot, ff |
-| sampler_sfdr | at least 68 dB | 83.3 dB | ss_hot | sampler_sfdr at tt, ss, ss_hot, ff |
+| sampler_sfdr | at least 68 dB | 83.4 dB | ss_hot | sampler_sfdr at tt, ss, ss_hot, ff |
 | converter_dc_tt | at most 3 LSB | 0.531 LSB | tt | converter at tt |
 | converter_dc | at most 3 LSB | 0.531 LSB | tt | converter at tt, ss, ss_hot, ff |
-| power | at most 120 uW | 55.0 uW | tt | converter at tt |
+| power | at most 120 uW | 56.8 uW | tt | converter at tt |
 | sndr | at least 56 dB | not built | | the model is not written |
 | model_agreement | at most 1 LSB | not built | | the model is not written |
 | dnl (stretch) | at most 0.5 LSB | not built | | the model is not written |
 | logic rows | | not built | | logic bench, reset test and flow not written |
-| device_voltage (own) | at most 1.95 V | **2.041 V, not met** | ff | sampler_sfdr at tt, ss, ss_hot, ff |
+| device_voltage (own) | at most 1.95 V | 1.941 V | ff | sampler_sfdr at tt, ss, ss_hot, ff |
 | dac_settling (own) | at most 0.59 mV | 0.056 mV | ff | dac_settling at tt, ss, ss_hot, ff |
-| top_plate_cm (own) | at most 10 mV | 4.15 mV | ff | converter at tt, ss, ss_hot, ff |
+| top_plate_cm (own) | at most 10 mV | 3.97 mV | ff | converter at tt, ss, ss_hot, ff |
 | sr_latch_hold (own) | 0 errors | 0 | every corner | comparator_delay at tt, ss, ss_hot, ff |
 | latch_reset_level (own) | at most 150 mV | 56 mV | ff | comparator_delay at tt, ss, ss_hot, ff |
 
 Each run is `signoff sim signoff/snecta.toml BENCH --corner CORNER`, made
-on 2026-12-25 on the tree of this README. device_voltage is met at tt
-(1.940 V), ss (1.875 V) and ss_hot (1.869 V). At ff the sampler's turn-off
-pulls a boost capacitor's bottom plate below ground, as doc/design_notes.rst
-describes, and the row stays open.
+on 2026-12-25 on the tree of this README. device_voltage holds with little
+margin: 1.941 V at ff and 1.928 V at ss against 1.95 V.
 
 The converter's eight codes at tt are given below, from
 `make converter CORNER=tt` (which runs `signoff sim signoff/snecta.toml
