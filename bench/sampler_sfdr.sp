@@ -55,7 +55,7 @@ xcore vinp vinn vref vrefmid sample held
 * Run
 * ------------------------------------------------------------------------------
 * A 68 dB spur is 0.24 mV, below what the default reltol resolves. At tt,
-* reltol=1e-6 gave 87.29 dB and 1.9395 V against 87.30 dB and 1.9396 V here
+* reltol=1e-6 gave 88.42 dB and 1.8475 V against 88.37 dB and 1.8471 V here
 * (make reltol).
 *
 * Sampler devices (analog/sampler.spice, instance xcore.xsampler) and the

@@ -100,6 +100,8 @@ and its fix, so that the same slip is not made twice.
 
 5.1 Sampler deck reltol
    A 68 dB spur on a 1.2 V peak is 0.24 mV, finer than the default reltol
-   resolves, so the sampler deck sets reltol=1e-5. Run once at tt against
-   reltol=1e-6 (``make reltol``, 2026-12-25), it gave 87.30 dB and 1.9396 V
-   against 87.29 dB and 1.9395 V. The tighter run took 3 minutes against 2.
+   resolves, so the sampler deck sets reltol=1e-5. Run at tt against
+   reltol=1e-6 (``make reltol``, 2026-12-25), the sampler of 2.2 gave
+   88.37 dB and 1.8471 V against 88.42 dB and 1.8475 V. The first cut gave
+   87.30 dB and 1.9396 V against 87.29 dB and 1.9395 V. The tighter run takes
+   3 minutes against 2.

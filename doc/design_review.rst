@@ -116,7 +116,7 @@ each. Status gives the state of the cover in this tree, from the runs of
      - The sampler deck sets its own reltol, checked once against a run ten
        times tighter. The model takes distortion from a 32-point run.
      - make reltol, recorded in doc/design_notes.rst
-     - done at tt, 87.30 against 87.29 dB
+     - done at tt, 88.37 against 88.42 dB
 
 2 Second review of the plan
 ---------------------------
