@@ -153,6 +153,7 @@ let qmin2   = (v(q) + v(qb) - abs(v(q) - v(qb)))/2
 
 let delay    = vector(20)
 let bad      = 0
+let missed   = 0
 let wrong    = 0
 let holderr  = 0
 let level    = 0
@@ -199,19 +200,24 @@ while k le 20
   end
 
   * decision time, first of q and qb to cross vdd/2, within the high phase
+  * A crossing that is missing or comes after the falling edge is no
+  * decision, and so is a wrong one: each counts as the whole high phase.
   let tq = -1
   meas tran tq when v(q)=$&vh td=$&tr cross=1
   let tqb = -1
   meas tran tqb when v(qb)=$&vh td=$&tr cross=1
-  if tq lt tr or tqb lt tr
-    let bad = bad + 1
+  if tq le tr or tq gt tf
+    let tq = tf
+  end
+  if tqb le tr or tqb gt tf
+    let tqb = tf
   end
   let delay[k-1] = tq - tr
   if tqb lt tq
     let delay[k-1] = tqb - tr
   end
-  if delay[k-1] gt tf - tr or delay[k-1] le 0
-    let bad = bad + 1
+  if delay[k-1] ge tf - tr
+    let missed = missed + 1
   end
 
   * decision held at the falling edge
@@ -219,6 +225,7 @@ while k le 20
   meas tran qend find v(q) at=$&tf
   if (qend gt vh) ne (signs[k-1] gt 0)
     let wrong = wrong + 1
+    let delay[k-1] = tf - tr
   end
 
   let tbegin = tf
@@ -257,10 +264,11 @@ end
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-* A missed or wrong decision leaves decision_ns unprinted, so the row fails.
+* A clock edge or supply charge that cannot be found leaves every figure
+* unprinted, so the rows fail.
 
-if bad gt 0 or wrong gt 0
-  echo error: $&bad missed and $&wrong wrong decisions
+if bad gt 0
+  echo error: $&bad clock edges or charge measures not found
 else
   let decision_ns = 1e9*vecmax(delay[0,12])
   print decision_ns
@@ -277,9 +285,11 @@ else
   let energy_pj = -1e12*charge*vsupply/10
   print energy_pj
 end
-let hold_errors    = holderr
-let reset_level_mv = 1e3*level
-print hold_errors reset_level_mv
+let hold_errors      = holderr
+let reset_level_mv   = 1e3*level
+let missed_decisions = missed
+let wrong_decisions  = wrong
+print hold_errors reset_level_mv missed_decisions wrong_decisions
 .endc
 
 .end
