@@ -95,10 +95,20 @@ and its fix, so that the same slip is not made twice.
    took a minute. The print step is 100 ps, and the edges still get their
    own small steps. The eight conversions take about 2 minutes at tt.
 
-5 Simulator tolerance
+5 Comparator delay bench
+------------------------
+
+5.1 A broken latch gave no figure
+   With the shorting switch gated by the wrong phase, the latch never
+   regenerated and the bench printed no decision_ns at all, so the row read
+   as a run that could not be judged rather than as a miss. A decision that
+   is missing, late or wrong now counts as the whole high phase (7.1 ns), and
+   the bench prints the counts of missed and wrong decisions beside it.
+
+6 Simulator tolerance
 ---------------------
 
-5.1 Sampler deck reltol
+6.1 Sampler deck reltol
    A 68 dB spur on a 1.2 V peak is 0.24 mV, finer than the default reltol
    resolves, so the sampler deck sets reltol=1e-5. Run at tt against
    reltol=1e-6 (``make reltol``, 2026-12-25), the sampler of 2.2 gave
