@@ -104,6 +104,8 @@ and its fix, so that the same slip is not made twice.
    as a run that could not be judged rather than as a miss. A decision that
    is missing, late or wrong now counts as the whole high phase (7.1 ns), and
    the bench prints the counts of missed and wrong decisions beside it.
+   Those counts cover all twenty decisions, 1 to 200 mV, and each has its
+   own row at zero, so a bad decision off the 1 mV set still fails.
 
 6 Simulator tolerance
 ---------------------

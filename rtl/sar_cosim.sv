@@ -1,5 +1,5 @@
 // =============================================================================
-// sar_cosim.sv : sar_logic behind one input and one output vector
+// sar_cosim.sv : sar_logic behind vector ports for d_cosim
 // =============================================================================
 // ngspice's d_cosim lists each vector's bits from the highest index down.
 // Its Icarus bridge passes at most 32 bits a port: a 33-bit output port was

@@ -78,6 +78,7 @@ whose bench is not built yet, stands in signoff/pending.
 | top_plate_cm (own) | at most 10 mV | 3.97 mV | ff | converter at tt, ss, ss_hot, ff |
 | sr_latch_hold (own) | 0 errors | 0 | every corner | comparator_delay at tt, ss, ss_hot, ff |
 | latch_reset_level (own) | at most 150 mV | 56 mV | ff | comparator_delay at tt, ss, ss_hot, ff |
+| comparator_missed, comparator_wrong (own) | 0 decisions | 0 | every corner | CI run of `.ci/run`, 2026-12-25 |
 
 Each run is `signoff sim signoff/snecta.toml BENCH --corner CORNER`, made
 on 2026-12-25 on the tree of this README. device_voltage holds with little
