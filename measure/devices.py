@@ -9,16 +9,19 @@ import numpy as np
 from .waveform import MeasureError
 
 PAIRS = (("g", "s"), ("g", "d"), ("d", "s"))
+MOSFET = re.compile(r"sky130_fd_pr__[np]fet_")
+
+# ngspice ends a line at ';' and at a '$' that follows a space.
+INLINE_COMMENT = re.compile(r";|\s\$|^\$")
 
 
 def subckt_lines(text, cell):
     """Body lines of .subckt cell, continuation lines joined, comments dropped."""
     joined = []
     for line in text.splitlines():
-        stripped = line.strip()
+        stripped = INLINE_COMMENT.split(line.strip())[0].rstrip()
         if not stripped or stripped.startswith("*"):
             continue
-        stripped = stripped.split(";")[0].rstrip()
         if stripped.startswith("+") and joined:
             joined[-1] += " " + stripped[1:]
         else:
@@ -44,11 +47,11 @@ def mosfets(text, cell):
     found = []
     for line in body:
         words = [word for word in line.split() if "=" not in word]
-        if words[0][0].lower() != "x" or len(words) != 6:
+        named = [word for word in words if MOSFET.match(word)]
+        if not named:
             continue
-        model = words[5]
-        if not re.match(r"sky130_fd_pr__[np]fet_", model):
-            continue
+        if words[0][0].lower() != "x" or len(words) != 6 or len(named) != 1:
+            raise MeasureError(f"{cell}: unparsed MOSFET line: {line}")
         found.append((words[0], dict(zip("dgsb", words[1:5]))))
     if not found:
         raise MeasureError(f"{cell} has no MOSFET")

@@ -2,6 +2,8 @@
 # test_devices.py : device voltage scan
 # =============================================================================
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -65,3 +67,31 @@ def test_missing_node_fails():
 def test_missing_cell_fails():
     with pytest.raises(MeasureError):
         mosfets(CELL, "other")
+
+
+DOLLAR_CELL = """
+.subckt pair a b gate vdd vss
+xm1 a   gate mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ upper
+xm2 mid gate b   vss sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lower; a note
+.ends pair
+"""
+
+
+def test_dollar_comments_are_dropped():
+    _, devices = mosfets(DOLLAR_CELL, "pair")
+    assert [name for name, _ in devices] == ["xm1", "xm2"]
+    assert devices[1][1] == {"d": "mid", "g": "gate", "s": "b", "b": "vss"}
+
+
+def test_garbled_mosfet_line_fails():
+    garbled = DOLLAR_CELL.replace("xm2 mid gate b   vss", "xm2 mid gate vss")
+    with pytest.raises(MeasureError):
+        mosfets(garbled, "pair")
+
+
+@pytest.mark.parametrize("cell", ["comparator", "sampler", "dac_driver"])
+def test_every_analog_cell_yields_its_devices(cell):
+    text = (Path(__file__).resolve().parent.parent / "analog" / f"{cell}.spice").read_text()
+    _, devices = mosfets(text, cell)
+    declared = sum(1 for line in text.splitlines() if line.lower().startswith("x") and "fet_" in line)
+    assert len(devices) == declared
