@@ -11,7 +11,7 @@ CORNER  ?= tt
 # The benches' post scripts run as python3 and need numpy from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl cdac test converter bench reltol signoff pending clean
+.PHONY: all venv rtl cdac test converter bench reltol converter_reltol crossings mismatch signoff pending clean
 
 all: venv rtl cdac
 
@@ -62,8 +62,24 @@ reltol: all
 	cp -r build/signoff/snecta.sim.sampler_sfdr/spec/sampler_sfdr/tt $(RELTOL_DIR)
 	sed -i 's/^\.options reltol=1e-5$$/.options reltol=1e-6/' $(RELTOL_DIR)/run.sp
 	grep -q '^\.options reltol=1e-6$$' $(RELTOL_DIR)/run.sp
-	cd $(RELTOL_DIR) && ngspice -b run.sp > run.log
+	cd $(RELTOL_DIR) && SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/snecta.sim.sampler_sfdr/spice ngspice -b run.sp > run.log
 	SIGNOFF_VDD=1.8 SIGNOFF_DIR=$(RELTOL_DIR) $(PYTHON) measure/sampler_post.py
+
+# The converter at tt with reltol=1e-5, beside the deck's default
+converter_reltol: all
+	$(SIGNOFF) sim $(CONFIG) converter --corner tt --out build/converter_default
+	$(SIGNOFF) sim bench/reltol.toml converter --corner tt --out build/converter_reltol
+	@grep -h '^input' build/converter_default/spec/converter/tt/post.log build/converter_reltol/spec/converter/tt/post.log
+
+# ------------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/
+# ------------------------------------------------------------------------------
+
+crossings: all
+	$(PYTHON) bench/crossings.py
+
+mismatch: all
+	$(PYTHON) bench/mismatch.py
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
