@@ -8,12 +8,15 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/snecta.toml
 CORNER  ?= tt
 
+# The layout scripts need the klayout module, which the venv does not hold.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
 # The benches' post scripts run as python3 and need numpy from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl cdac test converter bench reltol signoff pending clean
+.PHONY: all venv rtl cdac layout figures test converter bench reltol signoff pending clean
 
-all: venv rtl cdac
+all: venv rtl cdac layout
 
 # ------------------------------------------------------------------------------
 # Build
@@ -38,6 +41,17 @@ cdac: build/analog/cdac.spice
 build/analog/cdac.spice: analog/cdac_gen.py
 	@mkdir -p $(@D)
 	$(PYTHON) $< $@
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.py
+	@mkdir -p $(@D)
+	$(LAYOUT_PYTHON) $< $@
+
+figures: doc/figures/comparator_layout.png
+
+doc/figures/comparator_layout.png: build/layout/comparator.gds layout/plot.py
+	$(LAYOUT_PYTHON) layout/plot.py $< $@
 
 # ------------------------------------------------------------------------------
 # Tests and benches
@@ -72,4 +86,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/rtl build/analog build/signoff
+	rm -rf build/rtl build/analog build/layout build/signoff
