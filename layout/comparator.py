@@ -52,11 +52,11 @@ xlatn2   nfet      1     0.15  1        outn   outp   tail2  4    +1
 xshare   nfet      2     0.15  1        outp   rst    outn   4    ±2
 xmid1    nfet      2     0.3   1        outp   fp     tail2  4    -3
 xmid2    nfet      2     0.3   1        outn   fn     tail2  4    +3
-xtail2   nfet      4     0.15  1        tail2  clkd   vss    4    ±4
-xkeeps1  nfet      0.42  0.15  1        outp   rst    keep   4    -5
-xkeeps2  nfet      0.42  0.15  1        outn   rst    keep   4    +5
-xsetn1   nfet      0.42  0.15  1        setb   outp   setm   4    -6
-xrstn3   nfet      0.42  0.15  1        rstb   outn   rstn   4    +6
+xkeeps1  nfet      0.42  0.15  1        outp   rst    keep   4    -4
+xkeeps2  nfet      0.42  0.15  1        outn   rst    keep   4    +4
+xsetn1   nfet      0.42  0.15  1        setb   outp   setm   4    -5
+xrstn3   nfet      0.42  0.15  1        rstb   outn   rstn   4    +5
+xtail2   nfet      4     0.15  1        tail2  clkd   vss    4    ±6
 xsetn2   nfet      1.5   0.15  1        setm   clkd   vss    4    -7
 xrstn4   nfet      1.5   0.15  1        rstn   clkd   vss    4    +7
 xqn1     nfet      2     0.15  1        q      setb   qm     4    -8
@@ -84,8 +84,8 @@ MIRROR = {"fp": "fn", "outp": "outn", "setb": "rstb", "setm": "rstn", "q": "qb",
 LEFT = set(MIRROR)
 MIRROR.update({right: left for left, right in list(MIRROR.items())})
 
-# These pairs take the outermost tracks of each channel, so that no other
-# net's stub passes under them.
+# These pairs take the innermost tracks of each row, which keeps their stubs
+# short.
 
 QUIET = [("outp", "outn"), ("fp", "fn")]
 
@@ -369,8 +369,9 @@ def place_x(key, x):
 # than one half, or on a rail, are joined by met3 spines. Everything is
 # mirrored about the axis: a pair of mirrored nets has its spines at -x and
 # +x, any other net has two, and every track span is symmetric. A mirrored
-# pair whose pins lie on both sides is twisted on the axis over two tracks,
-# so that each net has the same length on both.
+# pair whose pins lie on both sides of the axis takes two tracks; a quiet
+# pair is twisted on the axis between them, so that each net has the same
+# neighbours.
 
 level_of, rail_levels, direction = {}, {}, {}
 for index, (kind, name) in enumerate(STACK):
@@ -421,12 +422,11 @@ def twisted(net, row):
 
 
 # met3 blocked on the axis where a pair is twisted: [(x, lowest level, highest level)]
-twists = {row: twist_rows[row] for row in pins_by_row}
-for row, nets in twists.items():
+for row, nets in twist_rows.items():
     near = [x for net, x, _ in pins_by_row[row] if net in nets or MIRROR.get(net) in nets]
     if len(nets) > 1 or near and min(map(abs, near)) < TWIST + 0.05:
         sys.exit(f"comparator.py: row {row} needs the axis clear for the twist of {' and '.join(nets)}")
-spine_places = [(side * TWIST, level_of[row], level_of[row]) for row, nets in twists.items() if nets for side in (-1, 1)]
+spine_places = [(side * TWIST, level_of[row], level_of[row]) for row in twist_rows for side in (-1, 1)]
 spines = {}          # net: [x]
 for net in sorted(levels, key=lambda net: (-len(levels[net] | levels[MIRROR.get(net, net)]), net)):
     partner = MIRROR.get(net)
@@ -458,8 +458,7 @@ for row, pins in pins_by_row.items():
         partner = MIRROR.get(net)
         if partner and partner in present and net > partner:
             continue
-        reach = max(abs(x) for x in xs(net, row) + spines.get(net, []) + (xs(partner, row) if partner in present else []))
-        reach += VIA_END
+        half = VIA_END + max(map(abs, xs(net, row) + spines.get(net, []) + (xs(partner, row) if partner in present else [])))
         if partner in present and twisted(net, row):
             first = first_in[row, net]
             here = xs(first, row) + spines.get(first, [])
@@ -468,12 +467,12 @@ for row, pins in pins_by_row.items():
             unit = [(name, offset, -extent, extent) for name in (first, MIRROR[first])
                     for offset, extent in ((0, inner), (1, outer))]
         elif partner in present and crossing(net, row):
-            unit = [(name, offset, -reach, reach) for offset, name in enumerate((net, partner))]
+            unit = [(name, offset, -half, half) for offset, name in enumerate((net, partner))]
         elif partner in present:
             spans = [xs(name, row) + spines.get(name, []) for name in (net, partner)]
             unit = [(name, 0, min(span) - VIA_END, max(span) + VIA_END) for name, span in zip((net, partner), spans)]
         else:
-            unit = [(net, 0, -reach, reach)]
+            unit = [(net, 0, -half, half)]
         (quiet if net in rank else units).append(unit)
 
     # the quiet pairs innermost, then first fit, widest first; the track
