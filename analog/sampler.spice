@@ -11,10 +11,11 @@
 * fF/um. Miller kicks then stay near 30 mV, which the 1.95 V limit needs at
 * 1.9 V. The 35 fF on sample does the same for the kit buffer that drives it.
 * At turn-off the boost PMOS gates are lifted first (phib), the switch gates
-* are pulled down only after phi has fallen (off), and the bottoms are
-* grounded last (hold, after phid). At turn-on off falls with sample, so the
-* gates are free before phi closes the boost PMOS, and hold falls only after
-* phid, so a bottom never floats while its boost PMOS is sourcing.
+* are pulled down only after phi has fallen (off), the bottoms are grounded
+* after phid (hold), and the boost PMOS gates are taken to vdd last (holdb).
+* At turn-on off falls with sample, so the gates are free before phi closes
+* the boost PMOS, and hold falls only after phid, so a bottom never floats
+* while its boost PMOS is sourcing.
 
 xckn1  phib   sample vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; drives the pg followers and xpq
 xckp1  phib   sample vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; 2x for equal edges
@@ -26,6 +27,8 @@ xdln2  phid   dly    vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=
 xdlp2  phid   dly    vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 2x for equal edges
 xhdn1  hold   phid   vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; holds hold low against the xgr kicks as the bottoms fall
 xhdp2  hold   phid   vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 2x for equal edges
+xhbn1  holdb  hold   vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; holds holdb against the xpw kicks as pg falls
+xhbp2  holdb  hold   vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 2x for equal edges
 xnrn1  off    sample vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; nor(sample, phi) drives the 2 off stacks
 xnrn2  off    phi    vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; parallel pull-down
 xnrp1  offm   sample vdd    vdd    sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   ; series pair, 4x for equal edges
@@ -34,8 +37,9 @@ xldsam sample vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                         
 xldphb phib   vss    sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                                 ; 10 fF Miller load
 xldphi phi    vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                                 ; 35 fF, pg edges kick phi through xpd and xhd
 xlddly dly    vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                                 ; 35 fF, about 100 ps hold delay at tt
-xldphd phid   vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                                 ; 35 fF, pg edges kick phid through xpw
+xldphd phid   vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                                 ; 35 fF, with xlddly sets the hold delay
 xldhld hold   vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                                 ; 35 fF, falling bottoms kick hold through xgr
+xldhlb holdb  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                                 ; 35 fF, pg edges kick holdb through xpw
 xldoff off    vss    sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                                 ; 20 fF Miller load
 
 * ------------------------------------------------------------------------------
@@ -50,11 +54,13 @@ xldoff off    vss    sky130_fd_pr__cap_mim_m3_1 w=3 l=3                         
 * so basep is left just above ground instead of being coupled below it, and
 * xchp clamps bootp at vdd while the gate finishes falling. pgp is cut from
 * basep first (xpep on sample, xpqp on phib), and xpup and xpwp take it to
-* vdd only after phid.
+* vdd only after hold has grounded basep (holdb). Lifted while basep still
+* floats, pgp kicks the boost capacitor up through xbop, and bootp passes
+* vdd + 50 mV against the grounded gate (xchp Vgs) at ff and -20 C.
 
-xswp   topp   gatep  vinp   vss    sky130_fd_pr__nfet_01v8     w=10   l=0.15 ad=2.9    as=2.9    pd=20.58  ps=20.58  ; signal-dependent charge injection against Ron, tau 1.23 ns at ss_hot
+xswp   topp   gatep  vinp   vss    sky130_fd_pr__nfet_01v8     w=14   l=0.15 ad=4.06   as=4.06   pd=28.58  ps=28.58  ; tracking tau 1.35 ns at ss_hot, wider injects more charge
 xinp   basep  gatep  vinp   vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, slows the boost edge so topp keeps up (Vgd)
-xgrp   basep  hold   vss    vss    sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58  ; basep dip under 50 mV while the gate charges at ff
+xgrp   basep  hold   vss    vss    sky130_fd_pr__nfet_01v8     w=8    l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  ; basep dip near 35 mV while the gate charges at ff
 xchp   vdd    gatep  bootp  bootp  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; recharges xcbp in hold, clamps bootp at turn-off
 xbop   gatep  pgp    bootp  bootp  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   ; keeps the gate with bootp as both fall
 xpgp   pgp    gatep  qp     vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; keeps xbop on for inputs above vdd - Vth
@@ -63,7 +69,7 @@ xpdp   pgp    phi    pdp    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=
 xpep   pdp    sample basep  vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpdp, series pair
 xpfp   vdd    phib   pgp    vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; lifts pgp within one phib edge, low Vt for the vdd - Vtn level
 xpup   pup    phi    vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; turns xbop fully off in hold
-xpwp   pgp    phid   pup    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpup, series pair
+xpwp   pgp    holdb  pup    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpup, series pair
 xofp1  gatep  vdd    midp   midp   sky130_fd_pr__nfet_01v8_lvt w=16   l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  ; 4x xofp2, so midp falls slowly
 xofp2  midp   off    vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   ; gate fall in about 100 ps
 xmdp   midp   off    vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; midp at vdd while tracking
@@ -74,9 +80,9 @@ xcbp   bootp  basep  sky130_fd_pr__cap_mim_m3_1 w=13 l=13                       
 * Negative side
 * ------------------------------------------------------------------------------
 
-xswn   topn   gaten  vinn   vss    sky130_fd_pr__nfet_01v8     w=10   l=0.15 ad=2.9    as=2.9    pd=20.58  ps=20.58  ; as xswp
+xswn   topn   gaten  vinn   vss    sky130_fd_pr__nfet_01v8     w=14   l=0.15 ad=4.06   as=4.06   pd=28.58  ps=28.58  ; as xswp
 xinn   basen  gaten  vinn   vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; as xinp
-xgrn   basen  hold   vss    vss    sky130_fd_pr__nfet_01v8     w=6    l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58  ; as xgrp
+xgrn   basen  hold   vss    vss    sky130_fd_pr__nfet_01v8     w=8    l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  ; as xgrp
 xchn   vdd    gaten  bootn  bootn  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xchp
 xbon   gaten  pgn    bootn  bootn  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   ; as xbop
 xpgn   pgn    gaten  qn     vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; as xpgp
@@ -85,7 +91,7 @@ xpdn   pgn    phi    pdn    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=
 xpen   pdn    sample basen  vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpep
 xpfn   vdd    phib   pgn    vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpfp
 xpun   pun    phi    vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpup
-xpwn   pgn    phid   pun    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpwp
+xpwn   pgn    holdb  pun    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpwp
 xofn1  gaten  vdd    midn   midn   sky130_fd_pr__nfet_01v8_lvt w=16   l=0.15 ad=4.64   as=4.64   pd=32.58  ps=32.58  ; as xofp1, own p-well in deep n-well
 xofn2  midn   off    vss    vss    sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58   ; as xofp2
 xmdn   midn   off    vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xmdp

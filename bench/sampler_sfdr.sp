@@ -32,7 +32,8 @@ xbuf   clock   0       0       vlogic  vlogic  sample  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * set low parks every bottom plate at vrefmid through its driver, and
 * cmp_clk low keeps the comparator in reset, as during tracking and hold of a
-* conversion before D9. The references come through 10 ohm.
+* conversion before D9. Each control line is held low by its own kit buffer.
+* The references come through 10 ohm.
 
 .include $ROOT/analog/sar_core.spice
 
@@ -40,12 +41,43 @@ vvref  vref_src  0  {vref}
 vvrefm vrefm_src 0  {vrefmid}
 rref   vref_src  vref     10
 rrefm  vrefm_src vrefmid  10
-vhold  held      0  0
 
-xcore vinp vinn vref vrefmid sample held
-+ held held held held held held held held held
-+ held held held held held held held held held
-+ held held held held held held held held held
+xbcclk   0  0 0 vdd vdd cmp_clk  sky130_fd_sc_hd__buf_2
+
+xbset8   0  0 0 vdd vdd set8     sky130_fd_sc_hd__buf_2
+xbset7   0  0 0 vdd vdd set7     sky130_fd_sc_hd__buf_2
+xbset6   0  0 0 vdd vdd set6     sky130_fd_sc_hd__buf_2
+xbset5   0  0 0 vdd vdd set5     sky130_fd_sc_hd__buf_2
+xbset4   0  0 0 vdd vdd set4     sky130_fd_sc_hd__buf_2
+xbset3   0  0 0 vdd vdd set3     sky130_fd_sc_hd__buf_2
+xbset2   0  0 0 vdd vdd set2     sky130_fd_sc_hd__buf_2
+xbset1   0  0 0 vdd vdd set1     sky130_fd_sc_hd__buf_2
+xbset0   0  0 0 vdd vdd set0     sky130_fd_sc_hd__buf_2
+
+xbbitp8  0  0 0 vdd vdd bitp8    sky130_fd_sc_hd__buf_2
+xbbitp7  0  0 0 vdd vdd bitp7    sky130_fd_sc_hd__buf_2
+xbbitp6  0  0 0 vdd vdd bitp6    sky130_fd_sc_hd__buf_2
+xbbitp5  0  0 0 vdd vdd bitp5    sky130_fd_sc_hd__buf_2
+xbbitp4  0  0 0 vdd vdd bitp4    sky130_fd_sc_hd__buf_2
+xbbitp3  0  0 0 vdd vdd bitp3    sky130_fd_sc_hd__buf_2
+xbbitp2  0  0 0 vdd vdd bitp2    sky130_fd_sc_hd__buf_2
+xbbitp1  0  0 0 vdd vdd bitp1    sky130_fd_sc_hd__buf_2
+xbbitp0  0  0 0 vdd vdd bitp0    sky130_fd_sc_hd__buf_2
+
+xbbitn8  0  0 0 vdd vdd bitn8    sky130_fd_sc_hd__buf_2
+xbbitn7  0  0 0 vdd vdd bitn7    sky130_fd_sc_hd__buf_2
+xbbitn6  0  0 0 vdd vdd bitn6    sky130_fd_sc_hd__buf_2
+xbbitn5  0  0 0 vdd vdd bitn5    sky130_fd_sc_hd__buf_2
+xbbitn4  0  0 0 vdd vdd bitn4    sky130_fd_sc_hd__buf_2
+xbbitn3  0  0 0 vdd vdd bitn3    sky130_fd_sc_hd__buf_2
+xbbitn2  0  0 0 vdd vdd bitn2    sky130_fd_sc_hd__buf_2
+xbbitn1  0  0 0 vdd vdd bitn1    sky130_fd_sc_hd__buf_2
+xbbitn0  0  0 0 vdd vdd bitn0    sky130_fd_sc_hd__buf_2
+
+xcore vinp vinn vref vrefmid sample cmp_clk
++ set8 set7 set6 set5 set4 set3 set2 set1 set0
++ bitp8 bitp7 bitp6 bitp5 bitp4 bitp3 bitp2 bitp1 bitp0
++ bitn8 bitn7 bitn6 bitn5 bitn4 bitn3 bitn2 bitn1 bitn0
 + cmp vdd 0 sar_core
 
 * empty boost capacitors
@@ -55,12 +87,13 @@ xcore vinp vinn vref vrefmid sample held
 * Run
 * ------------------------------------------------------------------------------
 * A 68 dB spur is 0.24 mV, below what the default reltol resolves. At tt,
-* reltol=1e-6 gave 88.42 dB and 1.8475 V against 88.37 dB and 1.8471 V here
-* (make reltol).
+* the run again at reltol=1e-6 (make reltol) gave 89.91 dB and 1.8379 V
+* against 89.87 dB and 1.8360 V here.
 *
 * Sampler devices (analog/sampler.spice, instance xcore.xsampler) and the
 * inner nodes written for them:
-*   clock    xck*, xdl*, xhd*, xnr*  phib phi dly phid hold off offm
+*   clock    xck* xdl* xhd* xhb*     phib phi dly phid hold holdb off offm
+*            xnr*
 *   switch   xswp xswn               gatep gaten
 *   boost    xchp xbop xinp xgrp     bootp basep pgp qp pdp pup, and the same on n
 *            xpgp xpqp xpdp xpep
@@ -71,7 +104,7 @@ xcore vinp vinn vref vrefmid sample held
 .tran 0.5n {stop} {window}
 
 .save v(vdd) v(sample) v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) i(vsup)
-.save v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.off) v(xcore.xsampler.offm)
+.save v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.holdb) v(xcore.xsampler.off) v(xcore.xsampler.offm)
 .save v(xcore.xsampler.gatep) v(xcore.xsampler.bootp) v(xcore.xsampler.basep) v(xcore.xsampler.pgp) v(xcore.xsampler.midp) v(xcore.xsampler.qp) v(xcore.xsampler.pdp) v(xcore.xsampler.pup)
 .save v(xcore.xsampler.gaten) v(xcore.xsampler.bootn) v(xcore.xsampler.basen) v(xcore.xsampler.pgn) v(xcore.xsampler.midn) v(xcore.xsampler.qn) v(xcore.xsampler.pdn) v(xcore.xsampler.pun)
 
@@ -85,7 +118,7 @@ wrdata held.txt v(sample) v(xcore.topp) v(xcore.topn) v(vinp) v(vinn)
 meas tran supply_a avg i(vsup) from=450n to=13.25u
 let power_uw = -supply_a * v(vdd)[0] * 1e6
 print power_uw
-wrdata nodes.txt v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(sample) v(vdd) v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.off) v(xcore.xsampler.offm) v(xcore.xsampler.gatep) v(xcore.xsampler.bootp) v(xcore.xsampler.basep) v(xcore.xsampler.pgp) v(xcore.xsampler.midp) v(xcore.xsampler.qp) v(xcore.xsampler.pdp) v(xcore.xsampler.pup) v(xcore.xsampler.gaten) v(xcore.xsampler.bootn) v(xcore.xsampler.basen) v(xcore.xsampler.pgn) v(xcore.xsampler.midn) v(xcore.xsampler.qn) v(xcore.xsampler.pdn) v(xcore.xsampler.pun)
+wrdata nodes.txt v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(sample) v(vdd) v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.holdb) v(xcore.xsampler.off) v(xcore.xsampler.offm) v(xcore.xsampler.gatep) v(xcore.xsampler.bootp) v(xcore.xsampler.basep) v(xcore.xsampler.pgp) v(xcore.xsampler.midp) v(xcore.xsampler.qp) v(xcore.xsampler.pdp) v(xcore.xsampler.pup) v(xcore.xsampler.gaten) v(xcore.xsampler.bootn) v(xcore.xsampler.basen) v(xcore.xsampler.pgn) v(xcore.xsampler.midn) v(xcore.xsampler.qn) v(xcore.xsampler.pdn) v(xcore.xsampler.pun)
 .endc
 
 .end
