@@ -12,23 +12,36 @@
 * ------------------------------------------------------------------------------
 * At 256 units the loop of the largest step is the driver, the parked vrefmid
 * switches of bits 7 to 0 and the 10 ohm pin, against 128 units in series.
-* At ss (1.7 V, -20 C) that is 200 + 150 + 10 ohm against 1.4 pF, so tau is
-* about 0.5 ns.
+* At ss (1.7 V, -20 C) that is 200 + 50 + 10 ohm against 1.4 pF, so tau is
+* about 0.4 ns.
+*
+* A plate held at ground is dragged below it whenever a later bit pulls its
+* top plate down, by the pull-down resistance times the top plate's slope,
+* and Vgd of that driver's pull-up and pull-down grows by as much. The
+* pull-down is four times the width that settling needs and its gate rises
+* slowly (wgnp), which holds the dip near 30 mV at ff. A plate held at vref
+* is only pushed above vref, which no device minds.
+*
+* At the end of a conversion setb rises slowly through a minimum PMOS. The
+* vrefmid switch of a grounded plate conducts from setb = Vt, well before
+* those of the plates at vref (vrefmid + Vt), so the grounded plates are on
+* their way up before the top plate starts to fall.
 
 .param wmin = 0.42
 .param wpu  = {max(wmin, units*0.25)}   $ pull-up, 13 kohm um at ss with 1.2 V Vgs
-.param wpd  = {max(wmin, units*0.03)}   $ pull-down, 0.74 kohm um at ss, cheap
-.param wmid = {max(wmin, units*0.05)}   $ lvt, 2 kohm um at ss with 0.36 V overdrive
+.param wpd  = {max(wmin, units*0.12)}   $ pull-down, 0.74 kohm um at ss, four times the settling need
+.param wmid = {max(wmin, units*0.15)}   $ lvt, 2 kohm um at ss, part of the tracking loop
 .param wgp  = {max(wmin, units*0.012)}  $ pull-up gate, fanout near 5
-.param wgn  = {max(wmin, units*0.006)}  $ pull-down gate, fanout near 5
-.param wsb  = {max(wmin, units*0.004)}  $ setb feeds the vrefmid switch and the nor
+.param wgnp = {max(wmin, units*0.0015)} $ pull-down gate rise, 1.5 ns at ff for bit 7
+.param wgnn = {max(wmin, units*0.006)}  $ pull-down gate fall, holds ngate as the plate moves
+.param wsb  = {max(wmin, units*0.012)}  $ setb fall, vrefmid switch off before the pull-down is on
 .param wbb  = {max(wmin, units*0.002)}  $ bitb feeds the two gate drivers
 
 * ------------------------------------------------------------------------------
 * Input inverters
 * ------------------------------------------------------------------------------
 
-xsbp   setb   set    vdd      vdd   sky130_fd_pr__pfet_01v8      w={2*wsb}  l=0.15  ad={0.58*wsb}   as={0.58*wsb}   pd={2*(2*wsb+0.29)}  ps={2*(2*wsb+0.29)}  $ 2x for equal edges
+xsbp   setb   set    vdd      vdd   sky130_fd_pr__pfet_01v8      w={wmin}   l=0.15  ad={0.29*wmin}  as={0.29*wmin}  pd={2*(wmin+0.29)}   ps={2*(wmin+0.29)}   $ minimum, slow setb rise
 xsbn   setb   set    vss      vss   sky130_fd_pr__nfet_01v8      w={wsb}    l=0.15  ad={0.29*wsb}   as={0.29*wsb}   pd={2*(wsb+0.29)}    ps={2*(wsb+0.29)}    $ drives the vrefmid switch
 
 xbbp   bitb   bit    vdd      vdd   sky130_fd_pr__pfet_01v8      w={2*wbb}  l=0.15  ad={0.58*wbb}   as={0.58*wbb}   pd={2*(2*wbb+0.29)}  ps={2*(2*wbb+0.29)}  $ 2x for equal edges
@@ -48,10 +61,10 @@ xgpn2  gpm    bitb   vss      vss   sky130_fd_pr__nfet_01v8      w={wgp}    l=0.
 * Pull-down gate, nor(setb, bitb)
 * ------------------------------------------------------------------------------
 
-xgnp1  gnm    setb   vdd      vdd   sky130_fd_pr__pfet_01v8      w={2*wgn}  l=0.15  ad={0.58*wgn}   as={0.58*wgn}   pd={2*(2*wgn+0.29)}  ps={2*(2*wgn+0.29)}  $ series pair, fanout near 5
-xgnp2  ngate  bitb   gnm      vdd   sky130_fd_pr__pfet_01v8      w={2*wgn}  l=0.15  ad={0.58*wgn}   as={0.58*wgn}   pd={2*(2*wgn+0.29)}  ps={2*(2*wgn+0.29)}  $ series pair, fanout near 5
-xgnn1  ngate  setb   vss      vss   sky130_fd_pr__nfet_01v8      w={wmin}   l=0.15  ad={0.29*wmin}  as={0.29*wmin}  pd={2*(wmin+0.29)}   ps={2*(wmin+0.29)}   $ turns the pull-down off, minimum
-xgnn2  ngate  bitb   vss      vss   sky130_fd_pr__nfet_01v8      w={wmin}   l=0.15  ad={0.29*wmin}  as={0.29*wmin}  pd={2*(wmin+0.29)}   ps={2*(wmin+0.29)}   $ turns the pull-down off, minimum
+xgnp1  gnm    setb   vdd      vdd   sky130_fd_pr__pfet_01v8      w={wgnp}   l=0.15  ad={0.29*wgnp}  as={0.29*wgnp}  pd={2*(wgnp+0.29)}   ps={2*(wgnp+0.29)}   $ series pair, slow pull-down turn-on
+xgnp2  ngate  bitb   gnm      vdd   sky130_fd_pr__pfet_01v8      w={wgnp}   l=0.15  ad={0.29*wgnp}  as={0.29*wgnp}  pd={2*(wgnp+0.29)}   ps={2*(wgnp+0.29)}   $ series pair, slow pull-down turn-on
+xgnn1  ngate  setb   vss      vss   sky130_fd_pr__nfet_01v8      w={wgnn}   l=0.15  ad={0.29*wgnn}  as={0.29*wgnn}  pd={2*(wgnn+0.29)}   ps={2*(wgnn+0.29)}   $ turns the pull-down off
+xgnn2  ngate  bitb   vss      vss   sky130_fd_pr__nfet_01v8      w={wgnn}   l=0.15  ad={0.29*wgnn}  as={0.29*wgnn}  pd={2*(wgnn+0.29)}   ps={2*(wgnn+0.29)}   $ turns the pull-down off
 
 * ------------------------------------------------------------------------------
 * Output stage
@@ -62,7 +75,22 @@ xgnn2  ngate  bitb   vss      vss   sky130_fd_pr__nfet_01v8      w={wmin}   l=0.
 * conductance.
 
 xpu    out    pgate  vref     vref  sky130_fd_pr__pfet_01v8      w={wpu}    l=0.15  ad={0.29*wpu}   as={0.29*wpu}   pd={2*(wpu+0.29)}    ps={2*(wpu+0.29)}    $ 200 ohm at ss for bit 8
-xpd    out    ngate  vss      vss   sky130_fd_pr__nfet_01v8      w={wpd}    l=0.15  ad={0.29*wpd}   as={0.29*wpd}   pd={2*(wpd+0.29)}    ps={2*(wpd+0.29)}    $ 100 ohm at ss for bit 8
-xmid   out    setb   vrefmid  vss   sky130_fd_pr__nfet_01v8_lvt  w={wmid}   l=0.15  ad={0.29*wmid}  as={0.29*wmid}  pd={2*(wmid+0.29)}   ps={2*(wmid+0.29)}   $ 150 ohm at ss for bit 8
+xpd    out    ngate  vss      vss   sky130_fd_pr__nfet_01v8      w={wpd}    l=0.15  ad={0.29*wpd}   as={0.29*wpd}   pd={2*(wpd+0.29)}    ps={2*(wpd+0.29)}    $ 25 ohm at ss for bit 8
+xmid   out    setb   vrefmid  vss   sky130_fd_pr__nfet_01v8_lvt  w={wmid}   l=0.15  ad={0.29*wmid}  as={0.29*wmid}  pd={2*(wmid+0.29)}   ps={2*(wmid+0.29)}   $ 50 ohm at ss for bit 8
+
+* ------------------------------------------------------------------------------
+* Node loads
+* ------------------------------------------------------------------------------
+* The kit buffers that drive set and bit overshoot a light input by 85 mV at
+* ff, which puts 1.98 V on the input inverters. Fast input edges kick bitb,
+* and on the small bits ngate, past the rails in the same way. gnm floats
+* once both PMOS above it are off at the end of a conversion, and their
+* channel charge lifts it over vdd.
+
+xldset set    vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4    $ 35 fF, buffer overshoot under 30 mV
+xldbit bit    vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4    $ 35 fF, as xldset
+xldbb  bitb   vss    sky130_fd_pr__cap_mim_m3_1 w=3 l=3    $ 20 fF Miller load
+xldgn  gnm    vss    sky130_fd_pr__cap_mim_m3_1 w=3 l=3    $ 20 fF, absorbs the channel charge
+xldng  ngate  vss    sky130_fd_pr__cap_mim_m3_1 w=2 l=2    $ 10 fF, small bits' Miller load
 
 .ends dac_driver
