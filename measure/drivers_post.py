@@ -1,0 +1,81 @@
+# =============================================================================
+# drivers_post.py : device voltages of every DAC driver
+# =============================================================================
+# Reads the driver_SIDEBIT.txt tables written by bench/dac_drivers.sp in the
+# run folder and prints driver_v.
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.devices import mosfets, worst_terminal_voltage  # noqa: E402
+from measure.waveform import MeasureError, column, crossings, read_table, run_post, value_at  # noqa: E402
+
+SIDES = ("p", "n")
+BITS = tuple(range(8, -1, -1))
+LEVEL_TOLERANCE = 0.05  # V, a bottom plate against the level its driver is set to
+SETTLED = 1e-9  # before the release, where the switched levels are checked
+
+
+def column_name(side, bit):
+    """Column of each dac_driver node of instance xcore.xdrv<side><bit>."""
+    ports = {"set": f"v(set{bit})", "bit": f"v(bit{side}{bit})", "out": f"v(xcore.b{side}{bit})",
+             "vref": "v(vref)", "vrefmid": "v(vrefmid)", "vdd": "v(vdd)", "vss": None}
+
+    def name(node):
+        if node in ports:
+            return ports[node]
+        return f"v(xcore.xdrv{side}{bit}.{node})"
+    return name
+
+
+def release_time(table, vdd):
+    """The one fall of set8, where the conversion ends and every plate is parked."""
+    falls = crossings(column(table, "time"), column(table, "v(set8)"), vdd / 2, -1)
+    if falls.size != 1:
+        raise MeasureError(f"{falls.size} falls of set8, 1 expected")
+    return falls[0]
+
+
+def check_levels(tables, vdd):
+    """Fail unless each plate sat where its bit put it before the release, and at vrefmid after it."""
+    release = release_time(tables[("p", 8)], vdd)
+    for (side, bit), table in sorted(tables.items()):
+        time = column(table, "time")
+        before = release - SETTLED
+        if value_at(time, column(table, f"v(set{bit})"), before)[0] < vdd / 2:
+            raise MeasureError(f"set{bit} is low before the release")
+        high = value_at(time, column(table, f"v(bit{side}{bit})"), before)[0] > vdd / 2
+        target = 0.0 if high else value_at(time, column(table, "v(vref)"), before)[0]
+        checks = ((value_at(time, column(table, f"v(xcore.b{side}{bit})"), before)[0], target, "before"),
+                  (column(table, f"v(xcore.b{side}{bit})")[-1], column(table, "v(vrefmid)")[-1], "after"))
+        for level, expected, when in checks:
+            if abs(level - expected) > LEVEL_TOLERANCE:
+                raise MeasureError(f"b{side}{bit} is at {level:.3f} V {when} the release, not {expected:.3f} V")
+
+
+def worst_driver(tables, devices):
+    """Worst (voltage, where) over every driver table, keyed by (side, bit)."""
+    worst = (-1.0, None)
+    for (side, bit), table in sorted(tables.items()):
+        voltage, where = worst_terminal_voltage(table, devices, column_name(side, bit))
+        if voltage > worst[0]:
+            worst = (voltage, f"xdrv{side}{bit}.{where}")
+    return worst
+
+
+def main(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    _, devices = mosfets((ROOT / "analog" / "dac_driver.spice").read_text(), "dac_driver")
+    tables = {(side, bit): read_table(folder / f"driver_{side}{bit}.txt") for side in SIDES for bit in BITS}
+    check_levels(tables, vdd)
+    worst, where = worst_driver(tables, devices)
+    print(f"worst driver device voltage at {where}")
+    print(f"driver_v = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    run_post(main, "drivers_post")

@@ -1,0 +1,111 @@
+# =============================================================================
+# test_drivers_post.py : DAC driver scan over the forced conversion
+# =============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import drivers_post
+from measure.devices import mosfets
+from measure.waveform import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+VREF = 1.2
+VREFMID = 0.6
+TIME = np.linspace(0, 20e-9, 2001)
+RELEASE = 15e-9
+INNER = ("setb", "bitb", "pgate", "gpm", "ngate", "gnm")
+
+
+def driver_devices():
+    return mosfets((ROOT / "analog" / "dac_driver.spice").read_text(), "dac_driver")[1]
+
+
+def driver_table(side, bit, high, plate=None):
+    """Quiet driver table: set high until the release, bit high or low, plate where it belongs."""
+    on = TIME < RELEASE
+    level = 0.0 if high else VREF
+    table = {"time": TIME,
+             f"v(set{bit})": np.where(on, VDD, 0.0),
+             f"v(bit{side}{bit})": np.where(on & high, VDD, 0.0),
+             f"v(xcore.b{side}{bit})": np.where(on, level, VREFMID) if plate is None else plate,
+             "v(vref)": np.full(TIME.size, VREF), "v(vrefmid)": np.full(TIME.size, VREFMID),
+             "v(vdd)": np.full(TIME.size, VDD)}
+    for node in INNER:
+        table[f"v(xcore.xdrv{side}{bit}.{node})"] = np.zeros(TIME.size)
+    return table
+
+
+def all_tables():
+    return {(side, bit): driver_table(side, bit, (side == "p") == (bit % 2 == 0))
+            for side in drivers_post.SIDES for bit in drivers_post.BITS}
+
+
+def test_columns_of_an_instance():
+    name = drivers_post.column_name("n", 5)
+    assert name("out") == "v(xcore.bn5)"
+    assert name("bit") == "v(bitn5)"
+    assert name("set") == "v(set5)"
+    assert name("ngate") == "v(xcore.xdrvn5.ngate)"
+    assert name("vss") is None
+
+
+def test_levels_of_a_clean_run_pass():
+    drivers_post.check_levels(all_tables(), VDD)
+
+
+def test_plate_left_at_the_wrong_level_fails():
+    tables = all_tables()
+    wrong = np.where(TIME < RELEASE, VREFMID, VREFMID)
+    tables[("n", 7)] = driver_table("n", 7, False, plate=wrong)
+    with pytest.raises(MeasureError):
+        drivers_post.check_levels(tables, VDD)
+
+
+def test_run_without_a_release_fails():
+    tables = all_tables()
+    tables[("p", 8)]["v(set8)"] = np.full(TIME.size, VDD)
+    with pytest.raises(MeasureError):
+        drivers_post.check_levels(tables, VDD)
+
+
+def kicked(tables, side, bit, peak):
+    """A 1 ns kick of ngate to peak in one driver."""
+    ngate = np.where((TIME > 5e-9) & (TIME < 6e-9), peak, 0.0)
+    tables[(side, bit)][f"v(xcore.xdrv{side}{bit}.ngate)"] = ngate
+    return tables
+
+
+def test_fifty_millivolts_over_the_limit_is_caught():
+    tables = kicked(all_tables(), "p", 3, 2.0)
+    worst, where = drivers_post.worst_driver(tables, driver_devices())
+    assert worst == pytest.approx(2.0)
+    assert worst > 1.95
+    assert where.startswith("xdrvp3.")
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    (1.85, 1.90, "xdrvn6."),
+    (1.90, 1.85, "xdrvp6."),
+])
+def test_worst_driver_in_either_order(first, second, expected):
+    tables = kicked(kicked(all_tables(), "p", 6, first), "n", 6, second)
+    worst, where = drivers_post.worst_driver(tables, driver_devices())
+    assert worst == pytest.approx(1.90)
+    assert where.startswith(expected)
+
+
+def test_missing_inner_node_fails():
+    tables = all_tables()
+    del tables[("n", 0)]["v(xcore.xdrvn0.gnm)"]
+    with pytest.raises(MeasureError):
+        drivers_post.worst_driver(tables, driver_devices())
+
+
+def test_missing_table_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(MeasureError):
+        drivers_post.main(tmp_path)
