@@ -16,7 +16,7 @@ RECORD = ROOT / "doc" / "crossings.md"
 WORKERS = 3
 
 COMPARATOR = ["comparator_delay"]
-ANALOG = ["comparator_delay", "sampler_sfdr", "dac_settling"]
+ANALOG = ["comparator_delay", "sampler_tracking", "sampler_sfdr", "dac_settling", "dac_drivers"]
 
 # name, corner, setting, description, benches
 CROSSINGS = [
