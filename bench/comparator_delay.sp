@@ -7,11 +7,13 @@ comparator_delay : decision time, hold and reset level of the comparator
 * Supply and clock
 * ------------------------------------------------------------------------------
 * The clock stays low for 64 ns, the reset between conversions, and then
-* runs 20 decisions with 7 ns resets between them.
+* runs 20 decisions with 7 ns resets between them. A kit buffer drives the
+* clk pin as the logic does in the converter, with its own sharper edges.
 
 vsup    vdd   0     {vdd}
 vgnd    vss   0     0
-vclk    clk   vss   pulse(0 {vdd} 64n 100p 100p {0.5/fclk-100p} {1/fclk})
+vclk    clksrc vss  pulse(0 {vdd} 64n 100p 100p {0.5/fclk-100p} {1/fclk})
+xbclk   clksrc vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Inputs
@@ -121,12 +123,27 @@ cq      q     vss   50f
 cqb     qb    vss   50f
 .ic v(q)=0 v(qb)={vdd}
 
-.save v(clk) v(q) v(qb) v(vdd) v(xdut.outp) v(xdut.outn) i(vsup)
-.tran 20p {64n+20/fclk}
+* A 5 ps step resolves the coupled spikes that the device voltage scan
+* looks for. At 20 ps their peaks read about 15 mV low at ff.
+.tran 5p {64n+20/fclk}
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(clk) v(q) v(qb) v(inp) v(inn) v(vdd) v(vss) i(vsup)
++ v(xdut.clkb) v(xdut.clkd) v(xdut.rst) v(xdut.rstm) v(xdut.fp) v(xdut.fn)
++ v(xdut.tail1) v(xdut.outp) v(xdut.outn) v(xdut.tail2) v(xdut.head)
++ v(xdut.keep) v(xdut.keepn) v(xdut.setb) v(xdut.setm) v(xdut.rstb)
++ v(xdut.rstn) v(xdut.qm) v(xdut.qbm)
 run
+
+* every comparator node, for the device voltage scan
+wrdata nodes.txt v(clk) v(q) v(qb) v(inp) v(inn) v(vdd) v(vss)
++ v(xdut.clkb) v(xdut.clkd) v(xdut.rst) v(xdut.rstm) v(xdut.fp) v(xdut.fn)
++ v(xdut.tail1) v(xdut.outp) v(xdut.outn) v(xdut.tail2) v(xdut.head)
++ v(xdut.keep) v(xdut.keepn) v(xdut.setb) v(xdut.setm) v(xdut.rstb)
++ v(xdut.rstn) v(xdut.qm) v(xdut.qbm)
 
 * ------------------------------------------------------------------------------
 * Expected decisions
@@ -199,26 +216,18 @@ while k le 20
     let holderr = holderr + 1
   end
 
-  * decision time, first of q and qb to cross vdd/2, within the high phase
-  * A crossing that is missing or comes after the falling edge is no
-  * decision, and so is a wrong one: each counts as the whole high phase.
+  * decision time, clk pin to q crossing vdd/2 either way
+  * The logic reads q, which on a 0 decision falls one NAND after qb rises,
+  * so qb is not timed. A crossing that is missing or comes after the
+  * falling edge is no decision, and so is a wrong one: each counts as the
+  * whole high phase.
   let tq = -1
   meas tran tq when v(q)=$&vh td=$&tr cross=1
-  let tqb = -1
-  meas tran tqb when v(qb)=$&vh td=$&tr cross=1
-  if tq le tr or tq gt tf
+  if tq le tr or tq ge tf
     let tq = tf
-  end
-  if tqb le tr or tqb gt tf
-    let tqb = tf
-  end
-  let delay[k-1] = tq - tr
-  if tqb lt tq
-    let delay[k-1] = tqb - tr
-  end
-  if delay[k-1] ge tf - tr
     let missed = missed + 1
   end
+  let delay[k-1] = tq - tr
 
   * decision held at the falling edge
   let qend = -1
