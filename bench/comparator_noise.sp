@@ -6,9 +6,11 @@ comparator_noise : input-referred noise estimate of the comparator first stage
 * has no periodic noise analysis, so the first stage is frozen at the point
 * where the latch starts to regenerate and analysed with .noise. The input
 * pair integrates its noise current on fp and fn for the time Tint from the
-* clock edge to that point, which passes noise up to 1/(2 Tint), so the
-* input-referred noise is integrated from 10 kHz to 1/(2 Tint). Noise of the
-* latch and the SR latch, divided by the first stage's gain, is not included.
+* rise of clkd, which turns the tail on, to that point. The clk pin is not
+* the start, because the clock buffer delay passes before the tail conducts.
+* The window passes noise up to 1/(2 Tint), so the input-referred noise is
+* integrated from 10 kHz to 1/(2 Tint). Noise of the latch and the SR latch,
+* divided by the first stage's gain, is not included.
 
 * KLU breaks .noise
 .options sparse
@@ -50,7 +52,7 @@ lholdn  holdn xdut.fn  1k
 
 .control
 set num_threads=1
-save v(clk) v(xdut.fp) v(xdut.fn) v(xdut.outp) v(xdut.outn) v(vdd)
+save v(clk) v(xdut.clkd) v(xdut.fp) v(xdut.fn) v(xdut.outp) v(xdut.outn) v(vdd)
 tran 2p 7n
 
 * ------------------------------------------------------------------------------
@@ -60,7 +62,7 @@ tran 2p 7n
 
 let vh = v(vdd)[0]/2
 let ton = -1
-meas tran ton when v(clk)=$&vh rise=1
+meas tran ton when v(xdut.clkd)=$&vh rise=1
 let treg = -1
 let dout = abs(v(xdut.outp)-v(xdut.outn))
 meas tran treg when dout=50m td=$&ton cross=1
