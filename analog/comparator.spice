@@ -10,26 +10,37 @@
 * clkd runs both tails and the precharge devices. rst is high only while clk
 * and clkd are both low, so the shorting switch closes after the latch tail
 * has opened and opens again before the tail closes.
+*
+* Every 1.8 V device must stay within 1.95 V, which leaves 50 mV for coupled
+* spikes at 1.9 V. The edges that start a decision are fast. The edges that
+* start the reset are slow, because a weak pull-down on clkd and weak
+* pull-ups on clkb and rst let the tails, fp, fn and the latch settle
+* without being kicked past the rails.
 
-xbuf1n  clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ light load on clk
-xbuf1p  clkb  clk   vdd   vdd   sky130_fd_pr__pfet_01v8      w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94  ps=3.94  $ 2x n for mobility
-xbuf2n  clkd  clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ drives tails and precharge gates
-xbuf2p  clkd  clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=4     l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 2x n for mobility
+xbuf1n  clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8      w=0.65  l=0.15 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ light load on clk, sets the clkb fall
+xbuf1p  clkb  clk   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.25 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ slow clkb rise at reset
+xbuf2n  clkd  clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ slow clkd fall, spares the tails
+xbuf2p  clkd  clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=8     l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ fast clkd rise starts the decision
 
-xrstn1  rst   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ opens the short soon after clk rises
+* The kit buffer that drives clk lifts it about 80 mV over vdd through its
+* own Miller coupling at the start of each fall. About 60 fF on the pin
+* holds that spike under 20 mV and slows the clk edges, which spares clkb.
+xclkcap vss   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=1.75 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ clk load, 7 um2 of gate
+
+xrstn1  rst   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=0.65  l=0.15 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ opens the short soon after clk rises
 xrstn2  rst   clkd  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ second NOR input
-xrstp1  rstm  clk   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4     l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ series pull-up, slow edge is harmless
-xrstp2  rst   clkd  rstm  vdd   sky130_fd_pr__pfet_01v8      w=4     l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ series pull-up
+xrstp1  rstm  clk   vdd   vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ series pull-up, slow rst rise spares head
+xrstp2  rst   clkd  rstm  vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ series pull-up
 
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
 
-xin1    fp    inp   tail1 vss   sky130_fd_pr__nfet_01v8      w=10    l=0.5  ad=2.9    as=2.9    pd=20.58 ps=20.58 $ 5 um2 a side for offset
-xin2    fn    inn   tail1 vss   sky130_fd_pr__nfet_01v8      w=10    l=0.5  ad=2.9    as=2.9    pd=20.58 ps=20.58 $ matches xin1
+xin1    fp    inp   tail1 vss   sky130_fd_pr__nfet_01v8      w=14    l=0.5  ad=4.06   as=4.06   pd=28.58 ps=28.58 $ 7 um2 a side for offset and noise
+xin2    fn    inn   tail1 vss   sky130_fd_pr__nfet_01v8      w=14    l=0.5  ad=4.06   as=4.06   pd=28.58 ps=28.58 $ matches xin1
 xtail1  tail1 clkd  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ small current, long integration for noise
-xpre1   fp    clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ recharges fp within 1 ns
-xpre2   fn    clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ matches xpre1
+xpre1   fp    clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.5   l=0.25 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ recharges fp within 1 ns, slow enough not to lift outp
+xpre2   fn    clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.5   l=0.25 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ matches xpre1
 
 * ------------------------------------------------------------------------------
 * Latch
@@ -43,8 +54,8 @@ xlatn1  outp  outn  tail2 vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0
 xlatn2  outn  outp  tail2 vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ matches xlatn1
 xlatp1  outp  outn  head  vdd   sky130_fd_pr__pfet_01v8      w=3     l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ regeneration gm
 xlatp2  outn  outp  head  vdd   sky130_fd_pr__pfet_01v8      w=3     l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ matches xlatp1
-xtail2  tail2 clkd  vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ latch tail, wide for speed
-xhead   head  rst   vdd   vdd   sky130_fd_pr__pfet_01v8      w=4     l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ header, off in reset
+xtail2  tail2 clkd  vss   vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ latch tail, narrow so clkd does not pull tail2 below vss
+xhead   head  rst   vdd   vdd   sky130_fd_pr__pfet_01v8      w=5     l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 $ header, off in reset, wide for regeneration
 xshare  outp  rst   outn  vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ shared-charge switch, 2 um against reset memory
 
 * Reset level keeper. In reset an NMOS gated by rst and a diode-connected
@@ -63,32 +74,42 @@ xkeeps2 outn  rst   keep  vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0
 * Set and reset gates
 * ------------------------------------------------------------------------------
 * Both gate outputs are held high in reset, so the SR latch never sees the
-* mid-rail outputs. A standard pfet cannot hold a gate threshold above
-* vdd-|Vtp|, which is mid-rail at ss and -20 C, so the pull-ups are lvt. The
-* thresholds are then 1.05, 0.99, 1.05 and 1.12 V at tt, ss, ss_hot and ff,
-* clear of the reset level, and the losing output, which stays below 0.7 V,
-* cannot set or reset the SR latch.
+* mid-rail outputs. The clocked device sits at the drain side of each stack.
+* At the bottom it left setm floating when clkd fell, and the node was
+* pulled 0.26 V below vss under a high setb.
+*
+* A standard pfet cannot hold a gate threshold near mid-rail at ss and
+* -20 C, so the pull-ups are lvt. Their gate charge kicks setb over vdd as
+* outp rises, which keeps them small. The thresholds are 0.91, 0.88, 0.89
+* and 0.94 V at tt, ss, ss_hot and ff, 0.02 to 0.11 V under the reset level,
+* but both latch outputs fall through them within 30 ps of clkd. The losing
+* output then stays at least 0.1 V under the threshold (0.84 V at ff) and
+* its gate output dips by at most 0.12 V, so it cannot set or reset the SR
+* latch.
 
-xsetp1  setb  outp  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ lvt and 2 um raise the threshold
-xsetp2  setb  clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ holds setb high in reset
-xsetn1  setb  outp  setm  vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ narrow, raises the threshold
-xsetn2  setm  clkd  vss   vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ enable, wide so the stack stays fast
-xrstp3  rstb  outn  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2     l=0.35 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xsetp1
-xrstp4  rstb  clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ matches xsetp2
-xrstn3  rstb  outn  rstn  vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ matches xsetn1
-xrstn4  rstn  clkd  vss   vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ matches xsetn2
+xsetp1  setb  outp  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ lvt holds the threshold, small against the setb kick
+xsetp2  setb  clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ holds setb high in reset, slow rise spares q
+xsetn1  setm  outp  vss   vss   sky130_fd_pr__nfet_01v8      w=0.8   l=0.15 ad=0.232  as=0.232  pd=2.18  ps=2.18  $ sets the threshold with xsetp1
+xsetn2  setb  clkd  setm  vss   sky130_fd_pr__nfet_01v8      w=0.65  l=0.15 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ enable, at the drain side
+xrstp3  rstb  outn  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ matches xsetp1
+xrstp4  rstb  clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ matches xsetp2
+xrstn3  rstn  outn  vss   vss   sky130_fd_pr__nfet_01v8      w=0.8   l=0.15 ad=0.232  as=0.232  pd=2.18  ps=2.18  $ matches xsetn1
+xrstn4  rstb  clkd  rstn  vss   sky130_fd_pr__nfet_01v8      w=0.65  l=0.15 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ matches xsetn2
 
 * ------------------------------------------------------------------------------
 * SR latch
 * ------------------------------------------------------------------------------
+* The cross-coupled input sits at the drain side of each pull-down. At the
+* bottom it left qm floating when qb fell, about 0.18 V below vss under a
+* high q. setb is high in every reset, so the bottom device grounds qm then.
 
-xqp1    q     setb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=4     l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ drives the 50 fF cmp net
+xqp1    q     setb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=6     l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ drives the 50 fF cmp net
 xqp2    q     qb    vdd   vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ cross-coupled side
-xqn1    q     setb  qm    vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pull-down, 50 fF
-xqn2    qm    qb    vss   vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pull-down
-xqbp1   qb    rstb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=4     l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ matches xqp1
+xqn1    qm    setb  vss   vss   sky130_fd_pr__nfet_01v8      w=5     l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 $ series pull-down, wide, loads setb against kicks
+xqn2    q     qb    qm    vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pull-down, drain side
+xqbp1   qb    rstb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=6     l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ matches xqp1
 xqbp2   qb    q     vdd   vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ matches xqp2
-xqbn1   qb    rstb  qbm   vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xqn1
-xqbn2   qbm   q     vss   vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xqn2
+xqbn1   qbm   rstb  vss   vss   sky130_fd_pr__nfet_01v8      w=5     l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 $ matches xqn1
+xqbn2   qb    q     qbm   vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xqn2
 
 .ends comparator
