@@ -14,7 +14,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # The benches' post scripts run as python3 and need numpy from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl cdac layout figures test converter bench reltol converter_reltol crossings mismatch signoff pending clean
+.PHONY: all venv rtl cdac layout figures test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
 
 all: venv rtl cdac layout
 
@@ -91,6 +91,10 @@ converter_reltol: all
 
 crossings: all
 	$(PYTHON) bench/crossings.py
+
+# The comparator alone, once it is simulated from its extracted layout
+crossings_comparator: all
+	$(PYTHON) bench/crossings.py --benches comparator_delay --record doc/crossings_comparator.md
 
 mismatch: all
 	$(PYTHON) bench/mismatch.py

@@ -27,16 +27,47 @@ and its fix, so that the same slip is not made twice.
    conductance. The vrefmid switch is an lvt NMOS sized to its driver, which
    holds the loop of the largest step near 0.5 ns at ss.
 
+1.4 Grounded plate dragged below ground
+   When bit 7 switched on the same side after bit 8, the top plate fell
+   150 mV in 0.2 ns and dragged the grounded bp8 to -82 mV at ff, so bit 8's
+   output devices saw 1.98 V between gate and drain. The pull-down is now
+   four times wider and its gate rises slowly through narrow series PMOS, so
+   the worst dip is -24 mV. Settling at ss_hot went from 0.016 to 0.090 mV,
+   well inside 0.59 mV. A long-channel slow gate was tried first, but its
+   channel charge lifted the NOR stack node to 2.44 V.
+
+1.5 Kit buffer overshoot on the driver inputs
+   The sky130_fd_sc_hd__buf_2 cells that drive set and bit overshoot a light
+   input by about 85 mV at ff, which put 1.985 V on the input inverters.
+   Each input carries 35 fF of MIM, because 20 fF still gave 1.946 V at ff
+   and -20 C.
+
+1.6 Floating NOR node at the end of a conversion
+   set and bit fall on the same edge, so both PMOS of the pull-down gate's
+   stack turn off together and their channel charge lifts the node between
+   them above vdd: 2.11 V at ff and 2.24 V at ff and -20 C on the first cut.
+   The three-bit case of the review could not show it because it has no
+   release. The narrow PMOS and 20 fF on that node mend it, and 20 fF on
+   bitb and 10 fF on ngate stop the same kick on the small bits.
+
+1.7 Grounded plates dragged at the release
+   Once the vrefmid switches were three times wider (2.4), the plates at
+   vref returned faster than the grounded ones and pulled a grounded plate to
+   -130 mV at ff. setb now rises through a minimum PMOS, so the vrefmid
+   switch of a grounded plate conducts from setb near Vt, before those of the
+   plates at vref. The pull-down's turn-off NMOS scale with the pull-down,
+   because a minimum one let ngate dip to -36 mV as the plate fell.
+
 2 Sampler
 ---------
 
 2.1 Charge injection of a wide switch
    A 40 um switch, sized for on-resistance alone, injected a signal-dependent
    charge on the top plates that cost more SFDR than its low resistance won.
-   The switch is 10 um. A fit of the tracking lag of that first cut gave a
-   time constant of 1.23 ns at ss_hot against the 1.5 ns budget. No bench
-   prints it yet, and the turn-off change of 2.2 lowers the boost by 20 to
-   25 mV, which a second fit put at 2 % more.
+   The switch was cut to 10 um. A fit of the tracking lag of that first cut
+   gave a time constant of 1.23 ns at ss_hot against the 1.5 ns budget; 2.4
+   gives the figure that a bench now prints, and why the switch went back up
+   to 14 um.
 
 2.2 Device voltage at the hold instant
    At ff (1.9 V, 105 C) device_v read 2.04 V across xpup and xpun (Vds) just
@@ -62,6 +93,24 @@ and its fix, so that the same slip is not made twice.
    ss. The cost is a later switch-off, 0.36 ns after sample falls at ff and
    0.74 ns at ss against 0.14 and 0.27 ns, and about 2 uW more on vdd, mostly
    in the new MIM loads.
+
+2.3 Boost capacitor lifted at turn-off
+   At ff, 1.9 V and -20 C device_v read 1.954 V on xchp and xchn (Vgs) about
+   0.8 ns after each fall of sample. The boost PMOS gates were lifted to vdd
+   on phid while the bottom plates still floated near 0.18 V, so that edge
+   and the edge of hold kicked the boost capacitors up against the grounded
+   switch gates. The gates are now lifted on holdb, the inverse of hold, so
+   only after the bottom plates are grounded. The figure at that crossing
+   went to 1.932 V.
+
+2.4 Tracking time constant
+   The first bench to print it (sampler_tracking) read 1.92 ns at ss_hot
+   against 1.5 ns. The parked vrefmid switches sit in series with the source
+   and the switch, and took about 0.46 ns of it, the switch 0.78 ns and the
+   source 0.57 ns. The vrefmid switches are three times wider and the switch
+   is 14 um, which gives 1.35 ns. The wider switch deepened the basep dip at
+   the rise of sample (1.945 V on xgrp at ff), so the grounding switches are
+   8 um.
 
 3 Conversion logic under d_cosim
 --------------------------------
@@ -107,6 +156,22 @@ and its fix, so that the same slip is not made twice.
    Those counts cover all twenty decisions, 1 to 200 mV, and each has its
    own row at zero, so a bad decision off the 1 mV set still fails.
 
+5.2 Device-voltage spikes under a coarse step
+   At a 20 ps print step the coupled spikes on the comparator read about
+   15 mV low against a 2 ps step. The delay bench runs at 5 ps, which agrees
+   with 2 ps within 2 mV, and takes about 22 s.
+
+5.3 Which output to time
+   The delay bench timed the first of q and qb, but the logic reads q, which
+   falls one NAND after qb rises on a 0 decision. It now times q for both
+   polarities. With the clock also brought through a kit buffer, the netlist
+   of that day read 1.115 ns at ss against 0.960 ns before.
+
+5.4 Noise integration start
+   comparator_noise started its integration window at the clk pin, 87 ps
+   before clkd at ff, so the window was long and the estimate low. It starts
+   at clkd. The netlist of that day then read 0.515 mV at ff.
+
 6 Simulator tolerance
 ---------------------
 
@@ -117,3 +182,60 @@ and its fix, so that the same slip is not made twice.
    88.37 dB and 1.8471 V against 88.42 dB and 1.8475 V. The first cut gave
    87.30 dB and 1.9396 V against 87.29 dB and 1.9395 V. The tighter run takes
    3 minutes against 2.
+
+   The sampler of 2.3 and 2.4 gave 89.87 dB and 1.8360 V at tt against
+   89.91 dB and 1.8379 V at reltol=1e-6, both with signoff's start-up file.
+
+6.2 Hand runs without signoff's start-up file
+   ``make reltol`` ran the copied deck with ngspice's defaults, while signoff
+   runs every deck with its own .spiceinit (ngbehavior=hsa among others), so
+   the two runs of 6.1 before 2.3 did not use the same settings. The target
+   now points SPICE_USERINIT_DIR at signoff's file.
+
+7 Comparator device voltages
+----------------------------
+
+Every 1.8 V device must stay within 1.95 V, which leaves 50 mV for coupled
+spikes at 1.9 V. The first cut, clocked through a kit buffer as in the
+converter, read 2.03, 1.97, 1.93, 2.16 and 2.12 V at tt, ss, ss_hot, ff and
+ff at -20 C.
+
+7.1 Set and reset stacks
+   The clocked NMOS sat at the bottom of each stack, so setm floated when
+   clkd fell while outp was low, and its channel charge pulled setm 0.26 V
+   below vss just as setb went high. That put 2.16 to 2.22 V on xsetn1 and
+   xrstn3. The clocked device now sits at the drain side of both stacks.
+
+7.2 SR latch pull-downs
+   When qb fell while setb was low, qm floated and dropped to -0.18 V under
+   a high q, which put 2.08 V on xqn1 and xqbn1. The device gated by the other
+   output now sits at the drain side. setb is high in every reset, so the
+   bottom device grounds qm there.
+
+7.3 Kit buffer kick on clk
+   A buf_2 that drives only about 15 fF of gates lifts clk 60 to 80 mV above
+   vdd at the start of each fall, through its own Miller coupling. That put
+   1.96 to 1.98 V on xrstn1 and xbuf1n. A 4 by 1.75 um NMOS capacitor on clk
+   (about 60 fF) cuts the spike to 18 mV and costs about 30 ps at ss. Larger
+   clk-gated devices only moved the spike onto rst and clkb.
+
+7.4 Latch at the start of reset
+   The fall of clkd pulled tail2 and the low latch output below vss, while
+   the precharge of fp and fn and the rise of rst lifted the high output and
+   head above vdd, so xmid, xlatn, xlatp and xshare saw 2.0 V. xtail2 is
+   1.5 um and the edges that start the reset are slow (weak xbuf1p, xbuf2n,
+   xrstp1, xrstp2 and precharge devices). The edges that start a decision
+   stay fast.
+
+7.5 Set-gate pull-ups
+   In fast decisions the gate charge of the lvt pull-ups pushed setb about
+   0.1 V above vdd as outp rose. They are 1 um, and the wider SR latch
+   inputs (6 um PMOS, 5 um NMOS) load setb. xsetn1 at 0.8 um recovers the
+   speed. The set-gate thresholds are now 0.91, 0.88, 0.89 and 0.94 V at tt,
+   ss, ss_hot and ff, slightly below the reset level, so they rely on clkd
+   holding the gates high in reset.
+
+7.6 Noise after the bench repair
+   With the integration window starting at clkd (5.4), the faster latch read
+   0.541 mV at ff. Thermal noise of the input pair dominates, so the pair
+   went from 10 to 14 um, which gave 0.458 mV.
