@@ -239,3 +239,11 @@ ff at -20 C.
    With the integration window starting at clkd (5.4), the faster latch read
    0.541 mV at ff. Thermal noise of the input pair dominates, so the pair
    went from 10 to 14 um, which gave 0.458 mV.
+
+6.3 Converter deck reltol
+   The converter deck runs at the default reltol. Run at tt with reltol=1e-5
+   (``make converter_reltol`` on commit 300e5a8, schematic comparator), it
+   gave the same eight codes as the default run (517, 506, 773, 250, 763,
+   260, 965 and 58), the same 0.438 LSB DC error, 4.200 against 4.194 mV of
+   common-mode error and 65.75 against 65.78 uW. The tighter run took
+   10 minutes against 2.5.

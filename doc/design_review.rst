@@ -36,15 +36,16 @@ each. Status gives the state of the cover in this tree, from the runs of
        and bitn is the complement of bitp while set is high.
      - converter at every corner, inputs of both signs, row top_plate_cm
        (10 mV after D9)
-     - met at all four corners, worst 3.97 mV at ff
+     - met at all four corners, worst 5.61 mV at ff
    * - R2
      - A tracking time constant of 6 ns was set by settling alone. The
        input-dependent on-resistance of a small switch gives 57 to 68 dB
        SFDR at ss.
      - high
      - Tracking tau, source included, at most 1.5 ns at ss_hot.
-     - sampler_sfdr at every corner
-     - SFDR met at all four corners, worst 83.4 dB at ss_hot
+     - sampler_sfdr and sampler_tracking at every corner (row tracking_tau,
+       1.5 ns)
+     - met at all four corners, worst 85.2 dB and 1.35 ns at ss_hot
    * - R3
      - The slow corner was cold only. Hot, the switch resistance rises 30 %
        at the top of the swing against 7 % at the bottom, taking SFDR from
@@ -53,7 +54,8 @@ each. Status gives the state of the cover in this tree, from the runs of
      - Fourth corner ss_hot. The other crossings run outside CI as a
        recorded make target.
      - every row at ss_hot; make crossings
-     - ss_hot runs in every bench; make crossings not written, on signoff/pending
+     - ss_hot runs in every bench; every row met at the six crossings of
+       doc/crossings.md
    * - R4
      - Only the switching driver was counted in DAC settling. The 256 parked
        units hold the top plate through their vrefmid switches, giving tau
@@ -64,7 +66,7 @@ each. Status gives the state of the cover in this tree, from the runs of
        pins in series. Each vrefmid switch is matched to its driver at ss.
      - dac_settling at every corner (row dac_settling, 0.59 mV); converter
        inputs either side of ±0.6 V
-     - met at every corner, 0.016 mV at ss_hot; D8 codes correct at every corner
+     - met at every corner, worst 0.10 mV at ss_hot; D8 codes correct at every corner
    * - R5
      - The model carried no top-plate attenuation, so a +1.08 V input read
        461 in the model against 466 on transistors.
@@ -81,7 +83,8 @@ each. Status gives the state of the cover in this tree, from the runs of
        crossing. Gate to bulk of a conducting bootstrapped switch is exempt.
      - sampler_sfdr device_v (row device_voltage, 1.95 V) at every corner and
        at the ff, -20 C, 1.9 V crossing; test_devices
-     - met at all four corners, worst 1.941 V at ff; the ff, -20 C, 1.9 V crossing not run
+     - met at all four corners and at ff, -20 C (row device_voltage_cold),
+       worst 1.933 V at ff
    * - R7
      - With no reset state, sample stayed high in reset, the bootstrap
        capacitors never charged and the first code was stale yet valid.
@@ -116,7 +119,7 @@ each. Status gives the state of the cover in this tree, from the runs of
      - The sampler deck sets its own reltol, checked once against a run ten
        times tighter. The model takes distortion from a 32-point run.
      - make reltol, recorded in doc/design_notes.rst
-     - done at tt, 88.37 against 88.42 dB
+     - done at tt, 89.87 against 89.91 dB for the sampler of this tree
 
 2 Second review of the plan
 ---------------------------
@@ -174,3 +177,81 @@ and S2, and the converter at the four corners for S3.
        and must reproduce the sampler's SFDR.
      - model bench, not built
      - not built; on signoff/pending
+
+3 Review of the first cut
+-------------------------
+
+The first cut was read as a design review, and its blocks were run at ff and
+at the crossings that the corners do not cover. Each case below was shown by
+simulation and is mended in this tree. Status gives the worst figure over
+tt, ss, ss_hot, ff and the ff, 1.9 V, -20 C crossing, from the runs of
+``signoff run signoff/snecta.toml`` and ``signoff run
+signoff/comparator.toml`` made on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 6 26 18 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - Comparator at ff, clocked through a kit buffer: the clocked device at
+       the bottom of the set and reset stacks let their inner node fall
+       0.26 V below vss (2.18 V on xrstn3), and the latch tail and outputs
+       were kicked past the rails (2.0 V on xmid1 and the latch devices).
+       The device scan read only the sampler and found no MOSFET in a
+       netlist commented with ``$``.
+     - high
+     - Clocked devices at the drain side of the set, reset and SR latch
+       stacks, slow reset-start edges, a load on the clk pin, a 1.5 um latch
+       tail. The scan reads ``$`` comments and fails on a line it cannot
+       parse.
+     - comparator_delay device_v at every corner (row
+       comparator_device_voltage, 1.95 V) and at ff, -20 C (row
+       comparator_device_voltage_cold); test_devices, test_comparator_post
+     - COMPARATOR_V1
+   * - V2
+     - DAC drivers at ff: bit 7 switching after bit 8 on one side dragged
+       the grounded bp8 to -77 mV (1.976 V on bit 8's output devices), and
+       the kit buffer's kick put 1.979 V on the bit inverters.
+     - medium
+     - A wider pull-down with a slow gate, MIM loads on the driver inputs
+       and inner nodes, a slow setb rise (design notes 1.4 to 1.7).
+     - dac_drivers, one forced conversion with every driver scanned (rows
+       driver_voltage and driver_voltage_cold, 1.95 V); test_drivers_post
+     - met, worst 1.934 V at ff, -20 C
+   * - V3
+     - Sampler at ff, 1.9 V, -20 C: 1.954 V on xchp and xchn as the boost
+       PMOS gates were lifted while the bottom plates floated.
+     - medium
+     - The boost PMOS gates are lifted on holdb, after the bottom plates are
+       grounded (design notes 2.3).
+     - sampler_sfdr device_v at ff, -20 C (row device_voltage_cold)
+     - met, 1.932 V
+   * - V4
+     - comparator_delay timed the first of q and qb, but the logic reads q,
+       which falls one NAND later on a 0 decision.
+     - medium
+     - q is timed for both polarities.
+     - comparator_delay at every corner (row decision_time)
+     - COMPARATOR_V4
+   * - V5
+     - comparator_noise started its integration window at the clk pin, 87 ps
+       before clkd at ff, so the estimate read low.
+     - low
+     - The window starts at clkd; the input pair went from 10 to 14 um to
+       keep the estimate under 0.5 mV.
+     - comparator_noise at every corner (stretch row noise)
+     - COMPARATOR_V5
+   * - V6
+     - No bench printed the sampler's tracking time constant.
+     - low
+     - sampler_tracking fits the step response at the top of the swing.
+       The vrefmid switches are three times wider and the switch is 14 um.
+     - sampler_tracking at every corner (row tracking_tau, 1.5 ns);
+       test_tracking
+     - met, worst 1.35 ns at ss_hot
