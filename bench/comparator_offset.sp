@@ -69,11 +69,12 @@ if t1 < 0 or t2 < t1 or tf1 < t1 or tf161 < t1
 end
 let period = t2 - t1
 
-let qfirst = -1
+* q may sit a few hundred uV below vss, so the presets lie far below it.
+let qfirst = -1e3
 meas tran qfirst find v(q) at=$&tf1
-let qlast  = -1
+let qlast  = -1e3
 meas tran qlast find v(q) at=$&tf161
-if qfirst < 0 or qlast < 0
+if qfirst < -1 or qlast < -1
   echo error: q not found at the decisions
   quit 1
 end

@@ -172,6 +172,12 @@ and its fix, so that the same slip is not made twice.
    before clkd at ff, so the window was long and the estimate low. It starts
    at clkd. The netlist of that day then read 0.515 mV at ff.
 
+5.5 Offset bench presets
+   comparator_offset preset q's two measures to -1 and took a value below 0
+   as a failed measure. On the extracted comparator q settles about 0.2 mV
+   below vss, so every sample failed with no figure. The presets are now
+   -1000 V and a value below -1 V counts as a failed measure.
+
 6 Simulator tolerance
 ---------------------
 
