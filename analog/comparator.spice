@@ -17,20 +17,20 @@
 * pull-ups on clkb and rst let the tails, fp, fn and the latch settle
 * without being kicked past the rails.
 
-xbuf1n  clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8      w=0.65  l=0.15 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ light load on clk, sets the clkb fall
+xbuf1n  clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8      w=1.3   l=0.15 ad=0.377  as=0.377  pd=3.18  ps=3.18  $ light load on clk, sets the clkb fall
 xbuf1p  clkb  clk   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.25 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ slow clkb rise at reset
-xbuf2n  clkd  clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ slow clkd fall, spares the tails
+xbuf2n  clkd  clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ slow clkd fall, spares the tails
 xbuf2p  clkd  clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=8     l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ fast clkd rise starts the decision
 
 * The kit buffer that drives clk lifts it about 80 mV over vdd through its
 * own Miller coupling at the start of each fall. About 60 fF on the pin
 * holds that spike under 20 mV and slows the clk edges, which spares clkb.
-xclkcap vss   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=1.75 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ clk load, 7 um2 of gate
+xclkcap vss   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=3     l=1.75 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ clk load, 7 um2 of gate
 
-xrstn1  rst   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=0.65  l=0.15 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ opens the short soon after clk rises
+xrstn1  rst   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=1.3   l=0.15 ad=0.377  as=0.377  pd=3.18  ps=3.18  $ opens the short soon after clk rises
 xrstn2  rst   clkd  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ second NOR input
-xrstp1  rstm  clk   vdd   vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ series pull-up, slow rst rise spares head
-xrstp2  rst   clkd  rstm  vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ series pull-up
+xrstp1  rstm  clk   vdd   vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pull-up, slow rst rise spares head
+xrstp2  rst   clkd  rstm  vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pull-up
 
 * ------------------------------------------------------------------------------
 * Input stage

@@ -20,32 +20,25 @@ import klayout.db as db
 
 TABLE = """
 name     type      w     l     fingers  d      g      s      row  slot
-xin1     nfet      10    0.5   8        fp     inp    tail1  1     0
-xin2     nfet      10    0.5   8        fn     inn    tail1  1     0
+xin1     nfet      14    0.5   8        fp     inp    tail1  1     0
+xin2     nfet      14    0.5   8        fn     inn    tail1  1     0
 xtail1   nfet      1     0.15  1        tail1  clkd   vss    1    ±1
-xbuf1n   nfet      0.84  0.15  1        clkb   clk    vss    1    ±2
-xbuf2n   nfet      2     0.15  1        clkd   clkb   vss    1    ±3
-xrstn1   nfet      1     0.15  1        rst    clk    vss    1    ±4
-xrstn2   nfet      1     0.15  1        rst    clkd   vss    1    ±5
+xclkcap  nfet      3     1.75  2        vss    clk    vss    1    -2
 
-xpre1    pfet      1     0.15  1        fp     clkd   vdd    2    -1
-xpre2    pfet      1     0.15  1        fn     clkd   vdd    2    +1
-xbuf1p   pfet      1.68  0.15  1        clkb   clk    vdd    2    ±2
-xbuf2p   pfet      4     0.15  1        clkd   clkb   vdd    2    ±3
-xrstp1   pfet      4     0.15  1        rstm   clk    vdd    2    ±4
-xrstp2   pfet      4     0.15  1        rst    clkd   rstm   2    ±4
+xpre1    pfet      0.5   0.25  1        fp     clkd   vdd    2    -1
+xpre2    pfet      0.5   0.25  1        fn     clkd   vdd    2    +1
 
+xhead    pfet      5     0.15  4        head   rst    vdd    3     0
 xlatp1   pfet      3     0.15  2        outp   outn   head   3    -1
 xlatp2   pfet      3     0.15  2        outn   outp   head   3    +1
-xsetp1   pfet_lvt  2     0.35  1        setb   outp   vdd    3    -2
-xrstp3   pfet_lvt  2     0.35  1        rstb   outn   vdd    3    +2
-xhead    pfet      4     0.15  1        head   rst    vdd    3    ±3
-xsetp2   pfet      1     0.15  1        setb   clkd   vdd    3    -4
-xrstp4   pfet      1     0.15  1        rstb   clkd   vdd    3    +4
-xqp1     pfet      4     0.15  2        q      setb   vdd    3    -5
-xqbp1    pfet      4     0.15  2        qb     rstb   vdd    3    +5
-xqp2     pfet      1     0.15  1        q      qb     vdd    3    -6
-xqbp2    pfet      1     0.15  1        qb     q      vdd    3    +6
+xsetp1   pfet_lvt  1     0.35  1        setb   outp   vdd    3    -2
+xrstp3   pfet_lvt  1     0.35  1        rstb   outn   vdd    3    +2
+xsetp2   pfet      0.5   0.15  1        setb   clkd   vdd    3    -3
+xrstp4   pfet      0.5   0.15  1        rstb   clkd   vdd    3    +3
+xqp1     pfet      6     0.15  4        q      setb   vdd    3    -4
+xqbp1    pfet      6     0.15  4        qb     rstb   vdd    3    +4
+xqp2     pfet      1     0.15  1        q      qb     vdd    3    -5
+xqbp2    pfet      1     0.15  1        qb     q      vdd    3    +5
 
 xlatn1   nfet      1     0.15  1        outp   outn   tail2  4    -1
 xlatn2   nfet      1     0.15  1        outn   outp   tail2  4    +1
@@ -54,19 +47,28 @@ xmid1    nfet      2     0.3   1        outp   fp     tail2  4    -3
 xmid2    nfet      2     0.3   1        outn   fn     tail2  4    +3
 xkeeps1  nfet      0.42  0.15  1        outp   rst    keep   4    -4
 xkeeps2  nfet      0.42  0.15  1        outn   rst    keep   4    +4
-xsetn1   nfet      0.42  0.15  1        setb   outp   setm   4    -5
-xrstn3   nfet      0.42  0.15  1        rstb   outn   rstn   4    +5
-xtail2   nfet      4     0.15  1        tail2  clkd   vss    4    ±6
-xsetn2   nfet      1.5   0.15  1        setm   clkd   vss    4    -7
-xrstn4   nfet      1.5   0.15  1        rstn   clkd   vss    4    +7
-xqn1     nfet      2     0.15  1        q      setb   qm     4    -8
-xqn2     nfet      2     0.15  1        qm     qb     vss    4    -8
-xqbn1    nfet      2     0.15  1        qb     rstb   qbm    4    +8
-xqbn2    nfet      2     0.15  1        qbm    q      vss    4    +8
+xsetn1   nfet      0.8   0.15  1        setm   outp   vss    4    -5
+xrstn3   nfet      0.8   0.15  1        rstn   outn   vss    4    +5
+xtail2   nfet      1.5   0.15  1        tail2  clkd   vss    4    ±7
+xsetn2   nfet      0.65  0.15  1        setb   clkd   setm   4    -6
+xrstn4   nfet      0.65  0.15  1        rstb   clkd   rstn   4    +6
+xqn2     nfet      2     0.15  1        q      qb     qm     4    -8
+xqbn2    nfet      2     0.15  1        qb     q      qbm    4    +8
+xqn1     nfet      4.995 0.15  3        qm     setb   vss    4    -9
+xqbn1    nfet      4.995 0.15  3        qbm    rstb   vss    4    +9
 
 xkeepu   nfet      0.42  4     1        vdd    rst    keep   5     0
 xkeepd   nfet      0.42  11.5  1        keep   keep   keepn  5     0
 xkeepe   nfet      0.42  0.15  1        keepn  rst    vss    5     0
+xbuf1n   nfet      1.3   0.15  2        clkb   clk    vss    5    -2
+xbuf2n   nfet      1     0.15  2        clkd   clkb   vss    5    -3
+xrstn2   nfet      1     0.15  2        rst    clkd   vss    5    -4
+xrstn1   nfet      1.3   0.15  2        rst    clk    vss    5    -1
+
+xbuf1p   pfet      0.42  0.25  1        clkb   clk    vdd    6    -1
+xbuf2p   pfet      8     0.15  8        clkd   clkb   vdd    6    -2
+xrstp2   pfet      2     0.15  2        rst    clkd   rstm   6    -3
+xrstp1   pfet      2     0.15  2        rstm   clk    vdd    6    -4
 """
 
 # Input pair finger by finger from the left: A is xin1, B is xin2 and D a
@@ -92,8 +94,8 @@ QUIET = [("outp", "outn"), ("fp", "fn")]
 # Rails and rows from the bottom. A row grows away from the rail beside it,
 # and its wires run in the channel on its far side.
 
-STACK = [("rail", "vss"), ("row", 1), ("row", 2), ("rail", "vdd"),
-         ("row", 3), ("row", 4), ("rail", "vss"), ("row", 5)]
+STACK = [("rail", "vss"), ("row", 1), ("row", 2), ("rail", "vdd"), ("row", 6), ("row", 5),
+         ("rail", "vss"), ("row", 4), ("row", 3), ("rail", "vdd")]
 
 PORTS = ["inp", "inn", "clk", "q", "qb", "vdd", "vss"]
 
@@ -115,6 +117,7 @@ SPINE = 0.7         # met3 spine pitch
 VIA_END = 0.185     # half length of a via pad along its track
 TWIST = 0.5         # crossover of a twisted pair, either side of the axis
 AXIS = 1.0          # from the axis to the first device where no group sits on it
+CLEAR = {6: 2.6}    # the same in rows that the input pair's spines cross
 
 
 def grid(value):
@@ -231,6 +234,11 @@ def strip(key, members):
         railed = [k for k in own if nets[k] == device.rail and k not in shared]
         if len(positions) == 1 and device.l >= 0.6:
             x = columns[positions[0]] + 0.14 + device.l / 2
+        elif key[1] == 0 and len(railed) > 1:
+            # a device on the axis takes a contact at each end, so that its
+            # gate couples alike to both nets of a pair
+            gates.append((device, positions, columns[railed[0]]))
+            x = columns[railed[-1]]
         elif railed:
             x = columns[railed[0]]
         elif positions[-1] == len(fingers) - 1:
@@ -342,7 +350,7 @@ for key, members in groups.items():
 offsets = {}
 for row in sorted({row for row, _ in drawn}):
     slots = sorted(slot for other, slot in drawn if other == row)
-    left = right = AXIS
+    left = right = CLEAR.get(row, AXIS)
     if 0 in slots:
         width = drawn[row, 0][2]
         offsets[row, 0] = -grid(width / 2)
@@ -428,26 +436,82 @@ for row, nets in twist_rows.items():
         sys.exit(f"comparator.py: row {row} needs the axis clear for the twist of {' and '.join(nets)}")
 spine_places = [(side * TWIST, level_of[row], level_of[row]) for row in twist_rows for side in (-1, 1)]
 spines = {}          # net: [x]
-for net in sorted(levels, key=lambda net: (-len(levels[net] | levels[MIRROR.get(net, net)]), net)):
+landings = {}        # (net, x): levels at which a spine that stops short lands
+
+
+def landing(net, x):
+    return landings.get((net, x), levels[net])
+
+
+def spines_in(net, row):
+    return [x for x in spines.get(net, []) if level_of[row] in landing(net, x)]
+
+quiet_nets = {name for pair in QUIET for name in pair}
+reserved = defaultdict(float)    # level: half width that the quiet pairs take
+
+
+def order(net):
+    """Quiet pairs first, nearest the axis, then by the number of levels joined."""
+    return (net not in quiet_nets, -len(levels[net] | levels[MIRROR.get(net, net)]), net)
+
+
+for net in sorted(levels, key=order):
     partner = MIRROR.get(net)
     if net in spines or len(levels[net] | levels[partner or net]) < 2:
         continue
     low = min(levels[net] | levels[partner or net])
     high = max(levels[net] | levels[partner or net])
-    ideal = max(SPINE / 2, grid(sum(map(abs, xs(net))) / max(1, len(xs(net)))))
+    if net in quiet_nets:
+        ideal, least, sides = SPINE / 2, SPINE / 2, (-1, 1)
+    elif partner:
+        ideal = max(SPINE / 2, grid(sum(map(abs, xs(net))) / max(1, len(xs(net)))))
+        least, sides = SPINE / 2, (-1, 1)
+    else:
+        # A net with pins on both sides of the axis, or none, gets a spine
+        # each side, so that it couples alike to both nets of a pair. The
+        # right one reaches only as far as the net's pins on that side.
+        right = [level_of[row] for row, pins in pins_by_row.items() for name, x, _ in pins if name == net and x > 0.26]
+        left = [level_of[row] for row, pins in pins_by_row.items() for name, x, _ in pins if name == net and x < -0.26]
+        if bool(right) == bool(left):
+            ideal = max(SPINE / 2, grid(sum(map(abs, xs(net))) / max(1, len(xs(net)))))
+            sides = (-1, 1)
+            right_low, right_high = (min(right), max(right)) if right else (low, high)
+            alone = [level for level in range(low, high + 1) if not right_low <= level <= right_high]
+            least = max([reserved[level] for level in alone], default=0) + SPINE / 2
+        else:
+            ideal = grid(sum(xs(net)) / max(1, len(xs(net))))
+            sides = (1,)
+            least = max(reserved[level] for level in range(low, high + 1)) + SPINE / 2
     for k in range(400):
         x = ideal + SPINE * ((k + 1) // 2) * (1 if k % 2 else -1)
-        if x >= SPINE / 2 and all(abs(side * x - other) >= SPINE - 1e-6 or high + 1 < lower or higher + 1 < low
-                                  for other, lower, higher in spine_places for side in (-1, 1)):
+        if partner or len(sides) == 1:
+            ranges = [(side * x, low, high) for side in sides]
+        else:
+            ranges = [(-x, low, high), (x, right_low, right_high)]
+        if abs(x) >= least and (x > 0 or len(sides) == 1) and \
+                all(abs(place - other) >= SPINE - 1e-6 or top + 1 < lower or higher + 1 < bottom
+                    for other, lower, higher in spine_places for place, bottom, top in ranges):
             break
     else:
         sys.exit(f"comparator.py: no room for the spine of {net}")
-    spine_places += [(-x, low, high), (x, low, high)]
-    if partner:
+    if not partner and len(sides) == 2:
+        spine_places += ranges
+        spines[net] = [-x, x]
+        landings[net, x] = set(right) or levels[net]
+    elif partner:
+        spine_places += [(-x, low, high), (x, low, high)]
         left = net if net in LEFT else partner
         spines[left], spines[partner if left == net else net] = [-x], [x]
+        if net in quiet_nets:
+            for level in range(low, high + 1):
+                reserved[level] = max(reserved[level], x + VIA_END)
     else:
-        spines[net] = [-x, x]
+        spine_places.append((x, low, high))
+        spines[net] = [x]
+    if net in quiet_nets and not any(other in quiet_nets and other not in spines for other in levels):
+        for row, pins in pins_by_row.items():
+            near = [abs(x) + VIA_END for name, x, _ in pins if name in quiet_nets]
+            reserved[level_of[row]] = max([reserved[level_of[row]]] + near)
 
 tracks = {}          # (row, net): [(track, left, right)], 0 nearest the row
 for row, pins in pins_by_row.items():
@@ -472,7 +536,8 @@ for row, pins in pins_by_row.items():
             spans = [xs(name, row) + spines.get(name, []) for name in (net, partner)]
             unit = [(name, 0, min(span) - VIA_END, max(span) + VIA_END) for name, span in zip((net, partner), spans)]
         else:
-            unit = [(net, 0, -half, half)]
+            span = xs(net, row) + spines_in(net, row)
+            unit = [(net, 0, min(span) - VIA_END, max(span) + VIA_END)]
         (quiet if net in rank else units).append(unit)
 
     # the quiet pairs innermost, then first fit, widest first; the track
@@ -591,7 +656,7 @@ for (row, net), entries in tracks.items():
 for net, places in spines.items():
     for x in places:
         ys = []
-        for level in sorted(levels[net]):
+        for level in sorted(landing(net, x)):
             y = rail_y[level] if level in rail_levels else track_at(STACK[level][1], net, x)
             ys.append(y)
             via(VIA2, x, y, 0.2)
