@@ -17,19 +17,21 @@
 * pull-ups on clkb and rst let the tails, fp, fn and the latch settle
 * without being kicked past the rails.
 
-xbuf1n  clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8      w=1.3   l=0.15 ad=0.377  as=0.377  pd=3.18  ps=3.18  $ light load on clk, sets the clkb fall
+xbuf1n  clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ light load on clk, sets the clkb fall
 xbuf1p  clkb  clk   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.25 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ slow clkb rise at reset
-xbuf2n  clkd  clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ slow clkd fall, spares the tails
+xbuf2n  clkd  clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ slow clkd fall, spares the tails, sized for the drawn clkd
 xbuf2p  clkd  clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=8     l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ fast clkd rise starts the decision
 
 * The kit buffer that drives clk lifts it about 80 mV over vdd through its
-* own Miller coupling at the start of each fall. About 60 fF on the pin
-* holds that spike under 20 mV and slows the clk edges, which spares clkb.
-xclkcap vss   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=3     l=1.75 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ clk load, 7 um2 of gate
+* own Miller coupling at the start of each fall. About 120 fF on the pin
+* holds that spike under 20 mV and slows the clk edges, which spares clkb:
+* as drawn, the rising clk lifts clkb to within 1 mV of 1.95 V at ff and
+* -20 C, and 60 fF left it 10 mV over.
+xclkcap vss   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=8     l=1.75 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ clk load, 14 um2 of gate
 
-xrstn1  rst   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=1.3   l=0.15 ad=0.377  as=0.377  pd=3.18  ps=3.18  $ opens the short soon after clk rises
+xrstn1  rst   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=1.3   l=0.15 ad=0.377  as=0.377  pd=3.18  ps=3.18  $ opens the short soon after clk rises, drawn rst load
 xrstn2  rst   clkd  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ second NOR input
-xrstp1  rstm  clk   vdd   vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pull-up, slow rst rise spares head
+xrstp1  rstm  clk   vdd   vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pull-up, rst up within 0.6 ns at ss when drawn
 xrstp2  rst   clkd  rstm  vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pull-up
 
 * ------------------------------------------------------------------------------
@@ -47,6 +49,11 @@ xpre2   fn    clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.5   l=0.25 ad=0
 * ------------------------------------------------------------------------------
 * The header opens in reset so that the latch PMOS cannot pull the shorted
 * outputs to vdd-|Vtp|. The level is then set by charge sharing.
+*
+* A standard shorting switch is nearly off once the outputs near mid-rail at
+* ss and -20 C. With the drawn wiring on head and the outputs the last
+* 0.2 V then stayed over the 7 ns reset, and every 1 mV decision repeated
+* the one before. The lvt switch equalizes them within 0.1 mV.
 
 xmid1   outp  fp    tail2 vss   sky130_fd_pr__nfet_01v8      w=2     l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 2x0.3 for latch-side offset
 xmid2   outn  fn    tail2 vss   sky130_fd_pr__nfet_01v8      w=2     l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xmid1
@@ -56,7 +63,7 @@ xlatp1  outp  outn  head  vdd   sky130_fd_pr__pfet_01v8      w=3     l=0.15 ad=0
 xlatp2  outn  outp  head  vdd   sky130_fd_pr__pfet_01v8      w=3     l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ matches xlatp1
 xtail2  tail2 clkd  vss   vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ latch tail, narrow so clkd does not pull tail2 below vss
 xhead   head  rst   vdd   vdd   sky130_fd_pr__pfet_01v8      w=5     l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 $ header, off in reset, wide for regeneration
-xshare  outp  rst   outn  vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ shared-charge switch, 2 um against reset memory
+xshare  outp  rst   outn  vss   sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ shared-charge switch, lvt to equalize near mid-rail
 
 * Reset level keeper. In reset an NMOS gated by rst and a diode-connected
 * NMOS in series hold the shorted outputs near vdd/2, so leakage cannot walk

@@ -23,7 +23,7 @@ name     type      w     l     fingers  d      g      s      row  slot
 xin1     nfet      14    0.5   8        fp     inp    tail1  1     0
 xin2     nfet      14    0.5   8        fn     inn    tail1  1     0
 xtail1   nfet      1     0.15  1        tail1  clkd   vss    1    ±1
-xclkcap  nfet      3     1.75  2        vss    clk    vss    1    -2
+xclkcap  nfet      8     1.75  2        vss    clk    vss    1    ±2
 
 xpre1    pfet      0.5   0.25  1        fp     clkd   vdd    2    -1
 xpre2    pfet      0.5   0.25  1        fn     clkd   vdd    2    +1
@@ -42,7 +42,7 @@ xqbp2    pfet      1     0.15  1        qb     q      vdd    3    +5
 
 xlatn1   nfet      1     0.15  1        outp   outn   tail2  4    -1
 xlatn2   nfet      1     0.15  1        outn   outp   tail2  4    +1
-xshare   nfet      2     0.15  1        outp   rst    outn   4    ±2
+xshare   nfet_lvt  2     0.15  1        outp   rst    outn   4    ±2
 xmid1    nfet      2     0.3   1        outp   fp     tail2  4    -3
 xmid2    nfet      2     0.3   1        outn   fn     tail2  4    +3
 xkeeps1  nfet      0.42  0.15  1        outp   rst    keep   4    -4
@@ -60,7 +60,7 @@ xqbn1    nfet      4.995 0.15  3        qbm    rstb   vss    4    +9
 xkeepu   nfet      0.42  4     1        vdd    rst    keep   5     0
 xkeepd   nfet      0.42  11.5  1        keep   keep   keepn  5     0
 xkeepe   nfet      0.42  0.15  1        keepn  rst    vss    5     0
-xbuf1n   nfet      1.3   0.15  2        clkb   clk    vss    5    -2
+xbuf1n   nfet      0.84  0.15  2        clkb   clk    vss    5    -2
 xbuf2n   nfet      1     0.15  2        clkd   clkb   vss    5    -3
 xrstn2   nfet      1     0.15  2        rst    clkd   vss    5    -4
 xrstn1   nfet      1.3   0.15  2        rst    clk    vss    5    -1
@@ -275,8 +275,8 @@ def strip(key, members):
 
     # implant up to the group's own top, clear of its gate contacts
     outline = max([columns[-1] + 0.145] + [x + 0.185 for _, _, x in gates])
-    shapes.append((NSDM if first.kind == "nfet" else PSDM, -GAP / 2, 0.33, outline + GAP / 2, top + 0.125))
-    if first.kind == "pfet_lvt":
+    shapes.append((NSDM if first.kind.startswith("nfet") else PSDM, -GAP / 2, 0.33, outline + GAP / 2, top + 0.125))
+    if first.kind.endswith("_lvt"):
         shapes.append((LVTN, columns[0] - 0.325, bottom - 0.18, columns[-1] + 0.325, top + 0.18))
     return shapes, pins, outline
 
@@ -472,7 +472,7 @@ for net in sorted(levels, key=order):
         # right one reaches only as far as the net's pins on that side.
         right = [level_of[row] for row, pins in pins_by_row.items() for name, x, _ in pins if name == net and x > 0.26]
         left = [level_of[row] for row, pins in pins_by_row.items() for name, x, _ in pins if name == net and x < -0.26]
-        if bool(right) == bool(left):
+        if bool(right) == bool(left) and len(set(right)) != 1:
             ideal = max(SPINE / 2, grid(sum(map(abs, xs(net))) / max(1, len(xs(net)))))
             sides = (-1, 1)
             right_low, right_high = (min(right), max(right)) if right else (low, high)
@@ -513,6 +513,36 @@ for net in sorted(levels, key=order):
             near = [abs(x) + VIA_END for name, x, _ in pins if name in quiet_nets]
             reserved[level_of[row]] = max([reserved[level_of[row]]] + near)
 
+# A net with a spine each side joins them by one full track, in the row
+# where that is shortest, and runs short pieces to the nearer spine in the
+# others.
+bridge = {}
+for net, x in landings:
+    both = [row for row in pins_by_row if xs(net, row) and level_of[row] in landing(net, x)]
+    if both:
+        bridge[net] = min(both, key=lambda row: max(map(abs, xs(net, row))))
+
+
+def pieces(net, row):
+    """Spans of the track pieces of a net in a row that is not a pair's."""
+    here, spines_here = xs(net, row), spines_in(net, row)
+    if len(spines_here) < 2 or bridge.get(net) == row or min(map(abs, here)) < 0.26:
+        span = here + spines_here
+        return [(min(span) - VIA_END, max(span) + VIA_END)]
+    spans = []
+    for side in (-1, 1):
+        span = [x for x in here if x * side > 0]
+        if span:
+            span.append(side * abs(spines_here[0]))
+            spans.append((min(span) - VIA_END, max(span) + VIA_END))
+    return spans
+
+
+# Nets that must not take neighbouring tracks where they run side by side,
+# so that a fast edge on one does not kick the other past a rail.
+APART = {frozenset(pair) for pair in [("q", "qb"), ("q", "clkd"), ("qb", "clkd"), ("q", "rst"), ("qb", "rst"),
+                                       ("clk", "clkb"), ("clk", "rst"), ("clk", "rstm"), ("clkd", "setb"), ("clkd", "rstb")]}
+
 tracks = {}          # (row, net): [(track, left, right)], 0 nearest the row
 for row, pins in pins_by_row.items():
     present = sorted({net for net, _, _ in pins})
@@ -531,13 +561,15 @@ for row, pins in pins_by_row.items():
             unit = [(name, offset, -extent, extent) for name in (first, MIRROR[first])
                     for offset, extent in ((0, inner), (1, outer))]
         elif partner in present and crossing(net, row):
-            unit = [(name, offset, -half, half) for offset, name in enumerate((net, partner))]
+            gap = 2 if frozenset((net, partner)) in APART else 1
+            unit = [(name, offset * gap, -half, half) for offset, name in enumerate((net, partner))]
         elif partner in present:
             spans = [xs(name, row) + spines.get(name, []) for name in (net, partner)]
             unit = [(name, 0, min(span) - VIA_END, max(span) + VIA_END) for name, span in zip((net, partner), spans)]
         else:
-            span = xs(net, row) + spines_in(net, row)
-            unit = [(net, 0, min(span) - VIA_END, max(span) + VIA_END)]
+            for left, right in pieces(net, row)[1:]:
+                units.append([(net, 0, left, right)])
+            unit = [(net, 0) + pieces(net, row)[0]]
         (quiet if net in rank else units).append(unit)
 
     # the quiet pairs innermost, then first fit, widest first; the track
@@ -546,17 +578,26 @@ for row, pins in pins_by_row.items():
     for unit in sorted(quiet, key=lambda unit: rank[unit[0][0]]):
         base = 1 + max(occupied, default=-1)
         for name, offset, left, right in unit:
-            occupied[base + offset].append((left, right))
+            occupied[base + offset].append((left, right, name))
             tracks.setdefault((row, name), []).append((base + offset, left, right))
         if len(unit) == 4:
-            occupied[base + 2].append((-TWIST - 0.8, TWIST + 0.8))
+            occupied[base + 2].append((-TWIST - 0.8, TWIST + 0.8, ""))
+
+    def blocked(base, unit):
+        for name, offset, left, right in unit:
+            for index in (base + offset - 1, base + offset, base + offset + 1):
+                for start, end, other in occupied[index]:
+                    overlap = left < end + 0.14 and start < right + 0.14
+                    if overlap and (index == base + offset or frozenset((name, other)) in APART):
+                        return True
+        return False
+
     for unit in sorted(units, key=lambda unit: (-max(right - left for _, _, left, right in unit), unit[0][0])):
         base = 0
-        while any(left < end + 0.14 and start < right + 0.14 for _, offset, left, right in unit
-                  for start, end in occupied[base + offset]):
+        while blocked(base, unit):
             base += 1
         for name, offset, left, right in unit:
-            occupied[base + offset].append((left, right))
+            occupied[base + offset].append((left, right, name))
             tracks.setdefault((row, name), []).append((base + offset, left, right))
 
 
@@ -593,10 +634,11 @@ def track_y(row, track):
 def track_at(row, net, x):
     """The y of the track that carries net at x: a twisted pair changes track on the axis."""
     entries = sorted(tracks[row, net])
-    if len(entries) == 2:
+    if twisted(net, row):
         inner, outer = entries[0][0], entries[1][0]
         return track_y(row, inner if (x < 0) == (first_in[row, net] == net) else outer)
-    return track_y(row, entries[0][0])
+    track = min(entries, key=lambda entry: max(entry[1] - x, x - entry[2], 0))[0]
+    return track_y(row, track)
 
 
 # ------------------------------------------------------------------------------
@@ -632,9 +674,9 @@ for row, pins in pins_by_row.items():
 # tracks; of a twisted pair, the first net crosses over in met3 and its
 # partner steps across in met2 on the axis
 for (row, net), entries in tracks.items():
-    if len(entries) == 1:
-        _, left, right = entries[0]
-        draw(MET2, left, track_y(row, entries[0][0]) - 0.13, right, track_y(row, entries[0][0]) + 0.13)
+    if not twisted(net, row):
+        for track, left, right in entries:
+            draw(MET2, left, track_y(row, track) - 0.13, right, track_y(row, track) + 0.13)
         continue
     (track_in, _, inner_end), (track_out, _, outer_end) = sorted(entries)
     inner, outer = track_y(row, track_in), track_y(row, track_out)
