@@ -17,17 +17,18 @@
 * pull-ups on clkb and rst let the tails, fp, fn and the latch settle
 * without being kicked past the rails.
 
-xbuf1n  clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8      w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ light load on clk, sets the clkb fall
-xbuf1p  clkb  clk   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.25 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ slow clkb rise at reset
+xbuf1n  clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8      w=1.3   l=0.15 ad=0.377  as=0.377  pd=3.18  ps=3.18  $ light load on clk, sets the clkb fall
+xbuf1p  clkb  clk   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ short, holds clkb against the rising clk
 xbuf2n  clkd  clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ slow clkd fall, spares the tails, sized for the drawn clkd
 xbuf2p  clkd  clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=8     l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ fast clkd rise starts the decision
 
 * The kit buffer that drives clk lifts it about 80 mV over vdd through its
-* own Miller coupling at the start of each fall. About 120 fF on the pin
-* holds that spike under 20 mV and slows the clk edges, which spares clkb:
-* as drawn, the rising clk lifts clkb to within 1 mV of 1.95 V at ff and
-* -20 C, and 60 fF left it 10 mV over.
-xclkcap vss   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=8     l=1.75 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ clk load, 14 um2 of gate
+* own Miller coupling at the start of each fall. About 60 fF on the pin
+* holds that spike under 20 mV and slows the clk edges, which spares clkb.
+* The rising clk still lifts clkb through the gates of xbuf1n and xbuf1p
+* before xbuf1n turns on. A short xbuf1p holds clkb under 1.95 V at ff and
+* -20 C with no more gate on clk, where a long one let it reach 1.96 V.
+xclkcap vss   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=1.75 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ clk load, 7 um2 of gate
 
 xrstn1  rst   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=1.3   l=0.15 ad=0.377  as=0.377  pd=3.18  ps=3.18  $ opens the short soon after clk rises, drawn rst load
 xrstn2  rst   clkd  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ second NOR input

@@ -23,7 +23,7 @@ name     type      w     l     fingers  d      g      s      row  slot
 xin1     nfet      14    0.5   8        fp     inp    tail1  1     0
 xin2     nfet      14    0.5   8        fn     inn    tail1  1     0
 xtail1   nfet      1     0.15  1        tail1  clkd   vss    1    ±1
-xclkcap  nfet      8     1.75  2        vss    clk    vss    1    ±2
+xclkcap  nfet      4     1.75  2        vss    clk    vss    1    ±2
 
 xpre1    pfet      0.5   0.25  1        fp     clkd   vdd    2    -1
 xpre2    pfet      0.5   0.25  1        fn     clkd   vdd    2    +1
@@ -60,12 +60,12 @@ xqbn1    nfet      4.995 0.15  3        qbm    rstb   vss    4    +9
 xkeepu   nfet      0.42  4     1        vdd    rst    keep   5     0
 xkeepd   nfet      0.42  11.5  1        keep   keep   keepn  5     0
 xkeepe   nfet      0.42  0.15  1        keepn  rst    vss    5     0
-xbuf1n   nfet      0.84  0.15  2        clkb   clk    vss    5    -2
+xbuf1n   nfet      1.3   0.15  2        clkb   clk    vss    5    -2
 xbuf2n   nfet      1     0.15  2        clkd   clkb   vss    5    -3
 xrstn2   nfet      1     0.15  2        rst    clkd   vss    5    -4
 xrstn1   nfet      1.3   0.15  2        rst    clk    vss    5    -1
 
-xbuf1p   pfet      0.42  0.25  1        clkb   clk    vdd    6    -1
+xbuf1p   pfet      0.42  0.15  1        clkb   clk    vdd    6    -1
 xbuf2p   pfet      8     0.15  8        clkd   clkb   vdd    6    -2
 xrstp2   pfet      2     0.15  2        rst    clkd   rstm   6    -3
 xrstp1   pfet      2     0.15  2        rstm   clk    vdd    6    -4
@@ -374,9 +374,10 @@ def place_x(key, x):
 # ------------------------------------------------------------------------------
 # Pins of a row rise on met1 stubs to met2 tracks in the row's own half of
 # the channel, so stubs from facing rows never meet. Nets with pins in more
-# than one half, or on a rail, are joined by met3 spines. Everything is
-# mirrored about the axis: a pair of mirrored nets has its spines at -x and
-# +x, any other net has two, and every track span is symmetric. A mirrored
+# than one half, or on a rail, are joined by met3 spines. A pair of
+# mirrored nets has its spines at -x and +x, and so has any net with pins on
+# both sides of the axis. A net drawn on one side only, such as the clock
+# buffer's, has one spine, kept outside the quiet pairs' reach. A mirrored
 # pair whose pins lie on both sides of the axis takes two tracks; a quiet
 # pair is twisted on the axis between them, so that each net has the same
 # neighbours.
