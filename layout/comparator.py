@@ -117,7 +117,8 @@ SPINE = 0.7         # met3 spine pitch
 VIA_END = 0.185     # half length of a via pad along its track
 TWIST = 0.5         # crossover of a twisted pair, either side of the axis
 AXIS = 1.0          # from the axis to the first device where no group sits on it
-CLEAR = {6: 2.6}    # the same in rows that the input pair's spines cross
+CLEAR = {6: 3.6}    # the same in rows that the input pair's spines cross
+APPROACH = 1.2      # more room between a quiet pair and a spine drawn on one side only
 
 
 def grid(value):
@@ -482,7 +483,7 @@ for net in sorted(levels, key=order):
         else:
             ideal = grid(sum(xs(net)) / max(1, len(xs(net))))
             sides = (1,)
-            least = max(reserved[level] for level in range(low, high + 1)) + SPINE / 2
+            least = max(reserved[level] for level in range(low, high + 1)) + SPINE / 2 + APPROACH
     for k in range(400):
         x = ideal + SPINE * ((k + 1) // 2) * (1 if k % 2 else -1)
         if partner or len(sides) == 1:
@@ -582,7 +583,10 @@ for row, pins in pins_by_row.items():
             occupied[base + offset].append((left, right, name))
             tracks.setdefault((row, name), []).append((base + offset, left, right))
         if len(unit) == 4:
-            occupied[base + 2].append((-TWIST - 0.8, TWIST + 0.8, ""))
+            # the input stage's pair keeps one more track clear, so that
+            # wires across the axis pass its crossover at the same distance
+            for spare in (2, 3) if unit[0][0] in QUIET[-1] else (2,):
+                occupied[base + spare].append((-TWIST - 0.8, TWIST + 0.8, ""))
 
     def blocked(base, unit):
         for name, offset, left, right in unit:
