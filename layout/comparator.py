@@ -92,7 +92,9 @@ MIRROR.update({right: left for left, right in list(MIRROR.items())})
 QUIET = [("outp", "outn"), ("fp", "fn")]
 
 # Rails and rows from the bottom. A row grows away from the rail beside it,
-# and its wires run in the channel on its far side.
+# and its wires run in the channel on its far side. The clock buffer's rows
+# (5 and 6) sit between the input stage and the latch, so that clkd and rst
+# reach both over half the height.
 
 STACK = [("rail", "vss"), ("row", 1), ("row", 2), ("rail", "vdd"), ("row", 6), ("row", 5),
          ("rail", "vss"), ("row", 4), ("row", 3), ("rail", "vdd")]
