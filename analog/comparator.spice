@@ -58,10 +58,10 @@ xpre2   fn    clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.5   l=0.25 ad=0
 
 xmid1   outp  fp    tail2 vss   sky130_fd_pr__nfet_01v8      w=2     l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 2x0.3 for latch-side offset
 xmid2   outn  fn    tail2 vss   sky130_fd_pr__nfet_01v8      w=2     l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xmid1
-xlatn1  outp  outn  tail2 vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ regeneration gm
-xlatn2  outn  outp  tail2 vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ matches xlatn1
-xlatp1  outp  outn  head  vdd   sky130_fd_pr__pfet_01v8      w=3     l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ regeneration gm
-xlatp2  outn  outp  head  vdd   sky130_fd_pr__pfet_01v8      w=3     l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ matches xlatp1
+xlatn1  outp  outn  tail2 vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ regeneration gm, wide for the drawn output load
+xlatn2  outn  outp  tail2 vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xlatn1
+xlatp1  outp  outn  head  vdd   sky130_fd_pr__pfet_01v8      w=4.5   l=0.15 ad=1.305  as=1.305  pd=9.58  ps=9.58  $ regeneration gm, wide for the drawn output load
+xlatp2  outn  outp  head  vdd   sky130_fd_pr__pfet_01v8      w=4.5   l=0.15 ad=1.305  as=1.305  pd=9.58  ps=9.58  $ matches xlatp1
 xtail2  tail2 clkd  vss   vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ latch tail, narrow so clkd does not pull tail2 below vss
 xhead   head  rst   vdd   vdd   sky130_fd_pr__pfet_01v8      w=5     l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 $ header, off in reset, wide for regeneration
 xshare  outp  rst   outn  vss   sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ shared-charge switch, lvt to equalize near mid-rail

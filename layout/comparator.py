@@ -29,8 +29,8 @@ xpre1    pfet      0.5   0.25  1        fp     clkd   vdd    2    -1
 xpre2    pfet      0.5   0.25  1        fn     clkd   vdd    2    +1
 
 xhead    pfet      5     0.15  4        head   rst    vdd    3     0
-xlatp1   pfet      3     0.15  2        outp   outn   head   3    -1
-xlatp2   pfet      3     0.15  2        outn   outp   head   3    +1
+xlatp1   pfet      4.5   0.15  3        outp   outn   head   3    -1
+xlatp2   pfet      4.5   0.15  3        outn   outp   head   3    +1
 xsetp1   pfet_lvt  1     0.35  1        setb   outp   vdd    3    -2
 xrstp3   pfet_lvt  1     0.35  1        rstb   outn   vdd    3    +2
 xsetp2   pfet      0.5   0.15  1        setb   clkd   vdd    3    -3
@@ -40,8 +40,8 @@ xqbp1    pfet      6     0.15  4        qb     rstb   vdd    3    +4
 xqp2     pfet      1     0.15  1        q      qb     vdd    3    -5
 xqbp2    pfet      1     0.15  1        qb     q      vdd    3    +5
 
-xlatn1   nfet      1     0.15  1        outp   outn   tail2  4    -1
-xlatn2   nfet      1     0.15  1        outn   outp   tail2  4    +1
+xlatn1   nfet      2     0.15  1        outp   outn   tail2  4    -1
+xlatn2   nfet      2     0.15  1        outn   outp   tail2  4    +1
 xshare   nfet_lvt  2     0.15  1        outp   rst    outn   4    ±2
 xmid1    nfet      2     0.3   1        outp   fp     tail2  4    -3
 xmid2    nfet      2     0.3   1        outn   fn     tail2  4    +3
