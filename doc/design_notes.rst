@@ -253,3 +253,98 @@ ff at -20 C.
    260, 965 and 58), the same 0.438 LSB DC error, 4.200 against 4.194 mV of
    common-mode error and 65.75 against 65.78 uW. The tighter run took
    10 minutes against 2.5.
+
+8 Comparator layout
+-------------------
+
+The comparator is drawn by layout/comparator.py from one device table. The
+input pair is 8 + 8 fingers of 1.75 by 0.5 um in the order
+DBBAAAABBAABBBBAAD, with tied dummies at both ends and a gate contact on each
+finger. The latch, set, reset and SR latch devices are mirrored about the
+cell's axis, and the clock buffer and the rst NOR are drawn once, in two rows
+between the input stage and the latch. The cell is 29.77 by 29.49 um.
+
+8.1 Every 1 mV decision wrong in the first drawing
+   The clock nets coupled unequally onto fp and fn and onto outp and outn
+   (for example 0.80 fF from rst to fn against 0.06 fF to fp). A few
+   hundredths of a fF is worth about 1 mV here. The rows are mirrored, the
+   pair is antisymmetric, and nets with pins on both sides get mirrored
+   spines. One-sided spines are kept away from the quiet pairs, which brought
+   every imbalance under 0.04 fF.
+
+8.2 Twist crossovers
+   The net that crosses in metal 3 at a twist gets about 0.19 fF more load to
+   vss. Each pair twists in two rows and the two nets take turns on the
+   crossover.
+
+8.3 Reset memory at ss
+   With the drawn load, the standard shorting switch, nearly off with both
+   outputs near mid-rail at ss and -20 C, left about 0.2 V between outp and
+   outn at the end of the 7 ns reset, so each 1 mV decision repeated the last
+   one. Twice or four times its width, faster reset edges and a faster
+   precharge each still left 12 missed decisions. The lvt switch mends it.
+
+8.4 Reset late behind the drawn wiring
+   rst rose 1 ns late at ss behind the drawn clkd and rst wiring. Wider
+   xbuf2n, xrstp1, xrstp2 and xrstn1 restore the edges.
+
+8.5 Kicks past 1.95 V from neighbouring tracks
+   Adjacent tracks gave 5.9 fF between q and qb, and clkd ran beside qb and
+   beside setb and rstb, which kicked them past 1.95 V at ff. These nets are
+   kept off neighbouring tracks. The rising clk lifted clkb through the gates
+   of xbuf1n and xbuf1p to 1.961 V at ff and -20 C once xbuf1n was 1.3 um.
+   A shorter xbuf1p holds clkb at 1.947 V with no more gate on clk, where a
+   doubled clk load cost 0.17 ns at ss.
+
+8.6 Decision time on the extracted netlist (open)
+   The drawn comparator misses 1.5 ns at ss and ss_hot. Every stage is
+   slower than on the schematic. At ss the extracted run reaches clkd at
+   0.29 ns (0.23 on the schematic), fp and fn at 1.2 V at 0.64 ns (0.43),
+   50 mV between the latch outputs at 0.85 ns (0.51), 500 mV at 1.17 ns
+   (0.68), setb or rstb at 1.35 ns (0.80) and a falling q at 1.72 ns (1.09).
+   The attempts are listed below, each from ``signoff run
+   signoff/comparator.toml`` or the extracted delay bench at ss.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 12 38
+
+      * - Attempt
+        - ss (ns)
+        - Outcome
+      * - first layout, every device split in mirrored halves, netlist before
+          the device-voltage repair
+        - 1.89
+        - 1.81 ns at ss_hot; wiring of 37 fF on clkd and 42 fF on rst
+      * - redrawn for the repaired netlist, clock devices drawn once
+        - 7.1
+        - every 1 mV decision missed (8.3)
+      * - lvt shorting switch
+        - 1.96
+        - kept
+      * - layout tidied (8.1, 8.5)
+        - 1.82
+        - kept; the clkb kick at ff and -20 C then failed
+      * - clk load doubled
+        - 2.07
+        - too slow, replaced
+      * - shorter xbuf1p
+        - 1.89
+        - kept
+      * - latch NMOS twice and latch PMOS 1.5 times as wide
+        - 1.725
+        - kept, 1.583 ns at ss_hot
+      * - header 7.5 um
+        - 1.668
+        - dropped, latch reset level 149.4 mV at ff against 150 mV
+      * - SR latch pull-down twice as wide
+        - 1.68
+        - dropped, 1.966 V at ff and -20 C
+      * - latch tail or xmid 1.5 times as wide
+        - 1.72
+        - no gain
+
+   The next steps are to remove the remaining systematic kick of about
+   1.3 mV at the twist crossovers, worth about 0.1 ns on the slow polarity,
+   and to speed up the falling q of the SR latch (0.38 ns against 0.20 ns for
+   a rising q) without raising the kick on qb.

@@ -10,9 +10,11 @@ common mode. A double-tail dynamic comparator with shared-charge reset and a
 NAND SR latch takes every decision. Synchronous logic on the 70 MHz clock runs
 the 14-cycle conversion.
 
-This tree holds the first cut of every block on transistors, the conversion
-logic, its d_cosim wrapper, the benches and their measurement code. Nothing is
-drawn yet, so every figure below is from the schematic.
+This tree holds every block on transistors with device voltages held at
+every corner, the conversion logic and its d_cosim wrapper, the benches and
+their measurement code, and the comparator drawn with its SR latch. Every
+bench that uses the comparator simulates its extracted layout, and the other
+blocks are simulated from their schematics.
 
 ## 1 Block diagram
 
@@ -106,17 +108,28 @@ removed the worst code is 0.531 LSB from ideal.
 ## 4 Set-up
 
 The project needs `signoff`, the sign-off command installed on this machine,
-with ngspice 45 built with d_cosim, Icarus Verilog 13, the sky130A kit under
-PDK_ROOT and Python 3 with numpy, scipy and pytest. Only a last line of
-SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
-failing item is on signoff/pending.
+with ngspice 45 built with d_cosim, Icarus Verilog 13, Magic, Netgen and
+KLayout with its Python module, the sky130A kit under PDK_ROOT and Python 3
+with numpy, scipy and pytest. Only a last line of SIGNOFF PASS from `signoff
+run` is signed off. SIGNOFF OPEN means that every failing item is on
+signoff/pending.
 
 Two commands set the tree up and show that it works:
 
 ```
 make converter CORNER=tt    # runs the whole converter at tt and prints its codes
-make test                   # builds the logic and the array netlist, runs pytest
+make test                   # builds the logic, the array netlist and the layout, runs pytest
 ```
+
+The runs outside CI are make targets whose records are committed in doc/.
+
+| Target | Runs | Record |
+|---|---|---|
+| `make crossings` | every block bench at the six crossings outside the corners | doc/crossings.md |
+| `make crossings_comparator` | comparator_delay at the same crossings | doc/crossings_comparator.md |
+| `make mismatch` | comparator offset, 30 samples at ss and ff | doc/mismatch.md |
+| `make reltol` | sampler_sfdr at tt, reltol 1e-5 against 1e-6 | doc/design_notes.rst, 6.1 |
+| `make converter_reltol` | converter at tt, default reltol against 1e-5 | doc/design_notes.rst, 6.3 |
 
 `make signoff` runs every check, and `.ci/run` does what CI does from a clean
 clone: it installs what it uses, builds, runs the tests, runs `signoff run` on
@@ -129,9 +142,10 @@ The folders are listed below.
 | Folder | Contents |
 |---|---|
 | analog/ | one subcircuit a file: comparator, sampler, cdac and its generator, dac_driver, sar_core |
+| layout/ | klayout.db script of the comparator and the script of its picture |
 | rtl/ | sar_logic.sv and its d_cosim wrapper |
-| bench/ | ngspice decks, one a bench |
+| bench/ | ngspice decks, one a bench, and the scripts and configurations of the runs outside CI |
 | measure/ | Python measurement code used by the benches' post scripts |
 | tests/ | pytest of the measurement code, planted faults |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, design notes, records of the runs outside CI, figures |
