@@ -348,3 +348,11 @@ between the input stage and the latch. The cell is 29.77 by 29.49 um.
    1.3 mV at the twist crossovers, worth about 0.1 ns on the slow polarity,
    and to speed up the falling q of the SR latch (0.38 ns against 0.20 ns for
    a rising q) without raising the kick on qb.
+
+8.7 Offset sigma (open)
+   The changes of 8.3 to 8.6 raised the offset sigma at tt from 4.31 mV to
+   5.88 mV on the schematic (``signoff sim signoff/snecta.toml
+   comparator_offset --corner tt --samples 30 --schematic``), and the
+   extracted comparator gives 6.45 mV at tt in CI and 7.15 mV at ff
+   (doc/mismatch.md), against 6 mV. The cause is not isolated yet. The row
+   stands open on signoff/pending.

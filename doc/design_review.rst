@@ -110,7 +110,7 @@ each. Status gives the state of the cover in this tree, from the runs of
      - q and qb carry 50 fF each until the routed logic gives the real load,
        and the input sign alternates every cycle.
      - comparator_delay at every corner
-     - met at all four corners, worst 0.96 ns at ss
+     - open on the extracted comparator, 1.72 ns at ss (design notes 8.6)
    * - R10
      - A 68 dB spur is 0.24 mV on nodes near 1.5 V, below what the default
        reltol resolves, and a tighter tolerance in every model run pushed CI
@@ -184,9 +184,8 @@ and S2, and the converter at the four corners for S3.
 The first cut was read as a design review, and its blocks were run at ff and
 at the crossings that the corners do not cover. Each case below was shown by
 simulation and is mended in this tree. Status gives the worst figure over
-tt, ss, ss_hot, ff and the ff, 1.9 V, -20 C crossing, from the runs of
-``signoff run signoff/snecta.toml`` and ``signoff run
-signoff/comparator.toml`` made on 2026-12-25.
+tt, ss, ss_hot, ff and the ff, 1.9 V, -20 C crossing, from the ``.ci/run``
+of a clean clone of this tree made on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +212,7 @@ signoff/comparator.toml`` made on 2026-12-25.
      - comparator_delay device_v at every corner (row
        comparator_device_voltage, 1.95 V) and at ff, -20 C (row
        comparator_device_voltage_cold); test_devices, test_comparator_post
-     - COMPARATOR_V1
+     - met on the extracted comparator, worst 1.947 V at ff, -20 C
    * - V2
      - DAC drivers at ff: bit 7 switching after bit 8 on one side dragged
        the grounded bp8 to -77 mV (1.976 V on bit 8's output devices), and
@@ -238,7 +237,8 @@ signoff/comparator.toml`` made on 2026-12-25.
      - medium
      - q is timed for both polarities.
      - comparator_delay at every corner (row decision_time)
-     - COMPARATOR_V4
+     - missed on the extracted comparator at ss (1.72 ns) and ss_hot
+       (1.58 ns), met at tt and ff; open on signoff/pending
    * - V5
      - comparator_noise started its integration window at the clk pin, 87 ps
        before clkd at ff, so the estimate read low.
@@ -246,7 +246,7 @@ signoff/comparator.toml`` made on 2026-12-25.
      - The window starts at clkd; the input pair went from 10 to 14 um to
        keep the estimate under 0.5 mV.
      - comparator_noise at every corner (stretch row noise)
-     - COMPARATOR_V5
+     - met on the extracted comparator, worst 0.39 mV at ff
    * - V6
      - No bench printed the sampler's tracking time constant.
      - low

@@ -58,37 +58,64 @@ block is clocked.
 ## 3 Results
 
 The table gives each row of the specification and the project's own rows with
-the worst figure over the corners run so far. Every figure is from the
-schematic, from the run named in the last column. A row that is not met, or
+the worst figure over tt, ss, ss_hot and ff, and over the ff, 1.9 V, -20 C
+crossing where a row holds it. Every figure is from the `.ci/run` of a clean
+clone of commit cdf2c97 on 2026-12-25 (`signoff run` on signoff/snecta.toml
+and signoff/comparator.toml). Every bench that holds the comparator simulates
+its extracted layout (capacitance only); the sampler, arrays and drivers are
+simulated from their schematics. signoff labels the comparator benches of
+snecta.toml "schematic" or "configured" in its tables, but each run folder's
+cells.spice holds the comparator extracted by Magic. A row that is not met, or
 whose bench is not built yet, stands in signoff/pending.
 
-| Row | Limit | Worst figure | Where | Run |
+| Row | Limit | Worst figure | Where | Netlist |
 |---|---|---|---|---|
-| decision_time | at most 1.5 ns | 0.960 ns | ss | comparator_delay at tt, ss, ss_hot, ff |
-| offset_sigma | at most 6 mV | 4.51 mV | tt, 30 samples | comparator_offset --samples 30 |
-| noise (stretch, .noise estimate) | at most 0.5 mV rms | 0.462 mV rms | ff | comparator_noise at tt, ss, ss_hot, ff |
-| sampler_sfdr | at least 68 dB | 83.4 dB | ss_hot | sampler_sfdr at tt, ss, ss_hot, ff |
-| converter_dc_tt | at most 3 LSB | 0.531 LSB | tt | converter at tt |
-| converter_dc | at most 3 LSB | 0.531 LSB | tt | converter at tt, ss, ss_hot, ff |
-| power | at most 120 uW | 56.8 uW | tt | converter at tt |
+| decision_time | at most 1.5 ns | 1.725 ns, not met | ss (ss_hot 1.583, tt 1.211, ff 0.953) | comparator extracted |
+| offset_sigma | at most 6 mV | 6.45 mV, not met | tt, 30 samples | comparator extracted |
+| noise (stretch, .noise estimate) | at most 0.5 mV rms | 0.391 mV rms | ff | comparator extracted |
+| sampler_sfdr | at least 68 dB | 85.2 dB | ss_hot | schematic |
+| converter_dc_tt | at most 3 LSB | 0.534 LSB | tt | comparator extracted, rest schematic |
+| converter_dc | at most 3 LSB | 0.534 LSB | tt | comparator extracted, rest schematic |
+| power | at most 120 uW | 82.8 uW | tt | comparator extracted, rest schematic |
 | sndr | at least 56 dB | not built | | the model is not written |
 | model_agreement | at most 1 LSB | not built | | the model is not written |
 | dnl (stretch) | at most 0.5 LSB | not built | | the model is not written |
 | logic rows | | not built | | logic bench, reset test and flow not written |
-| device_voltage (own) | at most 1.95 V | 1.941 V | ff | sampler_sfdr at tt, ss, ss_hot, ff |
-| dac_settling (own) | at most 0.59 mV | 0.056 mV | ff | dac_settling at tt, ss, ss_hot, ff |
-| top_plate_cm (own) | at most 10 mV | 3.97 mV | ff | converter at tt, ss, ss_hot, ff |
-| sr_latch_hold (own) | 0 errors | 0 | every corner | comparator_delay at tt, ss, ss_hot, ff |
-| latch_reset_level (own) | at most 150 mV | 56 mV | ff | comparator_delay at tt, ss, ss_hot, ff |
-| comparator_missed, comparator_wrong (own) | 0 decisions | 0 | every corner | CI run of `.ci/run`, 2026-12-25 |
+| device_voltage, device_voltage_cold (own) | at most 1.95 V | 1.933 V | ff | schematic |
+| driver_voltage, driver_voltage_cold (own) | at most 1.95 V | 1.934 V | ff, -20 C | schematic |
+| comparator_device_voltage, comparator_device_voltage_cold (own) | at most 1.95 V | 1.947 V | ff, -20 C | comparator extracted |
+| tracking_tau (own) | at most 1.5 ns | 1.352 ns | ss_hot | schematic |
+| dac_settling (own) | at most 0.59 mV | 0.109 mV | ss_hot | schematic |
+| top_plate_cm (own) | at most 10 mV | 5.82 mV | ff | comparator extracted, rest schematic |
+| sr_latch_hold (own) | 0 errors | 0 | every corner | comparator extracted |
+| latch_reset_level (own) | at most 150 mV | 119 mV | ff | comparator extracted |
+| comparator_missed, comparator_wrong (own) | 0 decisions | 0 | every corner | comparator extracted |
+| width, height of the comparator (own) | at most 30 um | 29.77 by 29.49 um | | layout |
 
-Each run is `signoff sim signoff/snecta.toml BENCH --corner CORNER`, made
-on 2026-12-25 on the tree of this README. device_voltage holds with little
-margin: 1.941 V at ff and 1.928 V at ss against 1.95 V.
+The comparator's layout passes DRC in KLayout and Magic and matches its
+schematic in netgen. Its decision time misses 1.5 ns at ss and ss_hot once
+extracted, and its offset sigma misses 6 mV; both stand on signoff/pending,
+and doc/design_notes.rst (8.6 and 8.7) lists what was tried. The device
+voltages hold with little margin: 1.947 V for the comparator and 1.934 V for
+the drivers at ff and -20 C.
 
-The converter's eight codes at tt are given below, from
-`make converter CORNER=tt` (which runs `signoff sim signoff/snecta.toml
-converter --corner tt`) on 2026-12-25.
+Power is the sum over the analog supply and the two reference pins of the
+magnitude of each pin's average power (its source voltage times its current)
+over eight whole conversions at 5 MS/s. The kit buffers that stand for the
+logic's outputs sit on their own supply, which is not counted.
+
+The runs outside CI are recorded in doc/crossings.md (every block at the six
+crossings, made on commit 4c388e0 with the schematic comparator, every row
+met), doc/crossings_comparator.md (the extracted comparator at the same
+crossings, made on commit 9450620 with the mismatch script and pending list
+still being edited; only
+decision_time at ss with passives low is missed, at 1.724 ns) and
+doc/mismatch.md (offset sigma of the extracted comparator, 5.63 mV at ss and
+7.15 mV at ff).
+
+The converter's eight codes at tt are given below, from `make
+converter_reltol` on commit 300e5a8 with the schematic comparator (the deck's
+own reltol, and 1e-5, gave the same codes).
 
 | Input | Differential input (mV) | Code |
 |---|---|---|
@@ -96,14 +123,14 @@ converter --corner tt`) on 2026-12-25.
 | 2 | -11.719 | 506 |
 | 3 | +605.419 | 773 |
 | 4 | -605.419 | 250 |
-| 5 | +581.981 | 762 |
-| 6 | -581.981 | 261 |
-| 7 | +1050.000 | 964 |
-| 8 | -1050.000 | 59 |
+| 5 | +581.981 | 763 |
+| 6 | -581.981 | 260 |
+| 7 | +1050.000 | 965 |
+| 8 | -1050.000 | 58 |
 
 The pairs lie 5 LSB either side of the first two decisions' transitions (0 V
 and the 593.7 mV step of the largest capacitor). After offset and gain are
-removed the worst code is 0.531 LSB from ideal.
+removed the worst code is 0.438 LSB from ideal in that run.
 
 ## 4 Set-up
 
