@@ -56,8 +56,8 @@ xpre2   fn    clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.5   l=0.25 ad=0
 * 0.2 V then stayed over the 7 ns reset, and every 1 mV decision repeated
 * the one before. The lvt switch equalizes them within 0.1 mV.
 
-xmid1   outp  fp    tail2 vss   sky130_fd_pr__nfet_01v8      w=2     l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 2x0.3 for latch-side offset
-xmid2   outn  fn    tail2 vss   sky130_fd_pr__nfet_01v8      w=2     l=0.3  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xmid1
+xmid1   outp  fp    tail2 vss   sky130_fd_pr__nfet_01v8      w=4     l=0.3  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 4x0.3, outweighs the latch PMOS mismatch
+xmid2   outn  fn    tail2 vss   sky130_fd_pr__nfet_01v8      w=4     l=0.3  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ matches xmid1
 xlatn1  outp  outn  tail2 vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ regeneration gm, wide for the drawn output load
 xlatn2  outn  outp  tail2 vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xlatn1
 xlatp1  outp  outn  head  vdd   sky130_fd_pr__pfet_01v8      w=4.5   l=0.15 ad=1.305  as=1.305  pd=9.58  ps=9.58  $ regeneration gm, wide for the drawn output load
@@ -72,9 +72,9 @@ xshare  outp  rst   outn  vss   sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15 ad=0
 * the level does not follow the N to P skew. It draws about 0.3 uA in reset
 * at tt and nothing in evaluation.
 
-xkeepu  vdd   rst   keep  vss   sky130_fd_pr__nfet_01v8      w=0.42  l=4    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ upper half, wider against its body effect
-xkeepd  keep  keep  keepn vss   sky130_fd_pr__nfet_01v8      w=0.42  l=11.5 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ lower half, long for low current
-xkeepe  keepn rst   vss   vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ enable, off in evaluation
+xkeepu  vdd   rst   keep  vss   sky130_fd_pr__nfet_01v8      w=0.65  l=4    ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ upper half, wider against its body effect
+xkeepd  keep  keep  keepn vss   sky130_fd_pr__nfet_01v8      w=0.65  l=11.5 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ lower half, long for low current
+xkeepe  keepn rst   vss   vss   sky130_fd_pr__nfet_01v8      w=0.65  l=0.15 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ enable, off in evaluation
 xkeeps1 outp  rst   keep  vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ connects keeper in reset
 xkeeps2 outn  rst   keep  vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ matches xkeeps1
 

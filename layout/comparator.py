@@ -15,8 +15,9 @@ import klayout.db as db
 # from the bottom. Slot 0 is centred on the cell's axis, negative slots are
 # packed to its left and positive ones to its right, drawn mirrored, so the
 # devices at -n and +n are mirror images. A device at ±n is drawn twice at
-# half width, at -n and +n. Single-finger devices of one width that share a
-# slot share one diffusion, in table order. Fingers count per drawn copy.
+# half width, at -n and +n. Devices whose fingers are of one width and that
+# share a slot share one diffusion, in table order. Fingers count per drawn
+# copy.
 
 TABLE = """
 name     type      w     l     fingers  d      g      s      row  slot
@@ -43,8 +44,8 @@ xqbp2    pfet      1     0.15  1        qb     q      vdd    3    +5
 xlatn1   nfet      2     0.15  1        outp   outn   tail2  4    -1
 xlatn2   nfet      2     0.15  1        outn   outp   tail2  4    +1
 xshare   nfet_lvt  2     0.15  1        outp   rst    outn   4    ±2
-xmid1    nfet      2     0.3   1        outp   fp     tail2  4    -3
-xmid2    nfet      2     0.3   1        outn   fn     tail2  4    +3
+xmid1    nfet      4     0.3   2        outp   fp     tail2  4    -1
+xmid2    nfet      4     0.3   2        outn   fn     tail2  4    +1
 xkeeps1  nfet      0.42  0.15  1        outp   rst    keep   4    -4
 xkeeps2  nfet      0.42  0.15  1        outn   rst    keep   4    +4
 xsetn1   nfet      0.8   0.15  1        setm   outp   vss    4    -5
@@ -57,9 +58,9 @@ xqbn2    nfet      2     0.15  1        qb     q      qbm    4    +8
 xqn1     nfet      4.995 0.15  3        qm     setb   vss    4    -9
 xqbn1    nfet      4.995 0.15  3        qbm    rstb   vss    4    +9
 
-xkeepu   nfet      0.42  4     1        vdd    rst    keep   5     0
-xkeepd   nfet      0.42  11.5  1        keep   keep   keepn  5     0
-xkeepe   nfet      0.42  0.15  1        keepn  rst    vss    5     0
+xkeepu   nfet      0.65  4     1        vdd    rst    keep   5     0
+xkeepd   nfet      0.65  11.5  1        keep   keep   keepn  5     0
+xkeepe   nfet      0.65  0.15  1        keepn  rst    vss    5     0
 xbuf1n   nfet      1.3   0.15  2        clkb   clk    vss    5    -2
 xbuf2n   nfet      1     0.15  2        clkd   clkb   vss    5    -3
 xrstn2   nfet      1     0.15  2        rst    clkd   vss    5    -4
@@ -209,16 +210,19 @@ def strip(key, members):
         nets = [first.s if k % 2 == 0 else first.d for k in range(first.fingers + 1)]
         fingers = [(first, 0)] * first.fingers
     else:
-        if any(device.fingers != 1 or device.w != first.w for device in members):
-            sys.exit(f"comparator.py: devices in row {key[0]} slot {key[1]} must be single fingers of one width")
+        if any(device.w / device.fingers != width for device in members):
+            sys.exit(f"comparator.py: devices in row {key[0]} slot {key[1]} must have fingers of one width")
+        # start where the first device ends on a net of the second
         following = {members[1].d, members[1].s}
-        nets = [first.d if first.s in following else first.s]
+        ends_on_start = first.fingers % 2 == 0
+        nets = [first.s if (first.s in following) == ends_on_start else first.d]
         fingers = []
         for index, device in enumerate(members):
             if nets[-1] not in (device.d, device.s):
                 sys.exit(f"comparator.py: {device.name} shares no net with the device before it")
-            nets.append(device.s if nets[-1] == device.d else device.d)
-            fingers.append((device, index))
+            for _ in range(device.fingers):
+                nets.append(device.s if nets[-1] == device.d else device.d)
+                fingers.append((device, index))
     bottom, top = DIFF_Y, DIFF_Y + width
 
     columns = [0.0]
