@@ -343,16 +343,58 @@ between the input stage and the latch. The cell is 29.77 by 29.49 um.
       * - latch tail or xmid 1.5 times as wide
         - 1.72
         - no gain
+      * - xmid 4 um against the offset (8.7), keeper 0.65 um
+        - 1.721
+        - kept, 1.610 ns at ss_hot
 
    The next steps are to remove the remaining systematic kick of about
    1.3 mV at the twist crossovers, worth about 0.1 ns on the slow polarity,
    and to speed up the falling q of the SR latch (0.38 ns against 0.20 ns for
    a rising q) without raising the kick on qb.
 
-8.7 Offset sigma (open)
+8.7 Offset sigma
    The changes of 8.3 to 8.6 raised the offset sigma at tt from 4.31 mV to
-   5.88 mV on the schematic (``signoff sim signoff/snecta.toml
-   comparator_offset --corner tt --samples 30 --schematic``), and the
-   extracted comparator gives 6.45 mV at tt in CI and 7.15 mV at ff
-   (doc/mismatch.md), against 6 mV. The cause is not isolated yet. The row
-   stands open on signoff/pending.
+   5.88 mV on the schematic, and the extracted comparator gave 6.45 mV at tt
+   and 7.15 mV at ff against 6 mV. A 20 mV source in series with one gate of
+   each pair, on the schematic at tt with mismatch off, showed where the
+   offset comes from. The input pair refers 1:1, xmid 0.25 and the latch
+   PMOS 0.5, while the latch NMOS moved the trip point by less than 0.5 mV.
+   With the sigma of each device's Vgs from a 60-device Monte Carlo (1.38 mV
+   for the input device, 6.04 mV for xmid, 5.77 mV for the latch PMOS) the
+   latch PMOS gave 4.1 mV of the total. It is on from the start of each
+   decision at mid-rail, before fp and fn have parted, so its mismatch is
+   regenerated with a head start.
+
+   The variants below were each run with the same series sources, and the
+   kept one with 30 samples (``signoff sim signoff/snecta.toml
+   comparator_offset --samples 30``) and the extracted delay bench at ss.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 40
+
+      * - Variant
+        - Latch PMOS weight
+        - Outcome
+      * - rst later (xrstn1 0.42 um), header opens with clkd
+        - 0.475
+        - little gain, dropped
+      * - header 3 um
+        - 0.425
+        - little gain, dropped
+      * - latch PMOS 6 by 0.3 um
+        - 0.375
+        - 1.56 ns at ss on the schematic (1.01 before), dropped
+      * - xmid 4 by 0.3 um
+        - 0.25
+        - kept; 3.53 mV schematic, 3.18 mV extracted at tt, 1.04 ns at ss
+          on the schematic, 1.72 ns extracted
+
+   The wider xmid couples the rising fp and fn onto the shorted outputs in
+   reset, which lifted the reset level at ff to 161 mV against 150 mV. The
+   keeper pulls it back within the 7 ns reset: its three devices went from
+   0.42 to 0.65 um, which gives 124 mV at ff. A shorter keeper device gave
+   95 mV but changed the drawn rows, which cost 0.17 ns at ss and put
+   1.959 V on a device at ff and -20 C, so the width was changed instead. xmid shares one
+   diffusion with the latch NMOS of its side, so the cell stays within
+   30 by 30 um (29.77 by 29.91 um).

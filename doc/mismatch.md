@@ -10,5 +10,5 @@ in which the comparator is its extracted layout.
 
 | Corner | Samples | Sigma (mV) | Mean (mV) | Least (mV) | Greatest (mV) | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| ss | 30 | 5.63 | -1.67 | -16.78 | 9.23 | configured | met |
-| ff | 30 | 7.15 | -2.29 | -20.78 | 11.23 | configured | missed |
+| ss | 30 | 2.97 | -0.37 | -8.77 | 4.23 | configured | met |
+| ff | 30 | 2.89 | -0.34 | -7.78 | 5.23 | configured | met |
