@@ -2,7 +2,7 @@
 
 # Crossings outside CI
 
-Made on 2026-12-25 from commit 9450620 with uncommitted changes. Each table is signoff's
+Made on 2026-12-25 from commit 8ae86ff. Each table is signoff's
 own table.md of the run named above it, copied unchanged; a run that failed says so.
 
 ## ff, 1.9 V, -20 C
@@ -11,11 +11,11 @@ own table.md of the run named above it, copied unchanged; a run that failed says
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.93542 | ns | ff temp=-20.0 | 0.93542 | 0.93542 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.9472 | V | ff temp=-20.0 | 1.9472 | 1.9472 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.9472 | V | ff temp=-20.0 | 1.9472 | 1.9472 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.95399 | ns | ff temp=-20.0 | 0.95399 | 0.95399 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.9477 | V | ff temp=-20.0 | 1.9477 | 1.9477 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.9477 | V | ff temp=-20.0 | 1.9477 | 1.9477 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | ff temp=-20.0 | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 55.478 | mV | ff temp=-20.0 | 55.478 | 55.478 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 61.947 | mV | ff temp=-20.0 | 61.947 | 61.947 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | ff temp=-20.0 | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | ff temp=-20.0 | 0 | 0 | met on the schematic |
 
@@ -25,11 +25,11 @@ own table.md of the run named above it, copied unchanged; a run that failed says
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.1099 | ns | ff vdd=1.7 | 1.1099 | 1.1099 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7404 | V | ff vdd=1.7 | 1.7404 | 1.7404 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7482 | V | ff temp=-20 vdd=1.7 | 1.7482 | 1.7482 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.1324 | ns | ff vdd=1.7 | 1.1324 | 1.1324 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7408 | V | ff vdd=1.7 | 1.7408 | 1.7408 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7486 | V | ff temp=-20 vdd=1.7 | 1.7486 | 1.7486 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | ff vdd=1.7 | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 112.19 | mV | ff vdd=1.7 | 112.19 | 112.19 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 126.21 | mV | ff vdd=1.7 | 126.21 | 126.21 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | ff vdd=1.7 | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | ff vdd=1.7 | 0 | 0 | met on the schematic |
 
@@ -39,11 +39,11 @@ own table.md of the run named above it, copied unchanged; a run that failed says
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.7235 | ns | ss_passives_low | 1.7235 | 1.7235 | missed on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7736 | V | ss_passives_low | 1.7736 | 1.7736 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7736 | V | ss_passives_low temp=-20 | 1.7736 | 1.7736 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.7206 | ns | ss_passives_low | 1.7206 | 1.7206 | missed on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7625 | V | ss_passives_low | 1.7625 | 1.7625 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7625 | V | ss_passives_low temp=-20 | 1.7625 | 1.7625 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | ss_passives_low | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 54.866 | mV | ss_passives_low | 54.866 | 54.866 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 91.842 | mV | ss_passives_low | 91.842 | 91.842 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | ss_passives_low | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | ss_passives_low | 0 | 0 | met on the schematic |
 
@@ -55,11 +55,11 @@ The run ended with exit status 1; its log is build/crossings/ss_passives_low.log
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.2101 | ns | tt_passives_high | 1.2101 | 1.2101 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8497 | V | tt_passives_high | 1.8497 | 1.8497 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8568 | V | tt_passives_high temp=-20 | 1.8568 | 1.8568 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.2263 | ns | tt_passives_high | 1.2263 | 1.2263 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8501 | V | tt_passives_high | 1.8501 | 1.8501 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8528 | V | tt_passives_high temp=-20 | 1.8528 | 1.8528 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | tt_passives_high | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 66.241 | mV | tt_passives_high | 66.241 | 66.241 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 88.043 | mV | tt_passives_high | 88.043 | 88.043 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | tt_passives_high | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | tt_passives_high | 0 | 0 | met on the schematic |
 
@@ -69,11 +69,11 @@ The run ended with exit status 1; its log is build/crossings/ss_passives_low.log
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.1778 | ns | sf | 1.1778 | 1.1778 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8495 | V | sf | 1.8495 | 1.8495 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8554 | V | sf temp=-20 | 1.8554 | 1.8554 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.1828 | ns | sf | 1.1828 | 1.1828 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8441 | V | sf | 1.8441 | 1.8441 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8477 | V | sf temp=-20 | 1.8477 | 1.8477 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | sf | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 64.12 | mV | sf | 64.12 | 64.12 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 73.51 | mV | sf | 73.51 | 73.51 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | sf | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | sf | 0 | 0 | met on the schematic |
 
@@ -83,10 +83,10 @@ The run ended with exit status 1; its log is build/crossings/ss_passives_low.log
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.2606 | ns | fs | 1.2606 | 1.2606 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8569 | V | fs | 1.8569 | 1.8569 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8593 | V | fs temp=-20 | 1.8593 | 1.8593 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.2884 | ns | fs | 1.2884 | 1.2884 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8572 | V | fs | 1.8572 | 1.8572 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8597 | V | fs temp=-20 | 1.8597 | 1.8597 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | fs | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 85.702 | mV | fs | 85.702 | 85.702 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 119.09 | mV | fs | 119.09 | 119.09 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | fs | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | fs | 0 | 0 | met on the schematic |
