@@ -11,12 +11,18 @@ CORNER  ?= tt
 # The layout scripts need the klayout module, which the venv does not hold.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
+# Kit cell models for Icarus, read as libraries so only the cells in use are
+# elaborated. UNIT_DELAY is left empty: the cells switch in zero time.
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_MODELS  := -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
+IVERILOG    := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
+
 # The benches' post scripts run as python3 and need numpy from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl cdac layout figures test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
+.PHONY: all venv rtl synth gates cdac layout figures test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
 
-all: venv rtl cdac layout
+all: venv rtl synth gates cdac layout
 
 # ------------------------------------------------------------------------------
 # Build
@@ -33,7 +39,19 @@ rtl: build/rtl/sar_cosim.vvp
 
 build/rtl/sar_cosim.vvp: rtl/sar_logic.sv rtl/sar_cosim.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	$(IVERILOG) -s sar_cosim -o $@ $^ $(KIT_MODELS)
+
+# The netlist that the converter deck, the logic benches and the flow all use
+synth: build/synth/sar_logic.v
+
+build/synth/sar_logic.v: rtl/sar_logic.sv rtl/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c rtl/synth.tcl -- $@ build/synth/stat.txt
+
+gates: build/synth/sar_cosim.vvp
+
+build/synth/sar_cosim.vvp: build/synth/sar_logic.v rtl/sar_cosim.sv
+	$(IVERILOG) -s sar_cosim -o $@ $^ $(KIT_MODELS)
 
 cdac: build/analog/cdac.spice
 	cmp $< analog/cdac.spice
@@ -106,4 +124,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/rtl build/analog build/layout build/signoff
+	rm -rf build/rtl build/synth build/logic build/analog build/layout build/signoff

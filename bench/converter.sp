@@ -81,7 +81,7 @@ vrst  rst_n 0  pwl(0 0 {release} 0 {release+100p} {vdd})
 
 .model to_logic  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_cosim.vvp"]
+.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/synth/sar_cosim.vvp"]
 
 acmp_in  [clk rst_n cmp_logic] [d_clk d_rst_n d_cmp] to_logic
 

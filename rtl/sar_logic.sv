@@ -26,12 +26,17 @@ module sar_logic (
     logic       compare;
     logic [9:0] result;
     logic       result_ok;
+    logic       compare_clk;
 
     // ---------------------------------------------------------------------------
     // Rising edge: cycle count, tracking, result out
     // ---------------------------------------------------------------------------
     // Reset parks the count on the last cycle, so the first rising edge after
-    // release starts a whole conversion at cycle 0.
+    // release starts a whole conversion at cycle 0. converting is set on
+    // leaving cycle 0, so its input is low on that first edge and a register
+    // released an edge late cannot mark a partial conversion valid. code is
+    // loaded only with valid, never with the partial result of the cycle 13
+    // that follows release.
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -44,10 +49,13 @@ module sar_logic (
             cycle <= (cycle == LAST_CYCLE) ? 4'd0 : cycle + 4'd1;
             track <= (cycle == LAST_CYCLE) || (cycle < 4'd3);
 
-            if (cycle == LAST_CYCLE) begin
+            if (cycle == 4'd0)
                 converting <= 1'b1;
-                code       <= result;
-                valid      <= result_ok;
+
+            if (cycle == LAST_CYCLE) begin
+                if (result_ok)
+                    code <= result;
+                valid <= result_ok;
             end else begin
                 valid <= 1'b0;
             end
@@ -90,13 +98,27 @@ module sar_logic (
     end
 
     // ---------------------------------------------------------------------------
-    // Outputs
+    // Comparator clock
     // ---------------------------------------------------------------------------
-    // compare only changes while clk is low, so the gated comparator clock has
-    // no glitch. sample rises on a rising edge and falls half a cycle later
-    // than a rising-edge register could drop it.
+    // The kit's clock gate latches compare while clk is low, so cmp_clk cannot
+    // glitch however the clock tree skews clk against the compare register.
+    // Its latch powers up unknown and loads only while clk is low, so rst_n
+    // also forces cmp_clk low.
 
-    assign cmp_clk = clk & compare;
-    assign sample  = track & !hold;
+    sky130_fd_sc_hd__dlclkp_1 compare_gate (
+        .CLK  (clk),
+        .GATE (compare),
+        .GCLK (compare_clk)
+    );
+
+    assign cmp_clk = compare_clk & rst_n;
+
+    // ---------------------------------------------------------------------------
+    // Sample
+    // ---------------------------------------------------------------------------
+    // sample rises on a rising edge and falls half a cycle later than a
+    // rising-edge register could drop it.
+
+    assign sample = track & !hold;
 
 endmodule
