@@ -2,8 +2,8 @@
 
 # Crossings outside CI
 
-Made on 2026-12-25. Each table is signoff's own table.md of
-the run named above it, copied unchanged; a run that failed says so.
+Made on 2026-12-25 from commit 3439018. Each table is signoff's
+own table.md of the run named above it, copied unchanged; a run that failed says so.
 
 ## ff, 1.9 V, -20 C
 
@@ -11,18 +11,18 @@ the run named above it, copied unchanged; a run that failed says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.60998 | ns | ff temp=-20.0 | 0.60998 | 0.60998 | met on the schematic |
-| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 88.61 | dB | ff temp=-20.0 | 88.61 | 88.61 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.95399 | ns | ff temp=-20.0 | 0.95399 | 0.95399 | met on the schematic |
+| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 88.57 | dB | ff temp=-20.0 | 88.57 | 88.57 | met on the schematic |
 | worst \|Vgs\|, \|Vgd\| or \|Vds\| of a sampler device over the sine, gate to bulk of a conducting switch exempt | at most 1.95 | 1.9319 | V | ff temp=-20.0 | 1.9319 | 1.9319 | met on the schematic |
 | as device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.9319 | V | ff temp=-20.0 | 1.9319 | 1.9319 | met on the schematic |
-| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 0.5857 | ns | ff temp=-20.0 | 0.5857 | 0.5857 | met on the schematic |
+| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 0.5874 | ns | ff temp=-20.0 | 0.5874 | 0.5874 | met on the schematic |
 | worst \|Vgs\|, \|Vgd\| or \|Vds\| of a device in any of the 18 DAC drivers over one forced conversion | at most 1.95 | 1.9337 | V | ff temp=-20.0 | 1.9337 | 1.9337 | met on the schematic |
 | as driver_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.9337 | V | ff temp=-20.0 | 1.9337 | 1.9337 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.9444 | V | ff temp=-20.0 | 1.9444 | 1.9444 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.9444 | V | ff temp=-20.0 | 1.9444 | 1.9444 | met on the schematic |
-| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.044019 | mV | ff temp=-20.0 | 0.044019 | 0.044019 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.9477 | V | ff temp=-20.0 | 1.9477 | 1.9477 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.9477 | V | ff temp=-20.0 | 1.9477 | 1.9477 | met on the schematic |
+| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.10093 | mV | ff temp=-20.0 | 0.10093 | 0.10093 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | ff temp=-20.0 | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 33.5 | mV | ff temp=-20.0 | 33.5 | 33.5 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 61.947 | mV | ff temp=-20.0 | 61.947 | 61.947 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | ff temp=-20.0 | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | ff temp=-20.0 | 0 | 0 | met on the schematic |
 
@@ -32,18 +32,18 @@ the run named above it, copied unchanged; a run that failed says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.77018 | ns | ff vdd=1.7 | 0.77018 | 0.77018 | met on the schematic |
-| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 90.6 | dB | ff vdd=1.7 | 90.6 | 90.6 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.1324 | ns | ff vdd=1.7 | 1.1324 | 1.1324 | met on the schematic |
+| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 90.65 | dB | ff vdd=1.7 | 90.65 | 90.65 | met on the schematic |
 | worst \|Vgs\|, \|Vgd\| or \|Vds\| of a sampler device over the sine, gate to bulk of a conducting switch exempt | at most 1.95 | 1.7298 | V | ff vdd=1.7 | 1.7298 | 1.7298 | met on the schematic |
-| as device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7598 | V | ff temp=-20 vdd=1.7 | 1.7598 | 1.7598 | met on the schematic |
-| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 0.8261 | ns | ff vdd=1.7 | 0.8261 | 0.8261 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a device in any of the 18 DAC drivers over one forced conversion | at most 1.95 | 1.7367 | V | ff vdd=1.7 | 1.7367 | 1.7367 | met on the schematic |
+| as device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7585 | V | ff temp=-20 vdd=1.7 | 1.7585 | 1.7585 | met on the schematic |
+| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 0.828 | ns | ff vdd=1.7 | 0.828 | 0.828 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a device in any of the 18 DAC drivers over one forced conversion | at most 1.95 | 1.7366 | V | ff vdd=1.7 | 1.7366 | 1.7366 | met on the schematic |
 | as driver_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7322 | V | ff temp=-20 vdd=1.7 | 1.7322 | 1.7322 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7336 | V | ff vdd=1.7 | 1.7336 | 1.7336 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7469 | V | ff temp=-20 vdd=1.7 | 1.7469 | 1.7469 | met on the schematic |
-| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.085026 | mV | ff vdd=1.7 | 0.085026 | 0.085026 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7408 | V | ff vdd=1.7 | 1.7408 | 1.7408 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7486 | V | ff temp=-20 vdd=1.7 | 1.7486 | 1.7486 | met on the schematic |
+| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.0885 | mV | ff vdd=1.7 | 0.0885 | 0.0885 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | ff vdd=1.7 | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 95.662 | mV | ff vdd=1.7 | 95.662 | 95.662 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 126.21 | mV | ff vdd=1.7 | 126.21 | 126.21 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | ff vdd=1.7 | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | ff vdd=1.7 | 0 | 0 | met on the schematic |
 
@@ -53,20 +53,22 @@ the run named above it, copied unchanged; a run that failed says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.0907 | ns | ss_passives_low | 1.0907 | 1.0907 | met on the schematic |
-| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 88.45 | dB | ss_passives_low | 88.45 | 88.45 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a sampler device over the sine, gate to bulk of a conducting switch exempt | at most 1.95 | 1.8914 | V | ss_passives_low | 1.8914 | 1.8914 | met on the schematic |
-| as device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8914 | V | ss_passives_low temp=-20 | 1.8914 | 1.8914 | met on the schematic |
-| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 0.7746 | ns | ss_passives_low | 0.7746 | 0.7746 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.7206 | ns | ss_passives_low | 1.7206 | 1.7206 | missed on the schematic |
+| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 88.35 | dB | ss_passives_low | 88.35 | 88.35 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a sampler device over the sine, gate to bulk of a conducting switch exempt | at most 1.95 | 1.8913 | V | ss_passives_low | 1.8913 | 1.8913 | met on the schematic |
+| as device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8913 | V | ss_passives_low temp=-20 | 1.8913 | 1.8913 | met on the schematic |
+| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 0.7763 | ns | ss_passives_low | 0.7763 | 0.7763 | met on the schematic |
 | worst \|Vgs\|, \|Vgd\| or \|Vds\| of a device in any of the 18 DAC drivers over one forced conversion | at most 1.95 | 1.7509 | V | ss_passives_low | 1.7509 | 1.7509 | met on the schematic |
 | as driver_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7509 | V | ss_passives_low temp=-20 | 1.7509 | 1.7509 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7721 | V | ss_passives_low | 1.7721 | 1.7721 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7721 | V | ss_passives_low temp=-20 | 1.7721 | 1.7721 | met on the schematic |
-| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.090973 | mV | ss_passives_low | 0.090973 | 0.090973 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7625 | V | ss_passives_low | 1.7625 | 1.7625 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7625 | V | ss_passives_low temp=-20 | 1.7625 | 1.7625 | met on the schematic |
+| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.15069 | mV | ss_passives_low | 0.15069 | 0.15069 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | ss_passives_low | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 50.368 | mV | ss_passives_low | 50.368 | 50.368 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 91.842 | mV | ss_passives_low | 91.842 | 91.842 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | ss_passives_low | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | ss_passives_low | 0 | 0 | met on the schematic |
+
+The run ended with exit status 1; its log is build/crossings/ss_passives_low.log.
 
 ## tt, 1.8 V, 27 C, passives high
 
@@ -74,18 +76,18 @@ the run named above it, copied unchanged; a run that failed says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.8116 | ns | tt_passives_high | 0.8116 | 0.8116 | met on the schematic |
-| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 89.06 | dB | tt_passives_high | 89.06 | 89.06 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a sampler device over the sine, gate to bulk of a conducting switch exempt | at most 1.95 | 1.8512 | V | tt_passives_high | 1.8512 | 1.8512 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.2263 | ns | tt_passives_high | 1.2263 | 1.2263 | met on the schematic |
+| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 89.15 | dB | tt_passives_high | 89.15 | 89.15 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a sampler device over the sine, gate to bulk of a conducting switch exempt | at most 1.95 | 1.8513 | V | tt_passives_high | 1.8513 | 1.8513 | met on the schematic |
 | as device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8722 | V | tt_passives_high temp=-20 | 1.8722 | 1.8722 | met on the schematic |
-| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 1.078 | ns | tt_passives_high | 1.078 | 1.078 | met on the schematic |
+| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 1.0795 | ns | tt_passives_high | 1.0795 | 1.0795 | met on the schematic |
 | worst \|Vgs\|, \|Vgd\| or \|Vds\| of a device in any of the 18 DAC drivers over one forced conversion | at most 1.95 | 1.8262 | V | tt_passives_high | 1.8262 | 1.8262 | met on the schematic |
 | as driver_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8263 | V | tt_passives_high temp=-20 | 1.8263 | 1.8263 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8503 | V | tt_passives_high | 1.8503 | 1.8503 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8567 | V | tt_passives_high temp=-20 | 1.8567 | 1.8567 | met on the schematic |
-| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.035609 | mV | tt_passives_high | 0.035609 | 0.035609 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8501 | V | tt_passives_high | 1.8501 | 1.8501 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8528 | V | tt_passives_high temp=-20 | 1.8528 | 1.8528 | met on the schematic |
+| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.058139 | mV | tt_passives_high | 0.058139 | 0.058139 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | tt_passives_high | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 50.179 | mV | tt_passives_high | 50.179 | 50.179 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 88.043 | mV | tt_passives_high | 88.043 | 88.043 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | tt_passives_high | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | tt_passives_high | 0 | 0 | met on the schematic |
 
@@ -95,11 +97,11 @@ the run named above it, copied unchanged; a run that failed says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.76827 | ns | sf | 0.76827 | 0.76827 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8473 | V | sf | 1.8473 | 1.8473 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8519 | V | sf temp=-20 | 1.8519 | 1.8519 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.1828 | ns | sf | 1.1828 | 1.1828 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8441 | V | sf | 1.8441 | 1.8441 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8477 | V | sf temp=-20 | 1.8477 | 1.8477 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | sf | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 49.058 | mV | sf | 49.058 | 49.058 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 73.51 | mV | sf | 73.51 | 73.51 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | sf | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | sf | 0 | 0 | met on the schematic |
 
@@ -109,10 +111,10 @@ the run named above it, copied unchanged; a run that failed says so.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.85755 | ns | fs | 0.85755 | 0.85755 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.852 | V | fs | 1.852 | 1.852 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8605 | V | fs temp=-20 | 1.8605 | 1.8605 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.2884 | ns | fs | 1.2884 | 1.2884 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8572 | V | fs | 1.8572 | 1.8572 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8597 | V | fs temp=-20 | 1.8597 | 1.8597 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | fs | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 86.426 | mV | fs | 86.426 | 86.426 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 119.09 | mV | fs | 119.09 | 119.09 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | fs | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | fs | 0 | 0 | met on the schematic |
