@@ -14,7 +14,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # The benches' post scripts run as python3 and need numpy from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl cdac layout figures test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
+.PHONY: all venv rtl cdac layout figures results test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
 
 all: venv rtl cdac layout
 
@@ -48,10 +48,22 @@ build/layout/comparator.gds: layout/comparator.py
 	@mkdir -p $(@D)
 	$(LAYOUT_PYTHON) $< $@
 
-figures: doc/figures/comparator_layout.png
+# The plots run their benches at the worst corner of each row in RUN, or at
+# FIGURE_CORNER when it is given.
+RUN           ?= build/signoff/snecta
+FIGURE_CORNER ?=
+
+figures: doc/figures/comparator_layout.png all
+	$(PYTHON) bench/figures.py --run $(RUN) $(if $(FIGURE_CORNER),--corner $(FIGURE_CORNER))
 
 doc/figures/comparator_layout.png: build/layout/comparator.gds layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py $< $@
+
+# The datasheet's results table from the signoff run in RUN, made on COMMIT
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+results: venv
+	$(PYTHON) bench/results.py --run $(RUN) --commit $(COMMIT)
 
 # ------------------------------------------------------------------------------
 # Tests and benches

@@ -1,0 +1,293 @@
+.. ============================================================================
+.. datasheet.rst : Snecta 10-bit SAR ADC datasheet
+.. ============================================================================
+
+Snecta datasheet
+================
+
+1 Design
+--------
+
+Snecta is a 10-bit differential successive-approximation ADC for SKY130 at
+1.8 V. It converts at 5 MS/s from a 70 MHz clock, 14 cycles a conversion, and
+digitises the voltage and thermal telemetry of a processor's power manager
+over a 1.7 to 1.9 V supply and -20 to 105 C.
+
+The input is sampled on the top plates of two binary arrays of 512
+cap_mim_m3_1 units each, one a side, through bootstrapped NMOS switches. The
+first decision is taken on the held input itself. Each of the nine decisions
+after it moves the bottom plates of one capacitor from the 0.6 V
+mid-reference to the 1.2 V reference on one side and to ground on the other.
+This Vcm-based switching brings both top plates back towards the 0.9 V input
+common mode, so the comparator always decides at that common mode. The
+comparator is a double-tail dynamic latch whose outputs are shorted in reset
+and settle near mid-supply by charge sharing, followed by a NAND SR latch.
+Synchronous SystemVerilog logic runs the conversion and drives the arrays
+through one bottom-plate driver for each capacitor.
+
+Every analog block is a hand-written SPICE subcircuit on the kit's 1.8 V
+devices. The whole converter is simulated in ngspice with each analog block as
+transistors and the logic under d_cosim. The comparator is drawn with its SR
+latch, and every bench that holds it simulates its extracted layout with
+capacitance only. A real-number SystemVerilog model takes its figures from
+block runs at each corner and carries the long records.
+
+The source of every figure in this datasheet is one of four. Model figures
+come from the real-number model, logic figures from the logic's own benches
+and flow, extracted figures from benches whose netlist holds the extracted
+comparator beside the schematics of the other blocks, and schematic figures
+from benches of schematics alone.
+
+2 Pins
+------
+
+The pins of the IP are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 16 58
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vinp, vinn
+     - in
+     - 0.3 to 1.5 V
+     - differential input, 2.4 V peak to peak about 0.9 V
+   * - vref
+     - in
+     - 1.2 V
+     - DAC reference
+   * - vrefmid
+     - in
+     - 0.6 V
+     - DAC mid-reference
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+     - analog and logic supply
+   * - clk
+     - in
+     - 70 MHz
+     - conversion clock
+   * - rst_n
+     - in
+     -
+     - reset, asserted low
+   * - code[9:0]
+     - out
+     -
+     - result in offset binary, 0 at negative full scale
+   * - valid
+     - out
+     -
+     - high for one cycle when code is new
+
+One LSB is 2.34 mV. The parasitic capacitance of the top plates takes full
+scale to about +-1.188 V, and a comparator offset of three sigma takes 18 mV
+more, so the usable input range is +-1.17 V differential. A 0 dBFS sine
+therefore clips, and its SNDR is printed by the model bench but not claimed.
+
+The IP holds no feedback amplifier, bias generator or other self-biased
+circuit. The references come from outside and every analog block is clocked,
+so no stability or start-up figure applies.
+
+3 Timing
+--------
+
+The comparator evaluates while its clock is high and is reset while it is
+low. The logic takes each decision on the falling clock edge and switches the
+next capacitor at once, so the arrays settle and the comparator resets in the
+low half of the same cycle. One conversion is given below, with a clock
+period of 14.29 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Cycle
+     - Clock high
+     - Clock low
+   * - 0
+     - sample rises, every bottom plate at vrefmid, code and valid updated
+     - tracking
+   * - 1, 2
+     - tracking
+     - tracking
+   * - 3
+     - tracking
+     - sample falls and the top plates hold
+   * - 4
+     - decision D9 on the held input
+     - D9 taken, capacitor of 256 units switched, comparator reset
+   * - 5 to 12
+     - decisions D8 to D1
+     - each taken, capacitors of 128 to 2 units switched in turn
+   * - 13
+     - decision D0
+     - D0 taken, code register loaded
+
+Tracking lasts 3.5 cycles (50 ns), and the bootstrap capacitors recharge
+during the 10.5 cycles of hold. The comparator clock runs only in cycles 4 to
+13, so the comparator neither disturbs tracking nor draws current then. While
+rst_n is low, sample, the comparator clock, set, bitp, bitn and valid are all
+low, so the bootstrap capacitors charge during reset. The first conversion
+starts at cycle 0 after the release, and the first valid marks a code from a
+whole conversion.
+
+4 Comparator
+------------
+
+The input stage is an NMOS pair of 14 by 0.5 um a side on a clocked NMOS
+tail, with PMOS precharge of its outputs. It integrates the input difference
+onto the gates of a second pair that feeds the latch. The latch is a
+cross-coupled NMOS and PMOS pair with its own clocked tail and a PMOS header
+that is off in reset. In reset an lvt NMOS switch shorts the two latch outputs,
+and they settle near mid-supply by charge sharing, with a small NMOS keeper
+holding them there through long resets. Regeneration therefore starts from
+mid-rail at every decision. Two gates hold setb and rstb high through each
+reset, and a NAND SR latch keeps the decision on q and qb through the next
+reset. A local buffer drives the tails and precharge devices from clk.
+
+The layout is drawn by a klayout.db script. The input pair is 8 + 8 fingers
+of 1.75 by 0.5 um in a common-centroid row with tied dummies at both ends.
+``make layout`` on commit 479b6c1 reports a cell of 29.77 by 29.91 um. The
+layout is checked by DRC in KLayout and Magic and by LVS in netgen in the
+comparator's own sign-off configuration.
+
+The decision delay is fitted to t = t0 + tau ln(Vx/dVin) over inputs from 1
+to 200 mV. The delay bench alternates the sign of its input, so q rises and
+falls on alternate decisions, and each edge gets a line of its own, with t0
+taken at Vx = 1 V. The plot below and its fitted t0 and tau per edge are
+listed in the record of the datasheet figures with the bench, corner, commit
+and date of the run.
+
+.. image:: figures/comparator_delay.png
+   :width: 640
+
+The decision time at 1 mV (decision_time), the offset sigma (offset_sigma),
+the .noise estimate of the input-referred noise (noise) and the comparator's
+own rows for device voltages, SR latch hold, reset level and missed or wrong
+decisions are given in the results table of section 9.
+
+5 Sampler
+---------
+
+Each side has one bootstrapped NMOS switch of 14 by 0.15 um between the input
+and its array's top plate. A boost capacitor of 13 by 13 um MIM, about ten
+times the switch gate, is charged to vdd during hold and placed between the
+input and the gate during tracking. The top device of the turn-off stack is
+an lvt NMOS in its own p-well in deep n-well, tied to its source, so that it
+conducts before its drain-source voltage passes 1.95 V while the gate falls
+from up to 3.2 V. A chain of clock phases orders the turn-on and turn-off of
+the boost switches.
+
+The spectrum below is of 64 held samples of a 2.42 MHz full-scale sine, taken
+on the analog top with the DAC held. The record of the datasheet figures names
+its run.
+
+.. image:: figures/sampler_spectrum.png
+   :width: 640
+
+The sampler's SFDR (sampler_sfdr), its tracking time constant (tracking_tau)
+and its worst device voltage (device_voltage and device_voltage_cold) are
+given in section 9.
+
+6 DAC
+-----
+
+Each side is a binary array of 256, 128, 64, 32, 16, 8, 4, 2 and 1 units of
+2 by 2 um cap_mim_m3_1, 512 units in all, plus a dummy unit. A short script
+types out the array netlist, and the build checks that it gives the committed
+netlist back. Each capacitor has its own driver, a tri-state inverter between
+vref and ground and an lvt switch to vrefmid. The driver widths scale with
+the capacitor down to the 0.42 um minimum, and the vrefmid switches are sized
+so that the whole loop of the largest step, parked capacitors and reference
+pins included, settles within the low half of the clock.
+
+The drivers invert, and the two sides are driven apart. A decision of 1 (topp
+above topn) takes the P-side bottom plate to ground and the N-side one to
+vref. bitp and bitn come from separate flip-flops on one edge, so the
+top-plate common mode does not jump, and set low parks both plates of a bit at
+vrefmid. The top-plate error after the largest step (dac_settling), the
+driver device voltages (driver_voltage and driver_voltage_cold) and the
+top-plate common mode after D9 (top_plate_cm) are given in section 9.
+
+7 Logic
+-------
+
+The conversion control is SystemVerilog and is simulated with the
+transistors under d_cosim. In the converter bench its outputs reach the
+analog cells through kit standard cells at transistor level. The logic flow
+synthesises it on sky130_fd_sc_hd and routes it with the kit's OpenROAD flow.
+Its self-checking bench against the model (logic_bench), its reset test in
+Icarus (logic_reset), its slack at the slow and fast corners with a 5 %
+derate, its routing violations and its power are rows of section 9. Each
+row reads not run until its bench is in the sign-off configuration.
+
+8 Whole converter
+-----------------
+
+The converter bench runs the analog top with the logic under d_cosim from
+empty bootstrap capacitors, holds rst_n low for 100 ns and converts eight DC
+inputs. The inputs lie within +-1.1 V and sit on either side of the first two
+decisions' transitions. Its error after offset and gain are removed
+(converter_dc_tt and converter_dc) and its power (power) are given in
+section 9.
+
+9 Results
+---------
+
+.. include:: results.rst
+   :end-before: .. model figures
+
+10 Figures taken by the model
+-----------------------------
+
+The model takes its figures from block runs at the same corner. They are the
+comparator's offset, its delay fitted to t = t0 + tau ln(Vx/dVin) from 1 to
+200 mV, its .noise estimate, the step of each bit measured on the analog top
+(so the top-plate attenuation is carried), a fixed-seed draw of the capacitor
+mismatch, and the harmonics of the sampler from a 2.42 MHz run. The model's
+SNDR, DNL and agreement with the transistor codes are rows of section 9.
+
+.. include:: results.rst
+   :start-after: .. model figures
+   :end-before: .. open items
+
+Once the model bench is in the sign-off configuration, ``make figures`` also
+draws the model's output spectrum and its DNL into the figures folder beside
+the plots above, and the record of the datasheet figures names their run.
+
+11 Records outside CI
+---------------------
+
+Three records hold runs that are too long for CI or lie outside its corners.
+"Crossings outside CI", made on 2026-12-25 with the schematic comparator,
+runs every block's shortest bench at the six crossings that the corners leave
+out (ff at 1.9 V and -20 C, ff at 1.7 V and 105 C, ss with passives low, tt
+with passives high, sf and fs), and every row is met there. The same record
+for the extracted comparator, made from commit 9450620 with uncommitted
+changes, runs the comparator delay bench at those crossings. Only
+decision_time at ss with passives low is missed there, at 1.7235 ns.
+"Comparator offset Monte Carlo", made on 2026-12-25, gives the offset sigma
+of the extracted comparator from 30 samples at ss and at ff, 5.63 mV and
+7.15 mV.
+
+12 Open rows and parts
+----------------------
+
+.. include:: results.rst
+   :start-after: .. open items
+
+13 Power
+--------
+
+The power row is counted at 5 MS/s, 1.8 V and 27 C over the analog supply and
+the two reference pins. For each pin the magnitude of its average power, its
+source voltage times its current, is taken over eight whole conversions, and
+the three are summed. The kit buffers that stand for the logic's outputs in
+the converter bench sit on their own supply, which is not counted. The
+logic's own power is reported apart by the OpenROAD flow (logic_power, a
+stretch row).

@@ -1,0 +1,7 @@
+delay : made-up deck of the comparator alone
+* ==============================================================================
+* delay.sp : comparator alone
+* ==============================================================================
+
+xdut inp inn clk q qb vdd vss comparator
+.end

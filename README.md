@@ -14,7 +14,9 @@ This tree holds every block on transistors with device voltages held at
 every corner, the conversion logic and its d_cosim wrapper, the benches and
 their measurement code, and the comparator drawn with its SR latch. Every
 bench that uses the comparator simulates its extracted layout, and the other
-blocks are simulated from their schematics.
+blocks are simulated from their schematics. The datasheet, doc/datasheet.rst,
+gives the pins, the timing, each block and every result with the run that
+made it.
 
 ## 1 Block diagram
 
