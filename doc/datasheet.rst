@@ -84,9 +84,10 @@ The pins of the IP are listed below.
      -
      - high for one cycle when code is new
 
-One LSB is 2.34 mV. The parasitic capacitance of the top plates takes full
-scale to about +-1.188 V, and a comparator offset of three sigma takes 18 mV
-more, so the usable input range is +-1.17 V differential. A 0 dBFS sine
+One LSB is 2.34 mV. The parasitic capacitance of the top plates, budgeted at
+1 % of the array, takes full scale to about +-1.188 V. A comparator offset of
+three times the 6 mV sigma limit takes 18 mV more, so the usable input range
+is +-1.17 V differential. A 0 dBFS sine
 therefore clips, and its SNDR is printed by the model bench but not claimed.
 
 The IP holds no feedback amplifier, bias generator or other self-biased
