@@ -40,10 +40,12 @@ CYCLES = 14
 
 DELAY_FIGURE = re.compile(r"^delay_(\d+(?:p\d+)?)mv_ns$")
 
-# Files that the model bench leaves in its run folder, one conversion a line
-# with the code first: the -0.5 dBFS sine and the slow ramp.
-MODEL_SINE = "sine.txt"
-MODEL_RAMP = "ramp.txt"
+# Records that the model bench leaves under its run folder for each mismatch
+# draw, one conversion a line with the code first: the -0.5 dBFS sine and the
+# slow ramp.
+MODEL_RECORDS = "model"
+MODEL_SINE    = "sine_*.codes"
+MODEL_RAMP    = "ramp_*.codes"
 
 
 # benches run so far, so that two plots of one run share it
@@ -222,7 +224,7 @@ def draw_sampler(folder, vdd, path):
 
 def model_codes(path):
     if not path.is_file():
-        raise FigureError(f"{path} is missing; the model bench leaves {MODEL_SINE} and {MODEL_RAMP} in its run folder")
+        raise FigureError(f"{path} is missing")
     try:
         codes = np.array([int(line.split()[0]) for line in path.read_text().splitlines() if line.strip()])
     except ValueError:
@@ -232,12 +234,35 @@ def model_codes(path):
     return codes
 
 
+def model_records(folder, pattern):
+    paths = sorted((folder / MODEL_RECORDS).glob(pattern))
+    if not paths:
+        raise FigureError(f"{folder / MODEL_RECORDS} holds no {pattern}")
+    return paths
+
+
+def worst_draw(figures, lowest):
+    """(name, figure) of the worst draw: the lowest figure, or else the highest."""
+    if not figures:
+        raise FigureError("no draws")
+    pick = min if lowest else max
+    return pick(figures, key=lambda pair: pair[1])
+
+
+def agrees(printed, drawn, places):
+    if abs(printed - drawn) > 0.6 * 10 ** -places:
+        raise FigureError(f"the bench printed {printed:g}, the worst record gives {drawn:.{places + 1}f}")
+
+
 def draw_model_spectrum(folder, rate, path):
-    codes = model_codes(folder / MODEL_SINE)
+    records = {record.name: model_codes(record) for record in model_records(folder, MODEL_SINE)}
+    name, _ = worst_draw([(name, analyse(codes)["sndr_db"]) for name, codes in records.items()], lowest=True)
+    codes = records[name]
     result, signal = draw_spectrum(codes, rate, f"model, {codes.size} conversions", path)
     printed = printed_figure(folder / "command.log", "sndr_db")
-    return (f"{codes.size} conversions at {rate / 1e6:.3g} MS/s, signal at {signal:.3g} MHz. "
-            f"The bench printed sndr_db = {printed:g}, and the plot gives {result['sndr_db']:.2f} dB.")
+    agrees(printed, result["sndr_db"], 2)
+    return (f"{codes.size} conversions of {name}, the worst of {len(records)} mismatch draws, at "
+            f"{rate / 1e6:.3g} MS/s with the signal at {signal:.3g} MHz. The bench printed sndr_db = {printed:g}.")
 
 
 def draw_model_dnl(folder, path):
@@ -245,7 +270,10 @@ def draw_model_dnl(folder, path):
     # when the model's plots are drawn.
     from measure.linearity import ramp_linearity
 
-    dnl, _ = ramp_linearity(model_codes(folder / MODEL_RAMP))
+    records = {record.name: ramp_linearity(model_codes(record))[0]
+               for record in model_records(folder, MODEL_RAMP)}
+    name, largest = worst_draw([(name, float(np.max(np.abs(dnl)))) for name, dnl in records.items()], lowest=False)
+    dnl = records[name]
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     axes.plot(np.arange(1, dnl.size + 1), dnl, linewidth=0.8)
     axes.set_xlabel("code")
@@ -255,8 +283,9 @@ def draw_model_dnl(folder, path):
     figure.savefig(path)
     plt.close(figure)
     printed = printed_figure(folder / "command.log", "dnl_lsb")
-    return (f"The bench printed dnl_lsb = {printed:g}, and the plot's largest "
-            f"magnitude is {np.max(np.abs(dnl)):.3f} LSB.")
+    agrees(printed, largest, 3)
+    return (f"DNL of {name}, the worst of {len(records)} mismatch draws. "
+            f"The bench printed dnl_lsb = {printed:g}.")
 
 
 # ------------------------------------------------------------------------------

@@ -258,8 +258,9 @@ SNDR, DNL and agreement with the transistor codes are rows of section 9.
    :end-before: .. open items
 
 Once the model bench is in the sign-off configuration, ``make figures`` also
-draws the model's output spectrum and its DNL into the figures folder beside
-the plots above, and the record of the datasheet figures names their run.
+draws the model's output spectrum and its DNL, each from the worst of the
+bench's mismatch draws, into the figures folder beside the plots above. The
+record of the datasheet figures names their run.
 
 11 Records outside CI
 ---------------------

@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench.figures import FigureError, delay_points, fits, model_codes, spectrum_db, worst_corner
+from bench.figures import (FigureError, delay_points, draw_model_spectrum, fits, model_codes, spectrum_db,
+                           worst_corner, worst_draw)
 from bench.results import load_config
+from measure.spectrum import sndr_db
 
 CASE = Path(__file__).resolve().parent / "cases" / "results"
 VDD  = 1.8
@@ -134,3 +136,51 @@ def test_missing_or_garbled_model_codes_fail(tmp_path, text):
         (tmp_path / "sine.txt").write_text(text)
     with pytest.raises(FigureError):
         model_codes(tmp_path / "sine.txt")
+
+
+@pytest.mark.parametrize("figures", [[("sine_1001.codes", 57.2), ("sine_1002.codes", 56.4)],
+                                     [("sine_1002.codes", 56.4), ("sine_1001.codes", 57.2)]])
+def test_worst_draw_of_a_lowest_figure(figures):
+    assert worst_draw(figures, lowest=True) == ("sine_1002.codes", 56.4)
+
+
+@pytest.mark.parametrize("figures", [[("ramp_1001.codes", 0.31), ("ramp_1002.codes", 0.44)],
+                                     [("ramp_1002.codes", 0.44), ("ramp_1001.codes", 0.31)]])
+def test_worst_draw_of_a_highest_figure(figures):
+    assert worst_draw(figures, lowest=False) == ("ramp_1002.codes", 0.44)
+
+
+def quantised_sine(noise, seed):
+    n = np.arange(1024)
+    wave = 511.5 + 480 * np.sin(2 * np.pi * 479 * n / 1024) + np.random.default_rng(seed).normal(0, noise, n.size)
+    return np.clip(np.round(wave), 0, 1023).astype(int)
+
+
+def model_run(folder, noises, printed):
+    (folder / "model").mkdir(parents=True)
+    for seed, noise in noises.items():
+        (folder / "model" / f"sine_{seed}.codes").write_text(
+            "".join(f"{code} 0.0\n" for code in quantised_sine(noise, seed)))
+    (folder / "command.log").write_text(f"sndr_db = {printed}\n")
+
+
+@pytest.mark.parametrize("noises, noisier", [({1001: 0.0, 1002: 2.0}, 1002), ({1001: 2.0, 1002: 0.0}, 1001)])
+def test_model_spectrum_takes_the_noisier_draw(tmp_path, noises, noisier):
+    quiet, noisy = (quantised_sine(noise, seed) for seed, noise in sorted(noises.items(), key=lambda pair: pair[1]))
+    model_run(tmp_path, noises, f"{sndr_db(noisy):.2f}")
+    assert sndr_db(noisy) < sndr_db(quiet) - 3
+    caption = draw_model_spectrum(tmp_path, 5e6, tmp_path / "spectrum.png")
+    assert f"sine_{noisier}.codes" in caption
+    assert (tmp_path / "spectrum.png").is_file()
+
+
+def test_model_spectrum_unlike_the_printed_figure_fails(tmp_path):
+    model_run(tmp_path, {1001: 0.0, 1002: 2.0}, "70.00")
+    with pytest.raises(FigureError):
+        draw_model_spectrum(tmp_path, 5e6, tmp_path / "spectrum.png")
+
+
+def test_model_run_without_records_fails(tmp_path):
+    (tmp_path / "command.log").write_text("sndr_db = 57\n")
+    with pytest.raises(FigureError):
+        draw_model_spectrum(tmp_path, 5e6, tmp_path / "spectrum.png")
