@@ -199,8 +199,14 @@ def draw_spectrum(samples, rate, title, path):
     bins, power = spectrum_db(samples)
     frequency = bins * rate / len(samples) / 1e6
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    axes.vlines(frequency[1:], power.min() - 10, power[1:], color="tab:blue", linewidth=1.2)
-    axes.set_ylim(power.min() - 10, 5)
+    bottom = power[1:].min() - 10
+
+    # stems for a short record, a trace for a long one
+    if frequency.size <= 100:
+        axes.vlines(frequency[1:], bottom, power[1:], color="tab:blue", linewidth=1.2)
+    else:
+        axes.plot(frequency[1:], power[1:], color="tab:blue", linewidth=0.6)
+    axes.set_ylim(bottom, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBc)")
     axes.set_title(f"{title}, SFDR {result['sfdr_db']:.1f} dB, SNDR {result['sndr_db']:.1f} dB", fontsize=10)
@@ -275,7 +281,7 @@ def draw_model_dnl(folder, path):
     name, largest = worst_draw([(name, float(np.max(np.abs(dnl)))) for name, dnl in records.items()], lowest=False)
     dnl = records[name]
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    axes.plot(np.arange(1, dnl.size + 1), dnl, linewidth=0.8)
+    axes.plot(np.arange(1, dnl.size + 1), dnl, ".", markersize=2)
     axes.set_xlabel("code")
     axes.set_ylabel("DNL (LSB)")
     axes.grid(True, alpha=0.3)
