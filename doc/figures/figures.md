@@ -2,7 +2,7 @@
 
 # Datasheet figures
 
-Each plot below was drawn from the bench run named beside it, on commit cf7f4b5.
+Each plot below was drawn from the bench run named beside it, on commit 31c1e4c.
 
 | Plot | Bench | Corner | Date | Command |
 |---|---|---|---|---|
