@@ -239,7 +239,11 @@ def bench_source(config, bench_name, root=ROOT, schematic=False):
 
     if not cells:
         raise ResultsError(f"bench {bench_name} holds no cell of the project")
-    return "extracted" if cells & drawn and not schematic else "schematic"
+    if schematic or not cells & drawn:
+        return "schematic"
+    if cells <= drawn:
+        return "extracted"
+    return f"schematic, {' and '.join(sorted(cells & drawn))} extracted"
 
 
 def row_source(config, row, root=ROOT, schematic=False):
@@ -481,9 +485,10 @@ def write(config, runs, pending, commit, output, root=ROOT):
     drawn = sorted(name for name, entry in config["cells"].items() if entry.get("layout"))
     lines += ["Every row of the specification and each own row of the project is given below with "
               "its worst figure over the corners that its run covered. The source is model for the "
-              "real-number model's bench, logic for the logic's benches, extracted for a bench whose "
-              f"netlist holds the extracted layout of the {' and '.join(drawn) or 'drawn cells'} beside the "
-              "schematics of the other blocks, and schematic for one that holds schematics alone. "
+              "real-number model's bench, logic for the logic's benches, extracted for a bench of the "
+              f"drawn {' and '.join(drawn) or 'cells'} alone, schematic with the drawn cell named as "
+              "extracted for a bench that holds it beside the schematics of other blocks, and "
+              "schematic for one that holds schematics alone. "
               "An open row stands in signoff/pending with the reason given.", ""]
     lines += list_table(["Row", "Limit", "Worst", "Where", "Source", "Status", "Run"],
                         table_rows(config, runs, pending, root), [18, 14, 12, 12, 10, 30, 4])

@@ -66,7 +66,7 @@ def test_no_figures_fail():
 @pytest.mark.parametrize("bench, source", [
     ("delay", "extracted"),      # the drawn comparator, named in the deck
     ("sfdr", "schematic"),       # the sampler alone; a commented line names the comparator
-    ("converter", "extracted"),  # the comparator two levels down, through an include
+    ("converter", "schematic, comparator extracted"),  # two levels down, through an include
     ("model", "model"),
     ("flow", "logic"),
 ])
@@ -96,7 +96,7 @@ def test_rows_of_a_whole_run(config, run):
     assert rows["sndr"][2:6] == ["57.1 dB", "ss", "model", "met"]
     assert rows["slack"][2:6] == ["0.8 ns", "tt", "logic", "met"]
     assert rows["agreement"][4:6] == ["no bench yet", "not run, open: the model_dc bench is not built yet"]
-    assert rows["error"][2:6] == ["0.4 LSB", "tt", "extracted", "met"]
+    assert rows["error"][2:6] == ["0.4 LSB", "tt", "schematic, comparator extracted", "met"]
 
 
 def test_model_figures_leave_out_the_rows(config, run):
