@@ -225,6 +225,14 @@ and its fix, so that the same slip is not made twice.
    the two runs of 6.1 before 2.3 did not use the same settings. The target
    now points SPICE_USERINIT_DIR at signoff's file.
 
+6.3 Converter deck reltol
+   The converter deck runs at the default reltol. Run at tt with reltol=1e-5
+   (``make converter_reltol`` on commit 300e5a8, schematic comparator), it
+   gave the same eight codes as the default run (517, 506, 773, 250, 763,
+   260, 965 and 58), the same 0.438 LSB DC error, 4.200 against 4.194 mV of
+   common-mode error and 65.75 against 65.78 uW. The tighter run took
+   10 minutes against 2.5.
+
 7 Comparator device voltages
 ----------------------------
 
@@ -273,14 +281,6 @@ ff at -20 C.
    0.541 mV at ff. Thermal noise of the input pair dominates, so the pair
    went from 10 to 14 um, which gave 0.458 mV.
 
-6.3 Converter deck reltol
-   The converter deck runs at the default reltol. Run at tt with reltol=1e-5
-   (``make converter_reltol`` on commit 300e5a8, schematic comparator), it
-   gave the same eight codes as the default run (517, 506, 773, 250, 763,
-   260, 965 and 58), the same 0.438 LSB DC error, 4.200 against 4.194 mV of
-   common-mode error and 65.75 against 65.78 uW. The tighter run took
-   10 minutes against 2.5.
-
 8 Comparator layout
 -------------------
 
@@ -289,7 +289,7 @@ input pair is 8 + 8 fingers of 1.75 by 0.5 um in the order
 DBBAAAABBAABBBBAAD, with tied dummies at both ends and a gate contact on each
 finger. The latch, set, reset and SR latch devices are mirrored about the
 cell's axis, and the clock buffer and the rst NOR are drawn once, in two rows
-between the input stage and the latch. The cell is 29.77 by 29.49 um.
+between the input stage and the latch. The cell is 29.77 by 29.91 um.
 
 8.1 Every 1 mV decision wrong in the first drawing
    The clock nets coupled unequally onto fp and fn and onto outp and outn

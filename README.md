@@ -92,7 +92,7 @@ whose bench is not built yet, stands in signoff/pending.
 | sr_latch_hold (own) | 0 errors | 0 | every corner | comparator extracted |
 | latch_reset_level (own) | at most 150 mV | 119 mV | ff | comparator extracted |
 | comparator_missed, comparator_wrong (own) | 0 decisions | 0 | every corner | comparator extracted |
-| width, height of the comparator (own) | at most 30 um | 29.77 by 29.49 um | | layout |
+| width, height of the comparator (own) | at most 30 um | 29.77 by 29.91 um | | layout |
 
 The comparator's layout passes DRC in KLayout and Magic and matches its
 schematic in netgen. Its decision time misses 1.5 ns at ss and ss_hot once
