@@ -14,9 +14,9 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 # The benches' post scripts run as python3 and need numpy from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl cdac layout figures test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
+.PHONY: all venv rtl model cdac layout figures test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
 
-all: venv rtl cdac layout
+all: venv rtl model cdac layout
 
 # ------------------------------------------------------------------------------
 # Build
@@ -32,6 +32,13 @@ $(VENV)/installed: requirements.txt
 rtl: build/rtl/sar_cosim.vvp
 
 build/rtl/sar_cosim.vvp: rtl/sar_logic.sv rtl/sar_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# The model benches compile their own copy; this build shows that it compiles.
+model: build/model/snecta_model.vvp
+
+build/model/snecta_model.vvp: model/snecta_model.sv model/snecta_model_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 

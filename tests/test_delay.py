@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from measure.delay import decision_delays, fit_regeneration
+from measure.delay import decision_delays, fit_polarities, fit_regeneration, read_delay_table, slower
 from measure.waveform import MeasureError
 
 VDD = 1.8
@@ -71,3 +71,51 @@ def test_regeneration_fit():
 def test_bad_fit_input_fails(dvin, delay):
     with pytest.raises(MeasureError):
         fit_regeneration(dvin, delay)
+
+
+# ------------------------------------------------------------------------------
+# Delay table of the comparator deck and a fit for each polarity
+# ------------------------------------------------------------------------------
+
+INPUTS_MV = [1, 2, 5, 10, 20, 50, 100, 200]
+RISING_MV = [1, 5, 20, 100]
+
+
+def delay_text(rise=(0.70e-9, 50e-12), fall=(0.82e-9, 56e-12)):
+    lines = ["decision_ns = 1.2262700000e+00"]
+    for mv in INPUTS_MV:
+        t0, tau = rise if mv in RISING_MV else fall
+        lines.append(f"delay_{mv}mv_ns = {1e9 * (t0 + tau * np.log(1 / (mv * 1e-3))):.10e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_each_polarity_is_fitted_apart():
+    fits = fit_polarities(read_delay_table(delay_text(), INPUTS_MV), RISING_MV)
+    assert fits["rise"] == pytest.approx((0.70e-9, 50e-12), rel=1e-6)
+    assert fits["fall"] == pytest.approx((0.82e-9, 56e-12), rel=1e-6)
+
+
+def test_swapped_polarity_shows():
+    table = read_delay_table(delay_text(), INPUTS_MV)
+    swapped = fit_polarities(table, [2, 10, 50, 200])
+    assert swapped["rise"] == pytest.approx((0.82e-9, 56e-12), rel=1e-6)
+
+
+def test_slower_polarity_in_either_order():
+    slow_fall = {"rise": (0.70e-9, 50e-12), "fall": (0.82e-9, 56e-12)}
+    slow_rise = {"rise": (0.82e-9, 56e-12), "fall": (0.70e-9, 50e-12)}
+    assert slower(slow_fall, 1e-3) == "fall"
+    assert slower(slow_rise, 1e-3) == "rise"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    delay_text().replace("delay_20mv_ns", "delay_20mv_ps"),
+    delay_text().replace("delay_50mv_ns = ", "delay_50mv_ns = x"),
+    delay_text() + "delay_5mv_ns = 1.0\n",
+    delay_text() + "delay_7mv_ns = 1.0\n",
+    delay_text().replace("delay_2mv_ns = ", "delay_2mv_ns = -"),
+])
+def test_garbled_or_missing_delay_table_fails(text):
+    with pytest.raises(MeasureError):
+        read_delay_table(text, INPUTS_MV)

@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model_dc.py : model against transistor codes on eight DC inputs
+# ==============================================================================
+
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import model  # noqa: E402
+from measure import model_fit  # noqa: E402
+from measure.converter_post import convert  # noqa: E402
+from measure.waveform import read_table  # noqa: E402
+
+COSIM = "$ROOT/build/rtl/sar_cosim.vvp"
+
+
+def build_logic(folder):
+    """The conversion logic for d_cosim, compiled into the run folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    executable = folder / "sar_cosim.vvp"
+    sources = [ROOT / "rtl" / "sar_logic.sv", ROOT / "rtl" / "sar_cosim.sv"]
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(executable)] + [str(path) for path in sources],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise model.BenchError(f"iverilog: {result.stderr.strip()}")
+    return executable
+
+
+def main():
+    settings = model.environment()
+    folder = settings["dir"]
+    header_text = settings["header"].read_text()
+    netlist = settings["netlist"]
+    print(f"model_dc: corner {settings['corner']}, {settings['vdd']} V, {settings['temp']} C")
+
+    # --------------------------------------------------------------------------
+    # Transistor converter and DC block figures
+    # --------------------------------------------------------------------------
+    # Only the offset and the bit steps bear on a DC code. The transistor run
+    # has nominal devices and silent noise, so the model runs without mismatch,
+    # noise or sampler distortion, and every decision is in time.
+
+    logic = build_logic(folder / "converter")
+    bench = ROOT / "bench"
+    logs = model.run_all([
+        ("converter", lambda: model.simulate(folder / "converter", (bench / "converter.sp").read_text(),
+                                             header_text, netlist, [(COSIM, str(logic))])),
+        ("offset", lambda: model.simulate(folder / "offset", (bench / "comparator_offset.sp").read_text(),
+                                          header_text, netlist)),
+        ("steps", lambda: model.simulate(folder / "steps", (bench / "model_steps.sp").read_text(),
+                                         header_text, netlist)),
+    ])
+
+    vin, codes, _, _ = convert(read_table(folder / "converter" / "conversions.txt"), settings["vdd"],
+                               1 / settings["fclk"])
+    offset = model_fit.figure(logs["offset"], "offset_mv") * 1e-3
+    steps = model.measured_steps(folder)
+    model.print_figure("offset_mv", offset * 1e3)
+    for bit in range(model.BITS - 2, -1, -1):
+        model.print_figure(f"step_{bit}_mv", steps[bit] * 1e3, 5)
+
+    # --------------------------------------------------------------------------
+    # Model on the same inputs
+    # --------------------------------------------------------------------------
+
+    executable = model.build_model(folder / "model")
+    (folder / "model").mkdir(exist_ok=True)
+    inputs = folder / "model" / "inputs.txt"
+    inputs.write_text("".join(f"{value:.9e}\n" for value in vin))
+    parameters = model.model_parameters(steps, settings["vref"], offset, 0.0, 0.0, None, None, 1)
+    model_codes, _ = model.run_model(executable, folder / "model", "dc", parameters, settings, len(vin),
+                                     mode="list", inputs=str(inputs))
+
+    difference = np.abs(model_codes - codes)
+    for index, (value, transistor, modelled) in enumerate(zip(vin, codes, model_codes), 1):
+        print(f"input {index}: {1e3 * value:9.3f} mV  transistors {int(transistor):4d}  model {int(modelled):4d}")
+    print(f"agreement_lsb = {int(difference.max())}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model_dc: {usage.ru_utime + usage.ru_stime:.0f} s of CPU in simulations and model runs")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(model.run(main, "model_dc"))

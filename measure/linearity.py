@@ -1,0 +1,49 @@
+# =============================================================================
+# linearity.py : DNL and INL from a slow ramp's codes
+# =============================================================================
+# Each code's share of a uniform ramp is its width. The end codes are open
+# and dropped, and INL is taken against the line through the first and last
+# transitions.
+
+import numpy as np
+
+from .waveform import MeasureError
+
+
+def ramp_linearity(codes, bits=10, least_hits=8):
+    """(dnl, inl), in LSB, for codes 1 to 2^bits - 2 and transitions 1 to 2^bits - 1.
+
+    A code that never occurs has a DNL of -1.
+    """
+    codes = np.asarray(codes)
+    top = 2**bits - 1
+    if codes.ndim != 1 or codes.size == 0:
+        raise MeasureError("no codes")
+    if not np.issubdtype(codes.dtype, np.integer):
+        if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)):
+            raise MeasureError("a code is not a whole number")
+        codes = codes.astype(int)
+    if codes.min() < 0 or codes.max() > top:
+        raise MeasureError(f"a code lies outside 0 to {top}")
+    if codes[0] != 0 or codes[-1] != top:
+        raise MeasureError("the ramp does not run from the lowest code to the highest")
+    hits = np.bincount(codes, minlength=top + 1).astype(float)
+    inner = hits[1:top]
+    if inner.mean() < least_hits:
+        raise MeasureError(f"{inner.mean():.1f} samples a code, {least_hits} or more needed")
+
+    # transitions in units of the ramp step, then in LSB
+    transitions = np.cumsum(hits)[:top]
+    width = (transitions[-1] - transitions[0]) / (top - 1)
+    dnl = inner / width - 1
+    line = transitions[0] + width * np.arange(top)
+    inl = (transitions - line) / width
+    return dnl, inl
+
+
+def worst(values):
+    """Largest magnitude."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values")
+    return float(np.max(np.abs(values)))
