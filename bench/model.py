@@ -35,7 +35,7 @@ SIMULATIONS   = 2          # ngspice runs at a time
 DRAWS         = [1001, 1002, 1003, 1004]
 
 SINE_POINTS   = 4096
-SINE_CYCLES   = 1983       # 2.4207 MHz at 5 MS/s, odd so every code phase differs
+SINE_CYCLES   = 1983       # 2.4207 MHz at 5 MS/s, odd so that all 4096 phases differ
 SINE_LEVEL_DB = -0.5
 RAMP_POINTS   = 16384
 RAMP_MARGIN   = 0.02       # V beyond full scale at each end
@@ -59,6 +59,7 @@ DELAY_INPUTS_MV = [1, 2, 5, 10, 20, 50, 100, 200]
 RISING_MV       = [1, 5, 20, 100]
 VX              = 1.0
 
+# the simulator settings of signoff's own deck runs, so that figures agree
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
