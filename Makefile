@@ -20,9 +20,9 @@ IVERILOG    := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 # The benches' post scripts run as python3 and need numpy from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl synth gates cdac layout figures results test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
+.PHONY: all venv rtl synth gates model cdac layout figures results test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
 
-all: venv rtl synth gates cdac layout
+all: venv rtl synth gates model cdac layout
 
 # ------------------------------------------------------------------------------
 # Build
@@ -52,6 +52,13 @@ gates: build/synth/sar_cosim.vvp
 
 build/synth/sar_cosim.vvp: build/synth/sar_logic.v rtl/sar_cosim.sv
 	$(IVERILOG) -s sar_cosim -o $@ $^ $(KIT_MODELS)
+
+# The model benches compile their own copy; this build shows that it compiles.
+model: build/model/snecta_model.vvp
+
+build/model/snecta_model.vvp: model/snecta_model.sv model/snecta_model_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 cdac: build/analog/cdac.spice
 	cmp $< analog/cdac.spice
