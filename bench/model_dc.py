@@ -3,6 +3,7 @@
 # model_dc.py : model against transistor codes on eight DC inputs
 # ==============================================================================
 
+import os
 import resource
 import subprocess
 import sys
@@ -19,16 +20,22 @@ from measure import model_fit  # noqa: E402
 from measure.converter_post import convert  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
 
-COSIM = "$ROOT/build/rtl/sar_cosim.vvp"
+COSIM = "$ROOT/build/synth/sar_cosim.vvp"
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 
 
 def build_logic(folder):
-    """The conversion logic for d_cosim, compiled into the run folder."""
+    """The synthesised conversion logic for d_cosim, as the converter bench runs it, compiled into the run folder."""
     folder.mkdir(parents=True, exist_ok=True)
     executable = folder / "sar_cosim.vvp"
-    sources = [ROOT / "rtl" / "sar_logic.sv", ROOT / "rtl" / "sar_cosim.sv"]
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(executable)] + [str(path) for path in sources],
-                            capture_output=True, text=True)
+    netlist = ROOT / "build" / "synth" / "sar_logic.v"
+    for path in (netlist, KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v"):
+        if not path.is_file():
+            raise model.BenchError(f"{path} is missing; run make first")
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "sar_cosim", "-o", str(executable),
+               str(netlist), str(ROOT / "rtl" / "sar_cosim.sv"),
+               "-l", str(KIT_VERILOG / "primitives.v"), "-l", str(KIT_VERILOG / "sky130_fd_sc_hd.v")]
+    result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise model.BenchError(f"iverilog: {result.stderr.strip()}")
     return executable
