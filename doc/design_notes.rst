@@ -134,16 +134,23 @@ and its fix, so that the same slip is not made twice.
 3.4 Clock gate unknown in reset
    The kit's clock gate latches compare only while clk is low, and its latch
    powers up unknown. With the clock high at the start of reset the reset
-   test read cmp_clk as unknown until the first low phase. rst_n also gates
-   cmp_clk, after the clock gate.
+   test read cmp_clk as unknown until the first low phase. The gate's output
+   is also ANDed with compare, which reset clears.
 
-3.5 Partial result after release
+3.5 Comparator clock after a short reset pulse
+   With rst_n ANDed after the clock gate, a reset pulse that began and ended
+   within one high phase left the gate's latch open, so cmp_clk rose again
+   for the rest of that phase, outside cycles 4 to 13. The logic bench against
+   the model found it. compare, cleared by reset and changed only while clk
+   is low, now closes the gate, and the bench keeps the short pulse.
+
+3.6 Partial result after release
    Released an edge late, a register could mark the conversion that follows
    release valid, and code showed a partial result without valid after each
    release. converting is now set on leaving cycle 0, and code loads only
    with valid.
 
-3.6 Logic timing at the slow library
+3.7 Logic timing at the slow library
    The plan allowed 1 ns from the clock to set and bit at the drivers. At the
    kit's ss_n40C_1v60 library with the 5 % derate the latest DAC control
    (sample) leaves 1.28 ns after cmp_clk falls, of which the negative-edge
@@ -152,7 +159,7 @@ and its fix, so that the same slip is not made twice.
    1.64 ns. The spare time in the bit cycle falls from 0.64 ns to 0.36 ns at
    that library, which lies below the 1.7 V supply range.
 
-3.7 Corners mixed in one timing session
+3.8 Corners mixed in one timing session
    With the slow and fast libraries in one OpenROAD session the stock flow
    mixed them in the latency of cmp_clk, reported false violations and
    upsized cells to mend them. flow/report.tcl times each library in a

@@ -12,9 +12,9 @@ set settle_ns   5.5
 # ------------------------------------------------------------------------------
 # Clocks
 # ------------------------------------------------------------------------------
-# cmp_clk leaves through the kit's clock gate and a reset gate. It is declared
-# as a clock of its own at the port, so the comparator's timing counts from
-# the edge that the comparator sees, tree and gates included.
+# cmp_clk leaves through the kit's clock gate and an AND with compare. It is
+# declared as a clock of its own at the port, so the comparator's timing
+# counts from the edge that the comparator sees, tree and gates included.
 
 create_clock -name clk -period $period [get_ports clk]
 create_generated_clock -name cmp_clk -combinational -source [get_ports clk] [get_ports cmp_clk]
@@ -58,8 +58,8 @@ set_input_transition 0.1 [get_ports rst_n]
 set_input_delay -max [expr {0.30 * $period}] -clock clk [get_ports rst_n]
 set_input_delay -min [expr {0.20 * $period}] -clock clk [get_ports rst_n]
 
-# rst_n reaches cmp_clk only through the reset gate. Its release finds the
-# clock gate already closed, and its assertion may cut a pulse short.
+# rst_n reaches cmp_clk only by clearing compare. Its release finds the clock
+# gate already closed, and its assertion may cut a pulse short.
 set_false_path -from [get_ports rst_n] -to [get_ports cmp_clk]
 
 set_load 0.005 $result_ports

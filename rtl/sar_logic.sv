@@ -102,8 +102,9 @@ module sar_logic (
     // ---------------------------------------------------------------------------
     // The kit's clock gate latches compare while clk is low, so cmp_clk cannot
     // glitch however the clock tree skews clk against the compare register.
-    // Its latch powers up unknown and loads only while clk is low, so rst_n
-    // also forces cmp_clk low.
+    // Its latch powers up unknown and keeps its value through a high phase, so
+    // a reset pulse within that phase would leave it open. compare itself,
+    // cleared by reset and changed only while clk is low, closes the gate.
 
     sky130_fd_sc_hd__dlclkp_1 compare_gate (
         .CLK  (clk),
@@ -111,7 +112,7 @@ module sar_logic (
         .GCLK (compare_clk)
     );
 
-    assign cmp_clk = compare_clk & rst_n;
+    assign cmp_clk = compare_clk & compare;
 
     // ---------------------------------------------------------------------------
     // Sample

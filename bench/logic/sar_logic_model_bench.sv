@@ -271,6 +271,16 @@ module sar_logic_model_bench;
         repeat (3) @(posedge clk);
     endtask
 
+    // A pulse shorter than the rest of a high phase, in the comparator's
+    // cycles, must leave cmp_clk low until the next conversion
+    task automatic short_reset_pulse();
+        wait (cycle == 6);
+        #(0.1 * PERIOD);
+        rst_n = 1'b0;
+        #(0.1 * PERIOD);
+        rst_n = 1'b1;
+    endtask
+
     initial begin
         // Reset falls from unknown just after time 0, so the registers see an edge
         #0.001 rst_n = 1'b0;
@@ -305,6 +315,8 @@ module sar_logic_model_bench;
         reset_during_conversion();
 
         release_reset(1'b1);
+        run_until(KNOWN + 5 * RANDOM_INPUTS / 6);
+        short_reset_pulse();
         run_until(KNOWN + RANDOM_INPUTS);
         repeat (2) @(posedge clk);
 
