@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from measure import model_fit  # noqa: E402
 from measure.delay import fit_polarities, read_delay_table, slower  # noqa: E402
 from measure.harmonics import fit_error, held_harmonics, sfdr_from_harmonics  # noqa: E402
-from measure.linearity import ramp_linearity, worst  # noqa: E402
+from measure.linearity import RampRangeError, ramp_linearity, worst  # noqa: E402
 from measure.spectrum import analyse  # noqa: E402
 from measure.waveform import MeasureError, read_table  # noqa: E402
 
@@ -417,12 +417,20 @@ def main():
         full = analyse(codes)
         codes, _ = run_model(executable, models, f"ramp_{seed}", quiet, settings, RAMP_POINTS,
                              mode="ramp", **{"from": -FULL_SCALE - RAMP_MARGIN, "to": FULL_SCALE + RAMP_MARGIN})
-        dnl, inl = ramp_linearity(codes, BITS)
+        # A converter that cannot reach an end code over the ramp, which runs
+        # past full scale, has lost those codes: each has a DNL of -1, and
+        # the INL, taken between the end transitions, is not defined.
+        try:
+            dnl, inl = ramp_linearity(codes, BITS)
+            dnl, inl = worst(dnl), worst(inl)
+        except RampRangeError as short:
+            print(f"draw {seed}: {short}; the codes beyond are missing, INL not measured")
+            dnl, inl = 1.0, None
         for result in (sine, full):
             if result["bin"] != SINE_CYCLES:
                 raise BenchError(f"draw {seed}: the signal is in bin {result['bin']}, not {SINE_CYCLES}")
         return {"sndr": sine["sndr_db"], "sfdr": sine["sfdr_db"], "full": full["sndr_db"],
-                "dnl": worst(dnl), "inl": worst(inl)}
+                "dnl": dnl, "inl": inl}
 
     # The ramp runs without noise, so each code's width is its static one and
     # not the scatter of 16 samples a code.
@@ -430,7 +438,8 @@ def main():
     results = [draws[seed] for seed in DRAWS]
     for seed, result in draws.items():
         print(f"draw {seed}: sndr {result['sndr']:.2f} dB, sfdr {result['sfdr']:.2f} dB, "
-              f"0 dBFS sndr {result['full']:.2f} dB, dnl {result['dnl']:.3f} LSB, inl {result['inl']:.3f} LSB")
+              f"0 dBFS sndr {result['full']:.2f} dB, dnl {result['dnl']:.3f} LSB, "
+              + (f"inl {result['inl']:.3f} LSB" if result["inl"] is not None else "inl not measured"))
 
     # --------------------------------------------------------------------------
     # Converter figures, worst over the draws
@@ -444,7 +453,10 @@ def main():
     print_figure("sfdr_db", min(result["sfdr"] for result in results), 2)
     print_figure("enob", (sndr - 1.76) / 6.02, 3)
     print_figure("dnl_lsb", max(result["dnl"] for result in results), 3)
-    print_figure("inl_lsb", max(result["inl"] for result in results), 3)
+    if all(result["inl"] is not None for result in results):
+        print_figure("inl_lsb", max(result["inl"] for result in results), 3)
+    else:
+        print("inl_lsb not printed: a draw's ramp did not reach both end codes")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model: {usage.ru_utime + usage.ru_stime:.0f} s of CPU in simulations and model runs")

@@ -10,6 +10,14 @@ import numpy as np
 from .waveform import MeasureError
 
 
+class RampRangeError(MeasureError):
+    """The ramp's codes stop short of an end code."""
+
+    def __init__(self, lowest, highest):
+        super().__init__(f"the ramp runs from code {lowest} to {highest}, not from the lowest code to the highest")
+        self.lowest, self.highest = lowest, highest
+
+
 def ramp_linearity(codes, bits=10, least_hits=8):
     """(dnl, inl), in LSB, for codes 1 to 2^bits - 2 and transitions 1 to 2^bits - 1.
 
@@ -26,7 +34,7 @@ def ramp_linearity(codes, bits=10, least_hits=8):
     if codes.min() < 0 or codes.max() > top:
         raise MeasureError(f"a code lies outside 0 to {top}")
     if codes[0] != 0 or codes[-1] != top:
-        raise MeasureError("the ramp does not run from the lowest code to the highest")
+        raise RampRangeError(int(codes.min()), int(codes.max()))
     hits = np.bincount(codes, minlength=top + 1).astype(float)
     inner = hits[1:top]
     if inner.mean() < least_hits:

@@ -7,7 +7,7 @@ import pytest
 
 from measure import model_fit
 from measure.harmonics import evaluate, fit_error, held_harmonics, sfdr_from_harmonics
-from measure.linearity import ramp_linearity, worst
+from measure.linearity import RampRangeError, ramp_linearity, worst
 from measure.waveform import MeasureError
 
 AMPLITUDE = 1.2
@@ -283,3 +283,10 @@ def test_bad_ramp_fails(case):
         codes = codes + 0.5
     with pytest.raises(MeasureError):
         ramp_linearity(codes)
+
+
+def test_ramp_short_of_the_top_names_its_range():
+    codes = ramp_codes(IDEAL)
+    with pytest.raises(RampRangeError) as raised:
+        ramp_linearity(codes[codes < 1000])
+    assert (raised.value.lowest, raised.value.highest) == (0, 999)
