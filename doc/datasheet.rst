@@ -84,11 +84,12 @@ The pins of the IP are listed below.
      -
      - high for one cycle when code is new
 
-One LSB is 2.34 mV. The parasitic capacitance of the top plates, budgeted at
-1 % of the array, takes full scale to about +-1.188 V. A comparator offset of
-three times the 6 mV sigma limit takes 18 mV more, so the usable input range
-is +-1.17 V differential. A 0 dBFS sine
-therefore clips, and its SNDR is printed by the model bench but not claimed.
+One LSB is 2.34 mV. The parasitic capacitance of the top plates attenuates
+each bit's step by 1.45 % at tt as measured on the analog top by the model
+bench, so full scale is about +-1.183 V. A comparator offset of three times
+its sigma takes about 9 mV more, so the usable input range is +-1.17 V
+differential. A 0 dBFS sine therefore clips, and its SNDR is printed by the
+model bench but not claimed.
 
 The IP holds no feedback amplifier, bias generator or other self-biased
 circuit. The references come from outside and every analog block is clocked,
@@ -218,14 +219,25 @@ top-plate common mode after D9 (top_plate_cm) are given in section 9.
 7 Logic
 -------
 
-The conversion control is SystemVerilog and is simulated with the
-transistors under d_cosim. In the converter bench its outputs reach the
-analog cells through kit standard cells at transistor level. The logic flow
-synthesises it on sky130_fd_sc_hd and routes it with the kit's OpenROAD flow.
-Its self-checking bench against the model (logic_bench), its reset test in
-Icarus (logic_reset), its slack at the slow and fast corners with a 5 %
-derate, its routing violations and its power are rows of section 9. Each
-row reads not run until its bench is in the sign-off configuration.
+The conversion control is SystemVerilog, synthesised by Yosys on
+sky130_fd_sc_hd. The converter bench runs the synthesised netlist under
+d_cosim, and its outputs reach the analog cells through kit standard cells at
+transistor level. The comparator clock leaves through the kit's clock-gating
+cell (sky130_fd_sc_hd__dlclkp_1), whose latch loads only while clk is low,
+and is ANDed with compare, which reset clears, so it cannot glitch after
+clock-tree synthesis nor run after a short reset pulse.
+
+The logic has three benches. logic_bench checks every control line each half
+cycle and every code against a cycle-level reference and against the
+real-number model, on the RTL and on the netlist, with random comparator
+decisions, known inputs and resets in mid-conversion. logic_reset releases
+reset at several phases of the clock in Icarus and counts unknown outputs.
+logic_flow runs the kit's stock OpenROAD flow at 70 MHz and times the routed
+block at the slow (ss_n40C_1v60, ss_100C_1v60) and fast (ff_n40C_1v95,
+ff_100C_1v95) libraries, each in a session of its own, with a 5 % derate early
+and late. The constraints give the logic 1.64 ns from the fall of cmp_clk to
+its DAC controls, which leaves the 5.5 ns that the arrays need to settle
+before the next decision. Its figures are rows of section 9.
 
 8 Whole converter
 -----------------
@@ -257,25 +269,29 @@ SNDR, DNL and agreement with the transistor codes are rows of section 9.
    :start-after: .. model figures
    :end-before: .. open items
 
-Once the model bench is in the sign-off configuration, ``make figures`` also
-draws the model's output spectrum and its DNL, each from the worst of the
-bench's mismatch draws, into the figures folder beside the plots above. The
-record of the datasheet figures names their run.
+The model's output spectrum and its DNL below are each from the worst of the
+bench's mismatch draws at the corner named in the record of the datasheet
+figures.
+
+.. image:: figures/model_spectrum.png
+   :width: 640
+
+.. image:: figures/model_dnl.png
+   :width: 640
 
 11 Records outside CI
 ---------------------
 
-Three records hold runs that are too long for CI or lie outside its corners.
-"Crossings outside CI", made on 2026-12-25 with the schematic comparator,
-runs every block's shortest bench at the six crossings that the corners leave
-out (ff at 1.9 V and -20 C, ff at 1.7 V and 105 C, ss with passives low, tt
-with passives high, sf and fs), and every row is met there. The same record
-for the extracted comparator, made from commit 9450620 with uncommitted
-changes, runs the comparator delay bench at those crossings. Only
-decision_time at ss with passives low is missed there, at 1.7235 ns.
-"Comparator offset Monte Carlo", made on 2026-12-25, gives the offset sigma
-of the extracted comparator from 30 samples at ss and at ff, 5.63 mV and
-7.15 mV.
+Three records hold runs that are too long for CI or lie outside its corners,
+each made by a make target and committed with the date and commit of its
+run. "Crossings outside CI" runs every block's shortest bench at the six
+crossings that the corners leave out (ff at 1.9 V and -20 C, ff at 1.7 V and
+105 C, ss with passives low, tt with passives high, sf and fs), with the
+extracted comparator. Every row is met there except decision_time at ss with
+passives low (1.721 ns). The second record of that name holds the comparator
+delay bench alone at the same crossings, with the same single miss.
+"Comparator offset Monte Carlo" gives the offset sigma of the extracted
+comparator from 30 samples at ss and at ff, 2.97 mV and 2.89 mV.
 
 12 Open rows and parts
 ----------------------

@@ -381,6 +381,12 @@ between the input stage and the latch. The cell is 29.77 by 29.91 um.
         - 1.721
         - kept, 1.610 ns at ss_hot
 
+   The 50 fF that the delay bench puts on qb stands for wiring that the IP
+   does not have, since only q leaves for the logic. With 5 fF on qb the
+   extracted delay at ss is 1.616 ns, so that load accounts for about 0.1 ns
+   of the slow polarity and does not close the row alone. The bench keeps
+   50 fF on both outputs.
+
    The next steps are to remove the remaining systematic kick of about
    1.3 mV at the twist crossovers, worth about 0.1 ns on the slow polarity,
    and to speed up the falling q of the SR latch (0.38 ns against 0.20 ns for

@@ -73,7 +73,8 @@ each. Status gives the state of the cover in this tree, from the runs of
      - high
      - The model takes each bit's step measured on sar_core at the corner.
      - model_dc at every corner and a model test with 1 % attenuation
-     - model not built, on signoff/pending
+     - covered; agreement within 1 LSB at every corner (row model_agreement),
+       and test_model moves the +1.08 V code by 4 to 5 LSB at 1 %
    * - R6
      - The 1.95 V rule failed on every bootstrapped gate against its bulk,
        and the usual turn-off stack holds 2.0 to 2.1 V across its upper
@@ -93,7 +94,8 @@ each. Status gives the state of the cover in this tree, from the runs of
        conversion starts at cycle 0 on release.
      - converter deck starts with empty bootstrap capacitors, holds rst_n
        low 100 ns and counts the first conversion; logic reset test
-     - converter part done at every corner; logic reset test not built, on signoff/pending
+     - covered; converter at every corner, and logic_reset and logic_bench
+       on the RTL and the synthesised netlist (0 unknown outputs, 0 failures)
    * - R8
      - Full scale is about ±1.188 V, so a ±1.2 V sine or DC input clips by
        about 5 LSB and the -0.5 dBFS row cannot see it.
@@ -101,7 +103,9 @@ each. Status gives the state of the cover in this tree, from the runs of
      - Usable range ±1.17 V stated. The model prints SNDR at 0 dBFS without
        claiming it. DC inputs lie within ±1.1 V.
      - model sndr_0dbfs_db; converter inputs
-     - range in the README; DC inputs within ±1.05 V; model not built
+     - covered; range in the datasheet, DC inputs within ±1.05 V, and
+       sndr_0dbfs_db printed by the model bench at every corner (46.6 dB at
+       tt, clipped by the 1.45 % attenuation measured on the analog top)
    * - R9
      - The delay bench loaded q with one flip-flop and held the input sign,
        so the slow case after an opposite decision never ran and the cmp
@@ -109,8 +113,10 @@ each. Status gives the state of the cover in this tree, from the runs of
      - medium
      - q and qb carry 50 fF each until the routed logic gives the real load,
        and the input sign alternates every cycle.
-     - comparator_delay at every corner
-     - open on the extracted comparator, 1.72 ns at ss (design notes 8.6)
+     - comparator_delay at every corner; cmp_load_ff from logic_flow
+     - load checked: the routed cmp net inside the logic is 3.15 fF, so
+       50 fF leaves 47 fF for the wire from the comparator; decision_time
+       open on the extracted comparator, 1.72 ns at ss (design notes 8.6)
    * - R10
      - A 68 dB spur is 0.24 mV on nodes near 1.5 V, below what the default
        reltol resolves, and a tighter tolerance in every model run pushed CI
@@ -118,8 +124,10 @@ each. Status gives the state of the cover in this tree, from the runs of
      - medium
      - The sampler deck sets its own reltol, checked once against a run ten
        times tighter. The model takes distortion from a 32-point run.
-     - make reltol, recorded in doc/design_notes.rst
-     - done at tt, 89.87 against 89.91 dB for the sampler of this tree
+     - make reltol, recorded in doc/design_notes.rst; the model bench's
+       32-point sampler run; model_dc with DC block figures alone
+     - covered; 89.87 against 89.91 dB at tt, and the model reproduces the
+       sampler's SFDR from the 32-point run (90.07 dB both at tt)
 
 2 Second review of the plan
 ---------------------------
@@ -175,8 +183,10 @@ and S2, and the converter at the four corners for S3.
      - The model must take the amplitude and phase of each harmonic from the
        2.42 MHz sampler run, or an error fitted against both input and slope,
        and must reproduce the sampler's SFDR.
-     - model bench, not built
-     - not built; on signoff/pending
+     - model bench at every corner, and test_model_fit
+     - covered; the model fits an error against input and slope from the
+       32-point sampler run, reproduces its SFDR (90.07 dB both at tt), and a
+       test keeps a slope-proportional error from averaging away
 
 3 Review of the first cut
 -------------------------

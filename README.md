@@ -62,84 +62,61 @@ block is clocked.
 The table gives each row of the specification and the project's own rows with
 the worst figure over tt, ss, ss_hot and ff, and over the ff, 1.9 V, -20 C
 crossing where a row holds it. Every figure is from the `.ci/run` of a clean
-clone of commit cdf2c97 on 2026-12-25 (`signoff run` on signoff/snecta.toml
-and signoff/comparator.toml). Every bench that holds the comparator simulates
-its extracted layout (capacitance only); the sampler, arrays and drivers are
-simulated from their schematics. signoff labels the comparator benches of
-snecta.toml "schematic" or "configured" in its tables, but each run folder's
-cells.spice holds the comparator extracted by Magic. A row that is not met, or
-whose bench is not built yet, stands in signoff/pending.
+clone of commit CICOMMIT on 2026-12-25 (`signoff run` on
+signoff/snecta.toml and signoff/comparator.toml). The datasheet,
+doc/datasheet.rst, gives every row at every corner with its source. Every
+bench that holds the comparator simulates its extracted layout (capacitance
+only); the sampler, arrays and drivers are simulated from their schematics.
+signoff labels these benches "schematic" or "configured" in its own tables,
+but each run folder's cells.spice holds the comparator extracted by Magic.
 
-| Row | Limit | Worst figure | Where | Netlist |
+| Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| decision_time | at most 1.5 ns | 1.725 ns, not met | ss (ss_hot 1.583, tt 1.211, ff 0.953) | comparator extracted |
-| offset_sigma | at most 6 mV | 6.45 mV, not met | tt, 30 samples | comparator extracted |
-| noise (stretch, .noise estimate) | at most 0.5 mV rms | 0.391 mV rms | ff | comparator extracted |
-| sampler_sfdr | at least 68 dB | 85.2 dB | ss_hot | schematic |
-| converter_dc_tt | at most 3 LSB | 0.534 LSB | tt | comparator extracted, rest schematic |
-| converter_dc | at most 3 LSB | 0.534 LSB | tt | comparator extracted, rest schematic |
-| power | at most 120 uW | 82.8 uW | tt | comparator extracted, rest schematic |
-| sndr | at least 56 dB | not built | | the model is not written |
-| model_agreement | at most 1 LSB | not built | | the model is not written |
-| dnl (stretch) | at most 0.5 LSB | not built | | the model is not written |
-| logic rows | | not built | | logic bench, reset test and flow not written |
-| device_voltage, device_voltage_cold (own) | at most 1.95 V | 1.933 V | ff | schematic |
-| driver_voltage, driver_voltage_cold (own) | at most 1.95 V | 1.934 V | ff, -20 C | schematic |
-| comparator_device_voltage, comparator_device_voltage_cold (own) | at most 1.95 V | 1.947 V | ff, -20 C | comparator extracted |
-| tracking_tau (own) | at most 1.5 ns | 1.352 ns | ss_hot | schematic |
-| dac_settling (own) | at most 0.59 mV | 0.109 mV | ss_hot | schematic |
-| top_plate_cm (own) | at most 10 mV | 5.82 mV | ff | comparator extracted, rest schematic |
-| sr_latch_hold (own) | 0 errors | 0 | every corner | comparator extracted |
-| latch_reset_level (own) | at most 150 mV | 119 mV | ff | comparator extracted |
-| comparator_missed, comparator_wrong (own) | 0 decisions | 0 | every corner | comparator extracted |
-| width, height of the comparator (own) | at most 30 um | 29.77 by 29.91 um | | layout |
+| decision_time | at most 1.5 ns | 1.721 ns, not met | ss (ss_hot 1.610) | comparator extracted |
+| offset_sigma | at most 6 mV | 2.91 mV | tt, 30 samples | comparator extracted |
+| noise (stretch, .noise estimate) | at most 0.5 mV rms | 0.390 mV rms | ff | comparator extracted |
+| sampler_sfdr | at least 68 dB | 85.3 dB | ss_hot | schematic |
+| converter_dc_tt, converter_dc | at most 3 LSB | 0.534 LSB | tt | comparator extracted, rest schematic |
+| power | at most 120 uW | 85.4 uW | tt | comparator extracted, rest schematic |
+| sndr | at least 56 dB | 60.3 dB | ff | model |
+| model_agreement | at most 1 LSB | 1 LSB | tt, ss, ff | model against transistors |
+| dnl (stretch) | at most 0.5 LSB | 0.10 LSB | ss | model |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL and synthesised netlist |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | 0.262 ns setup, 0.151 ns hold | slow and fast libraries, 5 % derate | routed logic |
+| logic_route_violations | 0 | 0 | | routed logic |
+| logic_power (stretch) | | 463 uW | tt library, 70 MHz | routed logic |
+
+The own rows (device voltages at 1.95 V, tracking time constant, DAC settling,
+top-plate common mode, SR latch hold, latch reset level, missed and wrong
+decisions, and the comparator's size) are all met and are listed in the
+datasheet.
 
 The comparator's layout passes DRC in KLayout and Magic and matches its
 schematic in netgen. Its decision time misses 1.5 ns at ss and ss_hot once
-extracted, and its offset sigma misses 6 mV; both stand on signoff/pending,
-and doc/design_notes.rst (8.6 and 8.7) lists what was tried. The device
-voltages hold with little margin: 1.947 V for the comparator and 1.934 V for
-the drivers at ff and -20 C.
+extracted. It stands on signoff/pending, and doc/design_notes.rst (8.6)
+lists the eleven attempts. The device voltages hold with little margin: 1.948
+V for the comparator and 1.934 V for the drivers at ff and -20 C.
 
 Power is the sum over the analog supply and the two reference pins of the
 magnitude of each pin's average power (its source voltage times its current)
 over eight whole conversions at 5 MS/s. The kit buffers that stand for the
-logic's outputs sit on their own supply, which is not counted.
+logic's outputs sit on their own supply, which is not counted. The logic's
+own power is the OpenROAD figure above.
 
 The runs outside CI are recorded in doc/crossings.md (every block at the six
-crossings, made on commit 4c388e0 with the schematic comparator, every row
-met), doc/crossings_comparator.md (the extracted comparator at the same
-crossings, made on commit 9450620 with the mismatch script and pending list
-still being edited; only
-decision_time at ss with passives low is missed, at 1.724 ns) and
-doc/mismatch.md (offset sigma of the extracted comparator, 5.63 mV at ss and
-7.15 mV at ff).
-
-The converter's eight codes at tt are given below, from `make
-converter_reltol` on commit 300e5a8 with the schematic comparator (the deck's
-own reltol, and 1e-5, gave the same codes).
-
-| Input | Differential input (mV) | Code |
-|---|---|---|
-| 1 | +11.719 | 517 |
-| 2 | -11.719 | 506 |
-| 3 | +605.419 | 773 |
-| 4 | -605.419 | 250 |
-| 5 | +581.981 | 763 |
-| 6 | -581.981 | 260 |
-| 7 | +1050.000 | 965 |
-| 8 | -1050.000 | 58 |
-
-The pairs lie 5 LSB either side of the first two decisions' transitions (0 V
-and the 593.7 mV step of the largest capacitor). After offset and gain are
-removed the worst code is 0.438 LSB from ideal in that run.
+crossings, with the extracted comparator, made on commit 3439018; only
+decision_time at ss with passives low is missed, at 1.721 ns),
+doc/crossings_comparator.md (the comparator delay bench alone at the same
+crossings, with the same single miss) and doc/mismatch.md (offset sigma of
+the extracted comparator, 2.97 mV at ss and 2.89 mV at ff).
 
 ## 4 Set-up
 
 The project needs `signoff`, the sign-off command installed on this machine,
-with ngspice 45 built with d_cosim, Icarus Verilog 13, Magic, Netgen and
+with ngspice 45 built with d_cosim, Icarus Verilog 13, Yosys with read_slang,
+OpenROAD with the OpenROAD flow scripts under FLOW_HOME, Magic, Netgen and
 KLayout with its Python module, the sky130A kit under PDK_ROOT and Python 3
-with numpy, scipy and pytest. Only a last line of SIGNOFF PASS from `signoff
+with numpy, scipy, matplotlib and pytest. Only a last line of SIGNOFF PASS from `signoff
 run` is signed off. SIGNOFF OPEN means that every failing item is on
 signoff/pending.
 
@@ -159,6 +136,8 @@ The runs outside CI are make targets whose records are committed in doc/.
 | `make mismatch` | comparator offset, 30 samples at ss and ff | doc/mismatch.md |
 | `make reltol` | sampler_sfdr at tt, reltol 1e-5 against 1e-6 | doc/design_notes.rst, 6.1 |
 | `make converter_reltol` | converter at tt, default reltol against 1e-5 | doc/design_notes.rst, 6.3 |
+| `make results RUN=FOLDER COMMIT=SHA` | the results table from a whole signoff run | doc/results.rst |
+| `make figures RUN=FOLDER` | the datasheet plots, each bench at its row's worst corner in that run | doc/figures/, figures.md |
 
 `make signoff` runs every check, and `.ci/run` does what CI does from a clean
 clone: it installs what it uses, builds, runs the tests, runs `signoff run` on
@@ -172,9 +151,11 @@ The folders are listed below.
 |---|---|
 | analog/ | one subcircuit a file: comparator, sampler, cdac and its generator, dac_driver, sar_core |
 | layout/ | klayout.db script of the comparator and the script of its picture |
-| rtl/ | sar_logic.sv and its d_cosim wrapper |
-| bench/ | ngspice decks, one a bench, and the scripts and configurations of the runs outside CI |
+| rtl/ | sar_logic.sv, its d_cosim wrapper and the Yosys script |
+| model/ | snecta_model.sv, the real-number model, and its Icarus testbench |
+| flow/ | OpenROAD flow settings and constraints of sar_logic |
+| bench/ | ngspice decks, the model and logic benches, and the scripts of the runs outside CI, the results table and the datasheet plots |
 | measure/ | Python measurement code used by the benches' post scripts |
 | tests/ | pytest of the measurement code, planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, design notes, records of the runs outside CI, figures |
+| doc/ | datasheet and its generated results table, design review table, design notes, records of the runs outside CI, figures |
