@@ -45,7 +45,8 @@ def run_folder(bench):
 
 
 def compile_testbench(top, sources, output):
-    command = ["iverilog", "-g2012", *KIT_DEFINES, "-s", top, "-o", str(output), *map(str, sources)]
+    includes = sorted({f"-I{Path(source).parent}" for source in sources})
+    command = ["iverilog", "-g2012", *KIT_DEFINES, *includes, "-s", top, "-o", str(output), *map(str, sources)]
     for model in kit_models():
         command += ["-l", str(model)]
     result = subprocess.run(command, capture_output=True, text=True)

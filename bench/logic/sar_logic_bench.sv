@@ -82,20 +82,7 @@ module sar_logic_bench;
         endcase
     endfunction
 
-    // Inputs on a quarter-LSB grid offset by an eighth, so none is a code edge
-    function automatic real random_input();
-        return ($random(seed) % 2080) / 4.0 + 0.125;
-    endfunction
-
-    function automatic int ideal_code(real input_lsb);
-        int level;
-        level = $floor(input_lsb) + 512;
-        if (level < 0)
-            return 0;
-        if (level > 1023)
-            return 1023;
-        return level;
-    endfunction
+    `include "inputs.svh"
 
     // Top-plate difference in LSB seen by the comparator, from the DUT's own
     // drive of the arrays: a set bit with bitp high lowers the P side
@@ -204,14 +191,6 @@ module sar_logic_bench;
     // ---------------------------------------------------------------------------
     // Checks, late in every half cycle
     // ---------------------------------------------------------------------------
-
-    function automatic string bits(logic [9:0] value, int width);
-        string text;
-        text = "";
-        for (int k = width - 1; k >= 0; k--)
-            text = {text, (value[k] === 1'b1) ? "1" : (value[k] === 1'b0) ? "0" : (value[k] === 1'bz) ? "z" : "x"};
-        return text;
-    endfunction
 
     task automatic compare(string name, logic [9:0] actual, logic [9:0] expected, int width);
         checks = checks + 1;

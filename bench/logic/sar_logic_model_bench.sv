@@ -117,26 +117,13 @@ module sar_logic_model_bench;
         endcase
     endfunction
 
-    // Inputs on a quarter-LSB grid offset by an eighth, so none is a code edge
-    function automatic real random_input();
-        return ($random(seed) % 2080) / 4.0 + 0.125;
-    endfunction
+    `include "inputs.svh"
 
     function automatic real next_input();
         conversion = conversion + 1;
         if (conversion <= KNOWN)
             return known_input(conversion - 1);
         return random_input();
-    endfunction
-
-    function automatic int ideal_code(real input_lsb);
-        int level;
-        level = $floor(input_lsb) + 512;
-        if (level < 0)
-            return 0;
-        if (level > 1023)
-            return 1023;
-        return level;
     endfunction
 
     task automatic drive(real input_lsb);
@@ -188,14 +175,6 @@ module sar_logic_model_bench;
     int         ideal_failures;
     int         line_failures [0:6];
     string      line_names    [0:6];
-
-    function automatic string bits(logic [9:0] value, int width);
-        string text;
-        text = "";
-        for (int k = width - 1; k >= 0; k--)
-            text = {text, (value[k] === 1'b1) ? "1" : (value[k] === 1'b0) ? "0" : (value[k] === 1'bz) ? "z" : "x"};
-        return text;
-    endfunction
 
     task automatic compare(int line, logic [9:0] actual, logic [9:0] expected, int width);
         checks = checks + 1;
