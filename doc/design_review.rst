@@ -14,8 +14,9 @@ the PDK's numbers, without circuit simulation. Every fault that could be shown
 with a failing case was fixed in the plan, and no requirement was eased.
 
 The faults are listed below with their fix and the test or run that covers
-each. Status gives the state of the cover in this tree, from the runs of
-``signoff sim signoff/snecta.toml BENCH --corner CORNER`` made on 2026-12-25.
+each. Status gives the state of the cover in this tree, from the ``.ci/run``
+of commit 1e8ec57 and the runs of ``signoff sim signoff/snecta.toml BENCH
+--corner CORNER``, all made on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +223,7 @@ of a clean clone of this tree made on 2026-12-25.
      - comparator_delay device_v at every corner (row
        comparator_device_voltage, 1.95 V) and at ff, -20 C (row
        comparator_device_voltage_cold); test_devices, test_comparator_post
-     - met on the extracted comparator, worst 1.947 V at ff, -20 C
+     - met on the extracted comparator, worst 1.948 V at ff, -20 C
    * - V2
      - DAC drivers at ff: bit 7 switching after bit 8 on one side dragged
        the grounded bp8 to -77 mV (1.976 V on bit 8's output devices), and
@@ -248,7 +249,7 @@ of a clean clone of this tree made on 2026-12-25.
      - q is timed for both polarities.
      - comparator_delay at every corner (row decision_time)
      - missed on the extracted comparator at ss (1.72 ns) and ss_hot
-       (1.58 ns), met at tt and ff; open on signoff/pending
+       (1.61 ns), met at tt and ff; open on signoff/pending
    * - V5
      - comparator_noise started its integration window at the clk pin, 87 ps
        before clkd at ff, so the estimate read low.

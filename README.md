@@ -62,7 +62,7 @@ block is clocked.
 The table gives each row of the specification and the project's own rows with
 the worst figure over tt, ss, ss_hot and ff, and over the ff, 1.9 V, -20 C
 crossing where a row holds it. Every figure is from the `.ci/run` of a clean
-clone of commit CICOMMIT on 2026-12-25 (`signoff run` on
+clone of commit 1e8ec57 on 2026-12-25 (`signoff run` on
 signoff/snecta.toml and signoff/comparator.toml). The datasheet,
 doc/datasheet.rst, gives every row at every corner with its source. Every
 bench that holds the comparator simulates its extracted layout (capacitance
@@ -72,7 +72,7 @@ but each run folder's cells.spice holds the comparator extracted by Magic.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| decision_time | at most 1.5 ns | 1.721 ns, not met | ss (ss_hot 1.610) | comparator extracted |
+| decision_time | at most 1.5 ns | 1.721 ns, not met (1.7225 ns in comparator.toml) | ss (ss_hot 1.610) | comparator extracted |
 | offset_sigma | at most 6 mV | 2.91 mV | tt, 30 samples | comparator extracted |
 | noise (stretch, .noise estimate) | at most 0.5 mV rms | 0.390 mV rms | ff | comparator extracted |
 | sampler_sfdr | at least 68 dB | 85.3 dB | ss_hot | schematic |
