@@ -11,10 +11,12 @@ NAND SR latch takes every decision. Synchronous logic on the 70 MHz clock runs
 the 14-cycle conversion.
 
 This tree holds every block on transistors with device voltages held at
-every corner, the conversion logic and its d_cosim wrapper, the benches and
+every corner, the conversion logic synthesised on sky130_fd_sc_hd and routed
+by the OpenROAD flow, the real-number model with its benches, the benches and
 their measurement code, and the comparator drawn with its SR latch. Every
-bench that uses the comparator simulates its extracted layout, and the other
-blocks are simulated from their schematics. The datasheet, doc/datasheet.rst,
+bench that uses the comparator simulates its extracted layout, the converter
+runs the synthesised logic under d_cosim, and the other blocks are simulated
+from their schematics. The datasheet, doc/datasheet.rst,
 gives the pins, the timing, each block and every result with the run that
 made it.
 
