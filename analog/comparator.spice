@@ -69,8 +69,9 @@ xshare  outp  rst   outn  vss   sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15 ad=0
 * Reset level keeper. In reset an NMOS gated by rst and a diode-connected
 * NMOS in series hold the shorted outputs near vdd/2, so leakage cannot walk
 * them to a rail in the 64 ns reset before a conversion. Both are NMOS, so
-* the level does not follow the N to P skew. It draws about 0.3 uA in reset
-* at tt and nothing in evaluation.
+* the level does not follow the N to P skew. Its devices are 0.65 um wide so
+* that it pulls the kick of the rising fp and fn through xmid back within a
+* 7 ns reset. It draws about 0.7 uA in reset at tt and nothing in evaluation.
 
 xkeepu  vdd   rst   keep  vss   sky130_fd_pr__nfet_01v8      w=0.65  l=4    ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ upper half, wider against its body effect
 xkeepd  keep  keep  keepn vss   sky130_fd_pr__nfet_01v8      w=0.65  l=11.5 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ lower half, long for low current

@@ -28,8 +28,8 @@ SLOW = ["ss_100C_1v60", "ss_n40C_1v60"]
 FAST = ["ff_n40C_1v95", "ff_100C_1v95"]
 TYPICAL = "tt_025C_1v80"
 
-# cmp_clk is a clock port. Its one data path, from rst_n through the reset
-# gate, is false, so check_setup lists it as unconstrained.
+# cmp_clk is a clock port, the output of the clock gate ANDed with compare,
+# and no output delay is set on it, so check_setup lists it as unconstrained.
 ALLOWED_UNCONSTRAINED = {"cmp_clk"}
 
 

@@ -435,6 +435,27 @@ between the input stage and the latch. The cell is 29.77 by 29.91 um.
    keeper pulls it back within the 7 ns reset: its three devices went from
    0.42 to 0.65 um, which gives 124 mV at ff. A shorter keeper device gave
    95 mV but changed the drawn rows, which cost 0.17 ns at ss and put
-   1.959 V on a device at ff and -20 C, so the width was changed instead. xmid shares one
-   diffusion with the latch NMOS of its side, so the cell stays within
-   30 by 30 um (29.77 by 29.91 um).
+   1.959 V on a device at ff and -20 C, so the width was changed instead.
+   xmid shares one diffusion with the latch NMOS of its side, so the cell
+   stays within 30 by 30 um (29.77 by 29.91 um).
+
+9 Model benches
+---------------
+
+9.1 Noise in the DNL ramp
+   With the comparator noise and kT/C on, 16 samples a code gave 0.42 LSB of
+   DNL from histogram scatter alone. The ramp runs without noise, so each
+   code's width is its static one, and the sine runs keep every noise source.
+
+9.2 Ramp short of an end code
+   With the boost capacitors at a tenth of their value the ramp at ss reached
+   codes 34 to 989 only, the linearity fit stopped the model bench, and the
+   run gave no SNDR, so the planted fault was not judged. A ramp that misses
+   an end code now counts those codes as missing (DNL of -1), the INL is not
+   printed, and the SNDR stands.
+
+9.3 Logic of model_dc
+   model_dc compiled its own copy of the RTL for the converter deck, which
+   no longer compiled once sar_logic used the kit's clock gate, and which
+   differed from the netlist that the converter bench runs. It now compiles
+   the synthesised netlist with the kit's cell models, as the build does.
