@@ -41,7 +41,7 @@ xrstp2  rst   clkd  rstm  vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0
 
 xin1    fp    inp   tail1 vss   sky130_fd_pr__nfet_01v8      w=14    l=0.5  ad=4.06   as=4.06   pd=28.58 ps=28.58 $ 7 um2 a side for offset and noise
 xin2    fn    inn   tail1 vss   sky130_fd_pr__nfet_01v8      w=14    l=0.5  ad=4.06   as=4.06   pd=28.58 ps=28.58 $ matches xin1
-xtail1  tail1 clkd  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ small current, long integration for noise
+xtail1  tail1 clkd  vss   vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ fp, fn at 1.2 V 0.2 ns after clkd at ss; the pair still sets the noise
 xpre1   fp    clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.5   l=0.25 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ recharges fp within 1 ns, slow enough not to lift outp
 xpre2   fn    clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.5   l=0.25 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ matches xpre1
 
@@ -99,26 +99,43 @@ xkeeps2 outn  rst   keep  vss   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0
 xsetp1  setb  outp  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ lvt holds the threshold, small against the setb kick
 xsetp2  setb  clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ holds setb high in reset, slow rise spares q
 xsetn1  setm  outp  vss   vss   sky130_fd_pr__nfet_01v8      w=0.8   l=0.15 ad=0.232  as=0.232  pd=2.18  ps=2.18  $ sets the threshold with xsetp1
-xsetn2  setb  clkd  setm  vss   sky130_fd_pr__nfet_01v8      w=0.65  l=0.15 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ enable, at the drain side
+xsetn2  setb  clkd  setm  vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ enable, at the drain side, 1 um for a fast setb fall
 xrstp3  rstb  outn  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ matches xsetp1
 xrstp4  rstb  clkd  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.5   l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58  $ matches xsetp2
 xrstn3  rstn  outn  vss   vss   sky130_fd_pr__nfet_01v8      w=0.8   l=0.15 ad=0.232  as=0.232  pd=2.18  ps=2.18  $ matches xsetn1
-xrstn4  rstb  clkd  rstn  vss   sky130_fd_pr__nfet_01v8      w=0.65  l=0.15 ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ matches xsetn2
+xrstn4  rstb  clkd  rstn  vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ matches xsetn2
 
 * ------------------------------------------------------------------------------
 * SR latch
 * ------------------------------------------------------------------------------
-* The cross-coupled input sits at the drain side of each pull-down. At the
+* A NAND SR latch holds the decision. On a 0 decision q used to wait for qb
+* to rise through its 50 fF before its own NAND could pull it down, 0.18 ns
+* at ss. xqa now pulls q down as soon as rstb falls, through rsti, rstb
+* inverted, and xqba does the same for qb; q still rises from setb directly.
+* xqa overrides the NAND's 1 um pull-up until qb has risen.
+*
+* The cross-coupled input of each NAND stack sits at its drain side. At the
 * bottom it left qm floating when qb fell, about 0.18 V below vss under a
 * high q. setb is high in every reset, so the bottom device grounds qm then.
+*
+* The rising clkd kicks setb and rstb over vdd through the enables. The
+* gates of xqn1 and xsin, on in reset, load setb against it; the 0.3 um
+* xsin also lets seti fall slowly at the start of the reset, so that xqba
+* turning off does not kick qb far below vss.
 
 xqp1    q     setb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=6     l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ drives the 50 fF cmp net
 xqp2    q     qb    vdd   vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ cross-coupled side
-xqn1    qm    setb  vss   vss   sky130_fd_pr__nfet_01v8      w=5     l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 $ series pull-down, wide, loads setb against kicks
+xqn1    qm    setb  vss   vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pull-down, on in reset, loads setb against the clkd kick
 xqn2    q     qb    qm    vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pull-down, drain side
+xqa     q     rsti  vss   vss   sky130_fd_pr__nfet_01v8      w=3     l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ pulls q down as soon as rsti rises, overrides xqp2
+xrip    rsti  rstb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ fast rsti rise, loads only xqa
+xrin    rsti  rstb  vss   vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.3  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ holds rsti low; long, so its gate loads rstb and rsti falls slowly
 xqbp1   qb    rstb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=6     l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ matches xqp1
 xqbp2   qb    q     vdd   vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ matches xqp2
-xqbn1   qbm   rstb  vss   vss   sky130_fd_pr__nfet_01v8      w=5     l=0.15 ad=1.45   as=1.45   pd=10.58 ps=10.58 $ matches xqn1
+xqbn1   qbm   rstb  vss   vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xqn1
 xqbn2   qb    q     qbm   vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xqn2
+xqba    qb    seti  vss   vss   sky130_fd_pr__nfet_01v8      w=3     l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ matches xqa
+xsip    seti  setb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xrip
+xsin    seti  setb  vss   vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.3  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ matches xrin
 
 .ends comparator

@@ -136,6 +136,7 @@ save v(clk) v(q) v(qb) v(inp) v(inn) v(vdd) v(vss) i(vsup)
 + v(xdut.tail1) v(xdut.outp) v(xdut.outn) v(xdut.tail2) v(xdut.head)
 + v(xdut.keep) v(xdut.keepn) v(xdut.setb) v(xdut.setm) v(xdut.rstb)
 + v(xdut.rstn) v(xdut.qm) v(xdut.qbm)
++ v(xdut.seti) v(xdut.rsti)
 run
 
 * every comparator node, for the device voltage scan
@@ -144,6 +145,7 @@ wrdata nodes.txt v(clk) v(q) v(qb) v(inp) v(inn) v(vdd) v(vss)
 + v(xdut.tail1) v(xdut.outp) v(xdut.outn) v(xdut.tail2) v(xdut.head)
 + v(xdut.keep) v(xdut.keepn) v(xdut.setb) v(xdut.setm) v(xdut.rstb)
 + v(xdut.rstn) v(xdut.qm) v(xdut.qbm)
++ v(xdut.seti) v(xdut.rsti)
 
 * ------------------------------------------------------------------------------
 * Expected decisions

@@ -296,7 +296,7 @@ input pair is 8 + 8 fingers of 1.75 by 0.5 um in the order
 DBBAAAABBAABBBBAAD, with tied dummies at both ends and a gate contact on each
 finger. The latch, set, reset and SR latch devices are mirrored about the
 cell's axis, and the clock buffer and the rst NOR are drawn once, in two rows
-between the input stage and the latch. The cell is 29.77 by 29.91 um.
+between the input stage and the latch. The cell is 29.86 by 29.49 um.
 
 8.1 Every 1 mV decision wrong in the first drawing
    The clock nets coupled unequally onto fp and fn and onto outp and outn
@@ -330,9 +330,9 @@ between the input stage and the latch. The cell is 29.77 by 29.91 um.
    A shorter xbuf1p holds clkb at 1.947 V with no more gate on clk, where a
    doubled clk load cost 0.17 ns at ss.
 
-8.6 Decision time on the extracted netlist (open)
-   The drawn comparator misses 1.5 ns at ss and ss_hot. Every stage is
-   slower than on the schematic. At ss the extracted run reaches clkd at
+8.6 Decision time on the extracted netlist
+   The drawn comparator first missed 1.5 ns at ss and ss_hot. Every stage
+   was slower than on the schematic. At ss the extracted run reaches clkd at
    0.29 ns (0.23 on the schematic), fp and fn at 1.2 V at 0.64 ns (0.43),
    50 mV between the latch outputs at 0.85 ns (0.51), 500 mV at 1.17 ns
    (0.68), setb or rstb at 1.35 ns (0.80) and a falling q at 1.72 ns (1.09).
@@ -380,17 +380,87 @@ between the input stage and the latch. The cell is 29.77 by 29.91 um.
       * - xmid 4 um against the offset (8.7), keeper 0.65 um
         - 1.721
         - kept, 1.610 ns at ss_hot
+      * - xtail1 2 um and an SR latch whose outputs are each driven both
+          ways, setb up and rstb through an inverter down, held by a weak
+          inverter pair
+        - 1.508
+        - dropped: q and qb were kicked past the rails when a driving device
+          turned off at the start of a reset, 1.959 V at ff and 1.966 V at
+          ff and -20 C, and the weak pair is no NAND SR latch
+      * - as above, held by 1 um PMOS and 0.65 um NMOS, inverter NMOS
+          3 by 0.3 um to load setb and rstb
+        - 1.540
+        - met the device voltages (1.9486 V at ff and -20 C); dropped, no
+          NAND SR latch
+      * - as above, input tracks reordered (below)
+        - 1.458
+        - dropped, no NAND SR latch
+      * - NAND SR latch of an internal pair qi, qbi with one output NAND
+          each
+        - 7.09
+        - dropped: the reset left 44 mV between outp and outn and every
+          1 mV decision repeated the last one
+      * - NAND SR latch for each output with a light copy of the other
+        - 7.09
+        - dropped: outp and outn stayed over 200 mV apart in the reset
+      * - NAND SR latch with the pull-downs below, set enable sharing a
+          diffusion with xsetn1
+        - 1.787
+        - dropped: setb coupled 0.62 fF to outp, and the reset left 19 to
+          26 mV towards the last decision
+      * - NAND SR latch kept, a pull-down on each output driven from the
+          other side's gate output, xtail1 2 um, input tracks reordered
+        - 1.440
+        - kept: 1.288 ns at ss_hot, 0.977 ns at tt, 0.751 ns at ff
+
+   Four findings closed the row. Each came from the extracted delay bench
+   at ss, run on the drawn cell or on its extracted netlist with the
+   capacitors of one net removed, averaged with their mirror images, or
+   with devices added by hand.
+
+   - Removing all wiring capacitance gives 1.08 ns, and removing that of
+     outp and outn alone 1.44 ns, so the latch outputs carry most of the
+     drawn load.
+   - A falling q waited for qb to rise through its 50 fF, 0.18 ns more than
+     a rising q. The kept latch is still a NAND SR latch, and xqa pulls q
+     down as soon as rstb falls, through rsti, rstb inverted; xqba does the
+     same for qb. q now follows setb or rstb by 0.21 ns either way.
+   - The slow polarity also lost to a systematic input kick. At each rising
+     clkd, inp - inn moved from 1.00 to 1.29 mV: the row-2 clkd track
+     coupled 0.87 fF to inp and 0.04 fF to inn, and tail1 2.88 fF to inn and
+     1.53 fF to inp. The input pair's tracks are now routed first, between
+     the empty spare tracks and tail1, which moves by a few tenths of a volt;
+     clkd couples 0.04 fF to each input. tail1 still couples 2.74 fF to
+     inp and 1.25 fF to inn. The polarities now differ by 33 ps instead of
+     0.27 ns.
+   - xtail1 went from 1 to 2 um: fp and fn reach 1.2 V 0.2 ns after clkd
+     instead of 0.33 ns. Noise at ff stays at 0.38 mV; the offset is in 8.7.
+
+   The new devices cost width. xqn1 went from 5 to 2 um and shares a
+   diffusion with xqn2, and the gap between device outlines went from 0.35
+   to 0.28 um; where gate contacts of neighbouring groups then come closer
+   than the NPC spacing, their NPC is merged, as the rule asks.
+
+   With the weak pull-downs the rising clkd kicked setb and rstb to 1.960 V
+   at ff and -20 C on the first decision after the long reset, where the
+   old 5 um xqn1 had loaded setb. The gates of xqn1 and of the inverter
+   NMOS xsin, 0.3 um long, load setb again, and the slow seti fall at the
+   start of each reset keeps xqba from kicking qb below vss: the worst
+   device voltage is 1.9469 V at ff and -20 C and 1.9439 V at ff.
+
+   The head node floats at about 1.52 V in reset, so the latch PMOS pair
+   regenerates against the shorting switch, and outp and outn still differ
+   by 3 to 5 mV after the 7 ns reset at ss, towards the last decision. A
+   0.42 um NMOS from head to vss gated by rst removed that difference in a
+   netlist probe but gained only 0.02 ns. Drawn, it made head swing from 0
+   to vdd every cycle and 12 of the 20 decisions of the delay bench were
+   missed, so it was not kept. setb, rising at the start of each reset
+   after a 1 decision, kicks outp towards that decision; setb and outp are
+   kept off neighbouring tracks, 0.31 fF against 0.36 fF.
 
    The 50 fF that the delay bench puts on qb stands for wiring that the IP
-   does not have, since only q leaves for the logic. With 5 fF on qb the
-   extracted delay at ss is 1.616 ns, so that load accounts for about 0.1 ns
-   of the slow polarity and does not close the row alone. The bench keeps
-   50 fF on both outputs.
-
-   The next steps are to remove the remaining systematic kick of about
-   1.3 mV at the twist crossovers, worth about 0.1 ns on the slow polarity,
-   and to speed up the falling q of the SR latch (0.38 ns against 0.20 ns for
-   a rising q) without raising the kick on qb.
+   does not have, since only q leaves for the logic. The bench keeps 50 fF
+   on both outputs.
 
 8.7 Offset sigma
    The changes of 8.3 to 8.6 raised the offset sigma at tt from 4.31 mV to
@@ -438,6 +508,15 @@ between the input stage and the latch. The cell is 29.77 by 29.91 um.
    1.959 V on a device at ff and -20 C, so the width was changed instead.
    xmid shares one diffusion with the latch NMOS of its side, so the cell
    stays within 30 by 30 um (29.77 by 29.91 um).
+
+   The changes that closed 8.6 doubled xtail1, which shortens the
+   integration. The row's 30 samples at tt (``signoff sim
+   signoff/snecta.toml comparator_offset --corner tt``) give 3.37 mV on the
+   kept design. The same draw gave 5.83 mV on the driven-latch attempt of
+   8.6, but 60 samples with another seed (``--samples 60 --seed 2``) gave
+   3.63 mV for that attempt and 3.28 mV for the eleventh attempt with the
+   input tracks reordered, which had 2.97 mV from the row's draw: a 30-sample
+   sigma moves by about a quarter from one draw to the next.
 
 9 Model benches
 ---------------

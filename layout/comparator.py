@@ -23,7 +23,7 @@ TABLE = """
 name     type      w     l     fingers  d      g      s      row  slot
 xin1     nfet      14    0.5   8        fp     inp    tail1  1     0
 xin2     nfet      14    0.5   8        fn     inn    tail1  1     0
-xtail1   nfet      1     0.15  1        tail1  clkd   vss    1    ±1
+xtail1   nfet      2     0.15  1        tail1  clkd   vss    1    ±1
 xclkcap  nfet      4     1.75  2        vss    clk    vss    1    ±2
 
 xpre1    pfet      0.5   0.25  1        fp     clkd   vdd    2    -1
@@ -40,6 +40,8 @@ xqp1     pfet      6     0.15  4        q      setb   vdd    3    -4
 xqbp1    pfet      6     0.15  4        qb     rstb   vdd    3    +4
 xqp2     pfet      1     0.15  1        q      qb     vdd    3    -5
 xqbp2    pfet      1     0.15  1        qb     q      vdd    3    +5
+xsip     pfet      2     0.15  2        seti   setb   vdd    3    -6
+xrip     pfet      2     0.15  2        rsti   rstb   vdd    3    +6
 
 xlatn1   nfet      2     0.15  1        outp   outn   tail2  4    -1
 xlatn2   nfet      2     0.15  1        outn   outp   tail2  4    +1
@@ -50,13 +52,17 @@ xkeeps1  nfet      0.42  0.15  1        outp   rst    keep   4    -4
 xkeeps2  nfet      0.42  0.15  1        outn   rst    keep   4    +4
 xsetn1   nfet      0.8   0.15  1        setm   outp   vss    4    -5
 xrstn3   nfet      0.8   0.15  1        rstn   outn   vss    4    +5
+xsetn2   nfet      1     0.15  1        setb   clkd   setm   4    -6
+xrstn4   nfet      1     0.15  1        rstb   clkd   rstn   4    +6
 xtail2   nfet      1.5   0.15  1        tail2  clkd   vss    4    ±7
-xsetn2   nfet      0.65  0.15  1        setb   clkd   setm   4    -6
-xrstn4   nfet      0.65  0.15  1        rstb   clkd   rstn   4    +6
+xqn1     nfet      2     0.15  1        qm     setb   vss    4    -8
+xqbn1    nfet      2     0.15  1        qbm    rstb   vss    4    +8
 xqn2     nfet      2     0.15  1        q      qb     qm     4    -8
 xqbn2    nfet      2     0.15  1        qb     q      qbm    4    +8
-xqn1     nfet      4.995 0.15  3        qm     setb   vss    4    -9
-xqbn1    nfet      4.995 0.15  3        qbm    rstb   vss    4    +9
+xsin     nfet      1.5   0.3   1        seti   setb   vss    4    -9
+xqba     nfet      3     0.15  2        qb     seti   vss    4    -9
+xrin     nfet      1.5   0.3   1        rsti   rstb   vss    4    +9
+xqa      nfet      3     0.15  2        q      rsti   vss    4    +9
 
 xkeepu   nfet      0.65  4     1        vdd    rst    keep   5     0
 xkeepd   nfet      0.65  11.5  1        keep   keep   keepn  5     0
@@ -83,7 +89,7 @@ PATTERN = "DBBAAAABBAABBBBAAD"
 
 # Nets that the mirror exchanges. The first of each pair is routed on the left.
 
-MIRROR = {"fp": "fn", "outp": "outn", "setb": "rstb", "setm": "rstn", "q": "qb", "qm": "qbm", "inp": "inn"}
+MIRROR = {"fp": "fn", "outp": "outn", "setb": "rstb", "setm": "rstn", "q": "qb", "qm": "qbm", "seti": "rsti", "inp": "inn"}
 LEFT = set(MIRROR)
 MIRROR.update({right: left for left, right in list(MIRROR.items())})
 
@@ -112,7 +118,7 @@ LI, MCON, MET1, VIA1, MET2, VIA2, MET3 = (67, 20), (67, 44), (68, 20), (68, 44),
 LABEL = {MET1: (68, 5), MET2: (69, 5)}
 
 DIFF_Y = 0.5        # diffusion edge from the rail's centre
-GAP = 0.35          # between device outlines
+GAP = 0.28          # between device outlines
 STEP = 0.43         # from a diffusion column to a gate contact beside it
 TRACK = 0.42        # met2 track pitch
 MIDDLE = 0.72       # between the outermost tracks of two facing rows
@@ -547,9 +553,18 @@ def pieces(net, row):
 
 
 # Nets that must not take neighbouring tracks where they run side by side,
-# so that a fast edge on one does not kick the other past a rail.
+# so that a fast edge on one does not kick the other past a rail. setb rises
+# at the start of each reset after a 1 decision and kicks outp towards the
+# last decision; apart, their coupling is 0.31 fF against 0.36 fF.
 APART = {frozenset(pair) for pair in [("q", "qb"), ("q", "clkd"), ("qb", "clkd"), ("q", "rst"), ("qb", "rst"),
-                                       ("clk", "clkb"), ("clk", "rst"), ("clk", "rstm"), ("clkd", "setb"), ("clkd", "rstb")]}
+                                       ("clk", "clkb"), ("clk", "rst"), ("clk", "rstm"), ("clkd", "setb"), ("clkd", "rstb"),
+                                       ("outp", "setb"), ("outn", "rstb"), ("outp", "rstb"), ("outn", "setb")]}
+
+# Units routed first, in this order, after the quiet pairs. The input pair
+# then lies between the empty spare tracks and tail1, which moves by a few
+# tenths of a volt, and clk beyond it faces clkd across the channel. With
+# the pair outermost, clkd's rising edge kicked inp 0.3 mV more than inn.
+FIRST = {"inn": 0, "tail1": 1}
 
 tracks = {}          # (row, net): [(track, left, right)], 0 nearest the row
 for row, pins in pins_by_row.items():
@@ -603,7 +618,8 @@ for row, pins in pins_by_row.items():
                         return True
         return False
 
-    for unit in sorted(units, key=lambda unit: (-max(right - left for _, _, left, right in unit), unit[0][0])):
+    for unit in sorted(units, key=lambda unit: (FIRST.get(unit[0][0], len(FIRST)),
+                                                -max(right - left for _, _, left, right in unit), unit[0][0])):
         base = 0
         while blocked(base, unit):
             base += 1
@@ -748,6 +764,24 @@ for net in PORTS:
     row = min(row for row, name in tracks if name == net)
     x = min(xs(net, row))
     cell.shapes(layout.layer(*LABEL[MET2])).insert(db.DText(net, x, track_at(row, net, x)))
+
+# Gate contacts of neighbouring groups can face each other closer than the
+# 0.27 um spacing of NPC. The rule asks for such shapes to be merged, so each
+# cluster closer than that becomes its bounding box, unless the box would
+# cover a diffusion contact, which NPC must not overlap.
+npc = layout.layer(*NPC)
+shapes_npc = db.Region(cell.shapes(npc))
+diff_contacts = db.Region(cell.shapes(layout.layer(*LICON))) & db.Region(cell.shapes(layout.layer(*DIFF)))
+merged = db.Region()
+for polygon in shapes_npc.sized(135).merged().each():
+    box = polygon.bbox().enlarged(-135, -135)
+    single = shapes_npc & db.Region(polygon)
+    if single.count() > 1 and not (db.Region(box) & diff_contacts.sized(90)).is_empty():
+        merged += single
+    else:
+        merged.insert(box)
+cell.shapes(npc).clear()
+cell.shapes(npc).insert(merged)
 
 # origin at the lower left
 box = cell.bbox()
