@@ -10,5 +10,5 @@ in which the comparator is its extracted layout.
 
 | Corner | Samples | Sigma (mV) | Mean (mV) | Least (mV) | Greatest (mV) | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| ss | 30 | 2.97 | -0.37 | -8.77 | 4.23 | configured | met |
-| ff | 30 | 2.89 | -0.34 | -7.78 | 5.23 | configured | met |
+| ss | 30 | 3.28 | 0.51 | -6.76 | 9.24 | configured | met |
+| ff | 30 | 3.62 | 0.03 | -6.76 | 8.75 | configured | met |
