@@ -2,7 +2,7 @@
 
 # Crossings outside CI
 
-Made on 2026-12-25 from commit 8ae86ff. Each table is signoff's
+Made on 2026-12-25 from commit 9aa0297. Each table is signoff's
 own table.md of the run named above it, copied unchanged; a run that failed says so.
 
 ## ff, 1.9 V, -20 C
@@ -11,11 +11,11 @@ own table.md of the run named above it, copied unchanged; a run that failed says
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.95399 | ns | ff temp=-20.0 | 0.95399 | 0.95399 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.9477 | V | ff temp=-20.0 | 1.9477 | 1.9477 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.9477 | V | ff temp=-20.0 | 1.9477 | 1.9477 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.74609 | ns | ff temp=-20.0 | 0.74609 | 0.74609 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.9469 | V | ff temp=-20.0 | 1.9469 | 1.9469 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.9469 | V | ff temp=-20.0 | 1.9469 | 1.9469 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | ff temp=-20.0 | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 61.947 | mV | ff temp=-20.0 | 61.947 | 61.947 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 62.765 | mV | ff temp=-20.0 | 62.765 | 62.765 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | ff temp=-20.0 | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | ff temp=-20.0 | 0 | 0 | met on the schematic |
 
@@ -25,11 +25,11 @@ own table.md of the run named above it, copied unchanged; a run that failed says
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.1324 | ns | ff vdd=1.7 | 1.1324 | 1.1324 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7408 | V | ff vdd=1.7 | 1.7408 | 1.7408 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7486 | V | ff temp=-20 vdd=1.7 | 1.7486 | 1.7486 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.89148 | ns | ff vdd=1.7 | 0.89148 | 0.89148 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7444 | V | ff vdd=1.7 | 1.7444 | 1.7444 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7512 | V | ff temp=-20 vdd=1.7 | 1.7512 | 1.7512 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | ff vdd=1.7 | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 126.21 | mV | ff vdd=1.7 | 126.21 | 126.21 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 127.66 | mV | ff vdd=1.7 | 127.66 | 127.66 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | ff vdd=1.7 | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | ff vdd=1.7 | 0 | 0 | met on the schematic |
 
@@ -39,15 +39,13 @@ own table.md of the run named above it, copied unchanged; a run that failed says
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.7206 | ns | ss_passives_low | 1.7206 | 1.7206 | missed on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7625 | V | ss_passives_low | 1.7625 | 1.7625 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7625 | V | ss_passives_low temp=-20 | 1.7625 | 1.7625 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.4404 | ns | ss_passives_low | 1.4404 | 1.4404 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7696 | V | ss_passives_low | 1.7696 | 1.7696 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7696 | V | ss_passives_low temp=-20 | 1.7696 | 1.7696 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | ss_passives_low | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 91.842 | mV | ss_passives_low | 91.842 | 91.842 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 94.75 | mV | ss_passives_low | 94.75 | 94.75 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | ss_passives_low | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | ss_passives_low | 0 | 0 | met on the schematic |
-
-The run ended with exit status 1; its log is build/crossings/ss_passives_low.log.
 
 ## tt, 1.8 V, 27 C, passives high
 
@@ -55,11 +53,11 @@ The run ended with exit status 1; its log is build/crossings/ss_passives_low.log
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.2263 | ns | tt_passives_high | 1.2263 | 1.2263 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8501 | V | tt_passives_high | 1.8501 | 1.8501 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8528 | V | tt_passives_high temp=-20 | 1.8528 | 1.8528 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.97707 | ns | tt_passives_high | 0.97707 | 0.97707 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8525 | V | tt_passives_high | 1.8525 | 1.8525 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8554 | V | tt_passives_high temp=-20 | 1.8554 | 1.8554 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | tt_passives_high | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 88.043 | mV | tt_passives_high | 88.043 | 88.043 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 89.561 | mV | tt_passives_high | 89.561 | 89.561 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | tt_passives_high | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | tt_passives_high | 0 | 0 | met on the schematic |
 
@@ -69,11 +67,11 @@ The run ended with exit status 1; its log is build/crossings/ss_passives_low.log
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.1828 | ns | sf | 1.1828 | 1.1828 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8441 | V | sf | 1.8441 | 1.8441 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8477 | V | sf temp=-20 | 1.8477 | 1.8477 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.9531 | ns | sf | 0.9531 | 0.9531 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8522 | V | sf | 1.8522 | 1.8522 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8614 | V | sf temp=-20 | 1.8614 | 1.8614 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | sf | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 73.51 | mV | sf | 73.51 | 73.51 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 74.068 | mV | sf | 74.068 | 74.068 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | sf | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | sf | 0 | 0 | met on the schematic |
 
@@ -83,10 +81,10 @@ The run ended with exit status 1; its log is build/crossings/ss_passives_low.log
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.2884 | ns | fs | 1.2884 | 1.2884 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8572 | V | fs | 1.8572 | 1.8572 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8597 | V | fs temp=-20 | 1.8597 | 1.8597 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.015 | ns | fs | 1.015 | 1.015 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8584 | V | fs | 1.8584 | 1.8584 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8611 | V | fs temp=-20 | 1.8611 | 1.8611 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | fs | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 119.09 | mV | fs | 119.09 | 119.09 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 121.28 | mV | fs | 121.28 | 121.28 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | fs | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | fs | 0 | 0 | met on the schematic |
