@@ -150,11 +150,18 @@ and they settle near mid-supply by charge sharing, with a small NMOS keeper
 holding them there through long resets. Regeneration therefore starts from
 mid-rail at every decision. Two gates hold setb and rstb high through each
 reset, and a NAND SR latch keeps the decision on q and qb through the next
-reset. A local buffer drives the tails and precharge devices from clk.
+reset. A pull-down on each output, driven from the other side's gate output
+through an inverter, takes a falling output down without waiting for the
+other output to rise through its load: q follows setb by 0.206 ns and rstb
+by 0.215 ns at ss in the extracted delay bench on commit 286bd8e. A local
+buffer drives the tails and precharge devices from clk.
 
 The layout is drawn by a klayout.db script. The input pair is 8 + 8 fingers
 of 1.75 by 0.5 um in a common-centroid row with tied dummies at both ends.
-``make layout`` on commit 479b6c1 reports a cell of 29.77 by 29.91 um. The
+Its gate tracks are routed first, beside tail1, so that clkd couples alike
+to both inputs, 0.037 and 0.033 fF in the extraction by ``signoff extract
+signoff/comparator.toml comparator`` on commit 286bd8e. ``make layout`` on
+that commit reports a cell of 29.86 by 29.49 um. The
 layout is checked by DRC in KLayout and Magic and by LVS in netgen in the
 comparator's own sign-off configuration.
 
@@ -287,11 +294,15 @@ each made by a make target and committed with the date and commit of its
 run. "Crossings outside CI" runs every block's shortest bench at the six
 crossings that the corners leave out (ff at 1.9 V and -20 C, ff at 1.7 V and
 105 C, ss with passives low, tt with passives high, sf and fs), with the
-extracted comparator. Every row is met there except decision_time at ss with
-passives low (1.721 ns). The second record of that name holds the comparator
-delay bench alone at the same crossings, with the same single miss.
-"Comparator offset Monte Carlo" gives the offset sigma of the extracted
-comparator from 30 samples at ss and at ff, 2.97 mV and 2.89 mV.
+extracted comparator of commit 3439018. Every row was met there except
+decision_time at ss with passives low (1.721 ns), with that older
+comparator. The second record of that name holds the comparator delay bench
+alone at the same crossings, made on commit 9aa0297 for the present
+comparator: every row is met, with a worst decision time of 1.440 ns at ss
+with passives low and a worst device voltage of 1.9469 V at ff, 1.9 V and
+-20 C. "Comparator offset Monte Carlo" gives the offset sigma of the
+present extracted comparator from 30 samples at ss and at ff, 3.28 mV and
+3.62 mV.
 
 12 Open rows and parts
 ----------------------
