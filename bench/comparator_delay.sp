@@ -219,10 +219,9 @@ while k le 20
   end
 
   * decision time, clk pin to q crossing vdd/2 either way
-  * The logic reads q, which on a 0 decision falls one NAND after qb rises,
-  * so qb is not timed. A crossing that is missing or comes after the
-  * falling edge is no decision, and so is a wrong one: each counts as the
-  * whole high phase.
+  * The logic reads q, so q is timed for both polarities and qb is not. A
+  * crossing that is missing or comes after the falling edge is no decision,
+  * and so is a wrong one: each counts as the whole high phase.
   let tq = -1
   meas tran tq when v(q)=$&vh td=$&tr cross=1
   if tq le tr or tq ge tf
