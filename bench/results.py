@@ -505,10 +505,13 @@ def write(config, runs, pending, commit, output, root=ROOT):
                   "the model takes are not listed yet.", ""]
 
     lines += [PENDING_MARK, ""]
-    lines += ["The open items of signoff/pending are listed below. A key with a colon names an item "
-              "of a signoff configuration, and a key without one a part that is not built yet.", ""]
-    lines += list_table(["Item", "Reason"], [[literal(key), plain(reason)] for key, reason in pending.items()],
-                        [30, 70])
+    if pending:
+        lines += ["The open items of signoff/pending are listed below. A key with a colon names an item "
+                  "of a signoff configuration, and a key without one a part that is not built yet.", ""]
+        lines += list_table(["Item", "Reason"], [[literal(key), plain(reason)] for key, reason in pending.items()],
+                            [30, 70])
+    else:
+        lines += ["signoff/pending holds no open item: every row is met and every part is built.", ""]
 
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(lines).rstrip("\n") + "\n")
