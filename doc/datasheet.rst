@@ -294,13 +294,11 @@ each made by a make target and committed with the date and commit of its
 run. "Crossings outside CI" runs every block's shortest bench at the six
 crossings that the corners leave out (ff at 1.9 V and -20 C, ff at 1.7 V and
 105 C, ss with passives low, tt with passives high, sf and fs), with the
-extracted comparator of commit 3439018. Every row was met there except
-decision_time at ss with passives low (1.721 ns), with that older
-comparator. The second record of that name holds the comparator delay bench
-alone at the same crossings, made on commit 9aa0297 for the present
-comparator: every row is met, with a worst decision time of 1.440 ns at ss
-with passives low and a worst device voltage of 1.9469 V at ff, 1.9 V and
--20 C. "Comparator offset Monte Carlo" gives the offset sigma of the
+extracted comparator, made on commit 2c67902; every row is met there. The
+second record of that name holds the comparator delay bench alone at the
+same crossings, made on commit 9aa0297: every row is met, with a worst
+decision time of 1.440 ns at ss with passives low and a worst device voltage
+of 1.9469 V at ff, 1.9 V and -20 C. "Comparator offset Monte Carlo" gives the offset sigma of the
 present extracted comparator from 30 samples at ss and at ff, 3.28 mV and
 3.62 mV.
 

@@ -439,7 +439,9 @@ between the input stage and the latch. The cell is 29.86 by 29.49 um.
    The new devices cost width. xqn1 went from 5 to 2 um and shares a
    diffusion with xqn2, and the gap between device outlines went from 0.35
    to 0.28 um; where gate contacts of neighbouring groups then come closer
-   than the NPC spacing, their NPC is merged, as the rule asks.
+   than the NPC spacing, their NPC is merged into its bounding box, as the
+   rule asks. A box that would cover a diffusion contact, which NPC must not
+   overlap, failed licon.4, so such a cluster keeps its own shapes.
 
    With the weak pull-downs the rising clkd kicked setb and rstb to 1.960 V
    at ff and -20 C on the first decision after the long reset, where the

@@ -15,7 +15,7 @@ with a failing case was fixed in the plan, and no requirement was eased.
 
 The faults are listed below with their fix and the test or run that covers
 each. Status gives the state of the cover in this tree, from the ``.ci/run``
-of commit 1e8ec57 and the runs of ``signoff sim signoff/snecta.toml BENCH
+of commit 511ef97 and the runs of ``signoff sim signoff/snecta.toml BENCH
 --corner CORNER``, all made on 2026-12-25.
 
 .. list-table::
@@ -37,7 +37,7 @@ of commit 1e8ec57 and the runs of ``signoff sim signoff/snecta.toml BENCH
        and bitn is the complement of bitp while set is high.
      - converter at every corner, inputs of both signs, row top_plate_cm
        (10 mV after D9)
-     - met at all four corners, worst 5.61 mV at ff
+     - met at all four corners, worst 5.85 mV at ff
    * - R2
      - A tracking time constant of 6 ns was set by settling alone. The
        input-dependent on-resistance of a small switch gives 57 to 68 dB
@@ -67,7 +67,7 @@ of commit 1e8ec57 and the runs of ``signoff sim signoff/snecta.toml BENCH
        pins in series. Each vrefmid switch is matched to its driver at ss.
      - dac_settling at every corner (row dac_settling, 0.59 mV); converter
        inputs either side of ±0.6 V
-     - met at every corner, worst 0.10 mV at ss_hot; D8 codes correct at every corner
+     - met at every corner, worst 0.11 mV at ss_hot; D8 codes correct at every corner
    * - R5
      - The model carried no top-plate attenuation, so a +1.08 V input read
        461 in the model against 466 on transistors.
@@ -105,7 +105,7 @@ of commit 1e8ec57 and the runs of ``signoff sim signoff/snecta.toml BENCH
        claiming it. DC inputs lie within ±1.1 V.
      - model sndr_0dbfs_db; converter inputs
      - covered; range in the datasheet, DC inputs within ±1.05 V, and
-       sndr_0dbfs_db printed by the model bench at every corner (46.6 dB at
+       sndr_0dbfs_db printed by the model bench at every corner (46.7 dB at
        tt, clipped by the 1.45 % attenuation measured on the analog top)
    * - R9
      - The delay bench loaded q with one flip-flop and held the input sign,
@@ -117,7 +117,8 @@ of commit 1e8ec57 and the runs of ``signoff sim signoff/snecta.toml BENCH
      - comparator_delay at every corner; cmp_load_ff from logic_flow
      - load checked: the routed cmp net inside the logic is 3.15 fF, so
        50 fF leaves 47 fF for the wire from the comparator; decision_time
-       open on the extracted comparator, 1.72 ns at ss (design notes 8.6)
+       met on the extracted comparator with 50 fF on q and qb, 1.440 ns at
+       ss (design notes 8.6)
    * - R10
      - A 68 dB spur is 0.24 mV on nodes near 1.5 V, below what the default
        reltol resolves, and a tighter tolerance in every model run pushed CI
@@ -165,7 +166,7 @@ and S2, and the converter at the four corners for S3.
      - A PMOS header, off in reset, cuts the latch PMOS from vdd, and a keeper of NMOS devices holds the shorted outputs near mid-supply through the long reset.
      - comparator_delay reset_level_mv after 7 ns and 64 ns resets (row
        latch_reset_level, 150 mV) at every corner
-     - already handled by the design; row holds at all four corners, worst 56 mV at ff
+     - already handled by the design; row holds at all four corners, worst 125 mV at ff
    * - S3
      - DC inputs 2 LSB either side of 0.6 V both lie above the D8 transition
        at 594 mV, so a slow 256-unit step still reads within 3 LSB.
@@ -196,7 +197,7 @@ The first cut was read as a design review, and its blocks were run at ff and
 at the crossings that the corners do not cover. Each case below was shown by
 simulation and is mended in this tree. Status gives the worst figure over
 tt, ss, ss_hot, ff and the ff, 1.9 V, -20 C crossing, from the ``.ci/run``
-of a clean clone of this tree made on 2026-12-25.
+of a clean clone of commit 511ef97 made on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +224,7 @@ of a clean clone of this tree made on 2026-12-25.
      - comparator_delay device_v at every corner (row
        comparator_device_voltage, 1.95 V) and at ff, -20 C (row
        comparator_device_voltage_cold); test_devices, test_comparator_post
-     - met on the extracted comparator, worst 1.948 V at ff, -20 C
+     - met on the extracted comparator, worst 1.947 V at ff, -20 C
    * - V2
      - DAC drivers at ff: bit 7 switching after bit 8 on one side dragged
        the grounded bp8 to -77 mV (1.976 V on bit 8's output devices), and
@@ -248,8 +249,8 @@ of a clean clone of this tree made on 2026-12-25.
      - medium
      - q is timed for both polarities.
      - comparator_delay at every corner (row decision_time)
-     - missed on the extracted comparator at ss (1.72 ns) and ss_hot
-       (1.61 ns), met at tt and ff; open on signoff/pending
+     - met on the extracted comparator at every corner, worst 1.440 ns at
+       ss (1.288 ns at ss_hot)
    * - V5
      - comparator_noise started its integration window at the clk pin, 87 ps
        before clkd at ff, so the estimate read low.
@@ -257,7 +258,7 @@ of a clean clone of this tree made on 2026-12-25.
      - The window starts at clkd; the input pair went from 10 to 14 um to
        keep the estimate under 0.5 mV.
      - comparator_noise at every corner (stretch row noise)
-     - met on the extracted comparator, worst 0.39 mV at ff
+     - met on the extracted comparator, worst 0.38 mV at ff
    * - V6
      - No bench printed the sampler's tracking time constant.
      - low

@@ -64,7 +64,7 @@ block is clocked.
 The table gives each row of the specification and the project's own rows with
 the worst figure over tt, ss, ss_hot and ff, and over the ff, 1.9 V, -20 C
 crossing where a row holds it. Every figure is from the `.ci/run` of a clean
-clone of commit 1e8ec57 on 2026-12-25 (`signoff run` on
+clone of commit 511ef97 on 2026-12-25 (`signoff run` on
 signoff/snecta.toml and signoff/comparator.toml). The datasheet,
 doc/datasheet.rst, gives every row at every corner with its source. Every
 bench that holds the comparator simulates its extracted layout (capacitance
@@ -74,14 +74,14 @@ but each run folder's cells.spice holds the comparator extracted by Magic.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| decision_time | at most 1.5 ns | 1.721 ns, not met (1.7225 ns in comparator.toml) | ss (ss_hot 1.610) | comparator extracted |
-| offset_sigma | at most 6 mV | 2.91 mV | tt, 30 samples | comparator extracted |
-| noise (stretch, .noise estimate) | at most 0.5 mV rms | 0.390 mV rms | ff | comparator extracted |
-| sampler_sfdr | at least 68 dB | 85.3 dB | ss_hot | schematic |
-| converter_dc_tt, converter_dc | at most 3 LSB | 0.534 LSB | tt | comparator extracted, rest schematic |
-| power | at most 120 uW | 85.4 uW | tt | comparator extracted, rest schematic |
-| sndr | at least 56 dB | 60.3 dB | ff | model |
-| model_agreement | at most 1 LSB | 1 LSB | tt, ss, ff | model against transistors |
+| decision_time | at most 1.5 ns | 1.440 ns (1.443 ns in comparator.toml) | ss (ss_hot 1.288) | comparator extracted |
+| offset_sigma | at most 6 mV | 3.37 mV | tt, 30 samples | comparator extracted |
+| noise (stretch, .noise estimate) | at most 0.5 mV rms | 0.382 mV rms | ff | comparator extracted |
+| sampler_sfdr | at least 68 dB | 85.2 dB | ss_hot | schematic |
+| converter_dc_tt, converter_dc | at most 3 LSB | 0.417 LSB at tt, 0.56 LSB at ss_hot | tt, ss_hot | comparator extracted, rest schematic |
+| power | at most 120 uW | 84.5 uW | tt | comparator extracted, rest schematic |
+| sndr | at least 56 dB | 60.3 dB | ss_hot | model |
+| model_agreement | at most 1 LSB | 1 LSB | tt | model against transistors |
 | dnl (stretch) | at most 0.5 LSB | 0.10 LSB | ss | model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL and synthesised netlist |
 | logic_setup_slack, logic_hold_slack | at least 0 ns | 0.262 ns setup, 0.151 ns hold | slow and fast libraries, 5 % derate | routed logic |
@@ -93,11 +93,12 @@ top-plate common mode, SR latch hold, latch reset level, missed and wrong
 decisions, and the comparator's size) are all met and are listed in the
 datasheet.
 
+Both configurations end SIGNOFF PASS, and signoff/pending holds no item.
 The comparator's layout passes DRC in KLayout and Magic and matches its
-schematic in netgen. Its decision time misses 1.5 ns at ss and ss_hot once
-extracted. It stands on signoff/pending, and doc/design_notes.rst (8.6)
-lists the eleven attempts. The device voltages hold with little margin: 1.948
-V for the comparator and 1.934 V for the drivers at ff and -20 C.
+schematic in netgen, and its decision time is met extracted at every corner.
+The design notes (section "Decision time on the extracted netlist") give
+the attempts that led there. The device voltages hold with little margin:
+1.9469 V for the comparator and 1.934 V for the drivers at ff and -20 C.
 
 Power is the sum over the analog supply and the two reference pins of the
 magnitude of each pin's average power (its source voltage times its current)
@@ -106,11 +107,12 @@ logic's outputs sit on their own supply, which is not counted. The logic's
 own power is the OpenROAD figure above.
 
 The runs outside CI are recorded in doc/crossings.md (every block at the six
-crossings, with the extracted comparator, made on commit 3439018; only
-decision_time at ss with passives low is missed, at 1.721 ns),
+crossings, with the extracted comparator, made on commit 2c67902 while only
+documents were being edited in the tree: every row met),
 doc/crossings_comparator.md (the comparator delay bench alone at the same
-crossings, with the same single miss) and doc/mismatch.md (offset sigma of
-the extracted comparator, 2.97 mV at ss and 2.89 mV at ff).
+crossings, made on commit 9aa0297: every row met, worst decision time
+1.440 ns at ss with passives low) and doc/mismatch.md (offset sigma of the
+extracted comparator, 3.28 mV at ss and 3.62 mV at ff).
 
 ## 4 Set-up
 

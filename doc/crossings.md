@@ -2,7 +2,7 @@
 
 # Crossings outside CI
 
-Made on 2026-12-25 from commit 3439018. Each table is signoff's
+Made on 2026-12-25 from commit 2c67902 with uncommitted changes. Each table is signoff's
 own table.md of the run named above it, copied unchanged; a run that failed says so.
 
 ## ff, 1.9 V, -20 C
@@ -11,18 +11,18 @@ own table.md of the run named above it, copied unchanged; a run that failed says
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.95399 | ns | ff temp=-20.0 | 0.95399 | 0.95399 | met on the schematic |
-| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 88.57 | dB | ff temp=-20.0 | 88.57 | 88.57 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.74609 | ns | ff temp=-20.0 | 0.74609 | 0.74609 | met on the schematic |
+| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 88.56 | dB | ff temp=-20.0 | 88.56 | 88.56 | met on the schematic |
 | worst \|Vgs\|, \|Vgd\| or \|Vds\| of a sampler device over the sine, gate to bulk of a conducting switch exempt | at most 1.95 | 1.9319 | V | ff temp=-20.0 | 1.9319 | 1.9319 | met on the schematic |
 | as device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.9319 | V | ff temp=-20.0 | 1.9319 | 1.9319 | met on the schematic |
-| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 0.5874 | ns | ff temp=-20.0 | 0.5874 | 0.5874 | met on the schematic |
+| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 0.5872 | ns | ff temp=-20.0 | 0.5872 | 0.5872 | met on the schematic |
 | worst \|Vgs\|, \|Vgd\| or \|Vds\| of a device in any of the 18 DAC drivers over one forced conversion | at most 1.95 | 1.9337 | V | ff temp=-20.0 | 1.9337 | 1.9337 | met on the schematic |
 | as driver_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.9337 | V | ff temp=-20.0 | 1.9337 | 1.9337 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.9477 | V | ff temp=-20.0 | 1.9477 | 1.9477 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.9477 | V | ff temp=-20.0 | 1.9477 | 1.9477 | met on the schematic |
-| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.10093 | mV | ff temp=-20.0 | 0.10093 | 0.10093 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.9469 | V | ff temp=-20.0 | 1.9469 | 1.9469 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.9469 | V | ff temp=-20.0 | 1.9469 | 1.9469 | met on the schematic |
+| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.10829 | mV | ff temp=-20.0 | 0.10829 | 0.10829 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | ff temp=-20.0 | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 61.947 | mV | ff temp=-20.0 | 61.947 | 61.947 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 62.765 | mV | ff temp=-20.0 | 62.765 | 62.765 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | ff temp=-20.0 | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | ff temp=-20.0 | 0 | 0 | met on the schematic |
 
@@ -32,18 +32,18 @@ own table.md of the run named above it, copied unchanged; a run that failed says
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.1324 | ns | ff vdd=1.7 | 1.1324 | 1.1324 | met on the schematic |
-| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 90.65 | dB | ff vdd=1.7 | 90.65 | 90.65 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.89148 | ns | ff vdd=1.7 | 0.89148 | 0.89148 | met on the schematic |
+| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 90.64 | dB | ff vdd=1.7 | 90.64 | 90.64 | met on the schematic |
 | worst \|Vgs\|, \|Vgd\| or \|Vds\| of a sampler device over the sine, gate to bulk of a conducting switch exempt | at most 1.95 | 1.7298 | V | ff vdd=1.7 | 1.7298 | 1.7298 | met on the schematic |
-| as device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7585 | V | ff temp=-20 vdd=1.7 | 1.7585 | 1.7585 | met on the schematic |
-| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 0.828 | ns | ff vdd=1.7 | 0.828 | 0.828 | met on the schematic |
+| as device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7583 | V | ff temp=-20 vdd=1.7 | 1.7583 | 1.7583 | met on the schematic |
+| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 0.8277 | ns | ff vdd=1.7 | 0.8277 | 0.8277 | met on the schematic |
 | worst \|Vgs\|, \|Vgd\| or \|Vds\| of a device in any of the 18 DAC drivers over one forced conversion | at most 1.95 | 1.7366 | V | ff vdd=1.7 | 1.7366 | 1.7366 | met on the schematic |
 | as driver_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7322 | V | ff temp=-20 vdd=1.7 | 1.7322 | 1.7322 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7408 | V | ff vdd=1.7 | 1.7408 | 1.7408 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7486 | V | ff temp=-20 vdd=1.7 | 1.7486 | 1.7486 | met on the schematic |
-| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.0885 | mV | ff vdd=1.7 | 0.0885 | 0.0885 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7444 | V | ff vdd=1.7 | 1.7444 | 1.7444 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7512 | V | ff temp=-20 vdd=1.7 | 1.7512 | 1.7512 | met on the schematic |
+| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.10356 | mV | ff vdd=1.7 | 0.10356 | 0.10356 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | ff vdd=1.7 | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 126.21 | mV | ff vdd=1.7 | 126.21 | 126.21 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 127.66 | mV | ff vdd=1.7 | 127.66 | 127.66 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | ff vdd=1.7 | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | ff vdd=1.7 | 0 | 0 | met on the schematic |
 
@@ -53,22 +53,20 @@ own table.md of the run named above it, copied unchanged; a run that failed says
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.7206 | ns | ss_passives_low | 1.7206 | 1.7206 | missed on the schematic |
-| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 88.35 | dB | ss_passives_low | 88.35 | 88.35 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a sampler device over the sine, gate to bulk of a conducting switch exempt | at most 1.95 | 1.8913 | V | ss_passives_low | 1.8913 | 1.8913 | met on the schematic |
-| as device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8913 | V | ss_passives_low temp=-20 | 1.8913 | 1.8913 | met on the schematic |
-| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 0.7763 | ns | ss_passives_low | 0.7763 | 0.7763 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.4404 | ns | ss_passives_low | 1.4404 | 1.4404 | met on the schematic |
+| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 88.44 | dB | ss_passives_low | 88.44 | 88.44 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a sampler device over the sine, gate to bulk of a conducting switch exempt | at most 1.95 | 1.8915 | V | ss_passives_low | 1.8915 | 1.8915 | met on the schematic |
+| as device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8915 | V | ss_passives_low temp=-20 | 1.8915 | 1.8915 | met on the schematic |
+| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 0.7761 | ns | ss_passives_low | 0.7761 | 0.7761 | met on the schematic |
 | worst \|Vgs\|, \|Vgd\| or \|Vds\| of a device in any of the 18 DAC drivers over one forced conversion | at most 1.95 | 1.7509 | V | ss_passives_low | 1.7509 | 1.7509 | met on the schematic |
 | as driver_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7509 | V | ss_passives_low temp=-20 | 1.7509 | 1.7509 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7625 | V | ss_passives_low | 1.7625 | 1.7625 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7625 | V | ss_passives_low temp=-20 | 1.7625 | 1.7625 | met on the schematic |
-| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.15069 | mV | ss_passives_low | 0.15069 | 0.15069 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.7696 | V | ss_passives_low | 1.7696 | 1.7696 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.7696 | V | ss_passives_low temp=-20 | 1.7696 | 1.7696 | met on the schematic |
+| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.1577 | mV | ss_passives_low | 0.1577 | 0.1577 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | ss_passives_low | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 91.842 | mV | ss_passives_low | 91.842 | 91.842 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 94.75 | mV | ss_passives_low | 94.75 | 94.75 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | ss_passives_low | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | ss_passives_low | 0 | 0 | met on the schematic |
-
-The run ended with exit status 1; its log is build/crossings/ss_passives_low.log.
 
 ## tt, 1.8 V, 27 C, passives high
 
@@ -76,18 +74,18 @@ The run ended with exit status 1; its log is build/crossings/ss_passives_low.log
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.2263 | ns | tt_passives_high | 1.2263 | 1.2263 | met on the schematic |
-| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 89.15 | dB | tt_passives_high | 89.15 | 89.15 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.97707 | ns | tt_passives_high | 0.97707 | 0.97707 | met on the schematic |
+| full-scale differential sine near 2.4 MHz into the DAC load, schematic | at least 68 | 89.18 | dB | tt_passives_high | 89.18 | 89.18 | met on the schematic |
 | worst \|Vgs\|, \|Vgd\| or \|Vds\| of a sampler device over the sine, gate to bulk of a conducting switch exempt | at most 1.95 | 1.8513 | V | tt_passives_high | 1.8513 | 1.8513 | met on the schematic |
 | as device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8722 | V | tt_passives_high temp=-20 | 1.8722 | 1.8722 | met on the schematic |
-| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 1.0795 | ns | tt_passives_high | 1.0795 | 1.0795 | met on the schematic |
+| time constant of the top plate after a 50 mV input step at 1.5 V and 0.3 V, source, switch and parked bottom plates included | at most 1.5 | 1.0793 | ns | tt_passives_high | 1.0793 | 1.0793 | met on the schematic |
 | worst \|Vgs\|, \|Vgd\| or \|Vds\| of a device in any of the 18 DAC drivers over one forced conversion | at most 1.95 | 1.8262 | V | tt_passives_high | 1.8262 | 1.8262 | met on the schematic |
 | as driver_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8263 | V | tt_passives_high temp=-20 | 1.8263 | 1.8263 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8501 | V | tt_passives_high | 1.8501 | 1.8501 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8528 | V | tt_passives_high temp=-20 | 1.8528 | 1.8528 | met on the schematic |
-| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.058139 | mV | tt_passives_high | 0.058139 | 0.058139 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8525 | V | tt_passives_high | 1.8525 | 1.8525 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8554 | V | tt_passives_high temp=-20 | 1.8554 | 1.8554 | met on the schematic |
+| top-plate error 5.5 ns after the largest step, a quarter LSB | at most 0.59 | 0.061792 | mV | tt_passives_high | 0.061792 | 0.061792 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | tt_passives_high | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 88.043 | mV | tt_passives_high | 88.043 | 88.043 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 89.561 | mV | tt_passives_high | 89.561 | 89.561 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | tt_passives_high | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | tt_passives_high | 0 | 0 | met on the schematic |
 
@@ -97,11 +95,11 @@ The run ended with exit status 1; its log is build/crossings/ss_passives_low.log
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.1828 | ns | sf | 1.1828 | 1.1828 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8441 | V | sf | 1.8441 | 1.8441 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8477 | V | sf temp=-20 | 1.8477 | 1.8477 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 0.9531 | ns | sf | 0.9531 | 0.9531 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8522 | V | sf | 1.8522 | 1.8522 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8614 | V | sf temp=-20 | 1.8614 | 1.8614 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | sf | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 73.51 | mV | sf | 73.51 | 73.51 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 74.068 | mV | sf | 74.068 | 74.068 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | sf | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | sf | 0 | 0 | met on the schematic |
 
@@ -111,10 +109,10 @@ The run ended with exit status 1; its log is build/crossings/ss_passives_low.log
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.2884 | ns | fs | 1.2884 | 1.2884 | met on the schematic |
-| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8572 | V | fs | 1.8572 | 1.8572 | met on the schematic |
-| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8597 | V | fs temp=-20 | 1.8597 | 1.8597 | met on the schematic |
+| clock edge to SR latch output, 1 mV differential at 0.9 V common mode, worst corner, extracted once drawn | at most 1.5 | 1.015 | ns | fs | 1.015 | 1.015 | met on the schematic |
+| worst \|Vgs\|, \|Vgd\| or \|Vds\| of a comparator device over the delay run, clocked through a kit buffer | at most 1.95 | 1.8584 | V | fs | 1.8584 | 1.8584 | met on the schematic |
+| as comparator_device_voltage, at ff, 1.9 V and -20 C | at most 1.95 | 1.8611 | V | fs temp=-20 | 1.8611 | 1.8611 | met on the schematic |
 | resets in which q or qb moves by over a tenth of vdd or both fall below vdd/2, while the latch outputs sit shorted near mid-supply | at most 0 | 0 |  | fs | 0 | 0 | met on the schematic |
-| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 119.09 | mV | fs | 119.09 | 119.09 | met on the schematic |
+| latch outputs at the end of each reset against vdd/2; the latch PMOS must not pull the shorted pair towards vdd - \|Vtp\| | at most 150 | 121.28 | mV | fs | 121.28 | 121.28 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, with no crossing of q or qb within the high phase | at most 0 | 0 |  | fs | 0 | 0 | met on the schematic |
 | decisions of the delay bench, 1 to 200 mV, that q holds with the wrong sign at the falling edge | at most 0 | 0 |  | fs | 0 | 0 | met on the schematic |
