@@ -461,8 +461,10 @@ between the input stage and the latch. The cell is 29.86 by 29.49 um.
    kept off neighbouring tracks, 0.31 fF against 0.36 fF.
 
    The 50 fF that the delay bench puts on qb stands for wiring that the IP
-   does not have, since only q leaves for the logic. The bench keeps 50 fF
-   on both outputs.
+   does not have, since only q leaves for the logic. With 5 fF on qb the
+   eleventh attempt gave 1.616 ns at ss, so that load was worth about 0.1 ns
+   of the slow polarity and could not close the row alone. The bench keeps
+   50 fF on both outputs.
 
 8.7 Offset sigma
    The changes of 8.3 to 8.6 raised the offset sigma at tt from 4.31 mV to
