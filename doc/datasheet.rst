@@ -153,8 +153,9 @@ reset, and a NAND SR latch keeps the decision on q and qb through the next
 reset. A pull-down on each output, driven from the other side's gate output
 through an inverter, takes a falling output down without waiting for the
 other output to rise through its load: q follows setb by 0.206 ns and rstb
-by 0.215 ns at ss in the extracted delay bench on commit 286bd8e. A local
-buffer drives the tails and precharge devices from clk.
+by 0.215 ns at ss, read from the waveforms of the delay bench in the
+``.ci/run`` of commit 01f0ae3. A local buffer drives the tails and precharge
+devices from clk.
 
 The layout is drawn by a klayout.db script. The input pair is 8 + 8 fingers
 of 1.75 by 0.5 um in a common-centroid row with tied dummies at both ends.
@@ -297,10 +298,10 @@ crossings that the corners leave out (ff at 1.9 V and -20 C, ff at 1.7 V and
 extracted comparator, made on commit 2c67902; every row is met there. The
 second record of that name holds the comparator delay bench alone at the
 same crossings, made on commit 9aa0297: every row is met, with a worst
-decision time of 1.440 ns at ss with passives low and a worst device voltage
-of 1.9469 V at ff, 1.9 V and -20 C. "Comparator offset Monte Carlo" gives the offset sigma of the
-present extracted comparator from 30 samples at ss and at ff, 3.28 mV and
-3.62 mV.
+decision time of 1.440 ns at ss with passives low and a worst device
+voltage of 1.9469 V at ff, 1.9 V and -20 C. "Comparator offset Monte Carlo"
+gives the offset sigma of the present extracted comparator from 30 samples
+at ss and at ff, 3.28 mV and 3.62 mV.
 
 12 Open rows and parts
 ----------------------
