@@ -20,7 +20,7 @@ IVERILOG    := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 # The benches' post scripts run as python3 and need numpy from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl synth gates model cdac layout figures results test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
+.PHONY: all venv rtl synth gates model cdac layout ip figures results test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
 
 all: venv rtl synth gates model cdac layout
 
@@ -68,6 +68,20 @@ build/analog/cdac.spice: analog/cdac_gen.py
 	$(PYTHON) $< $@
 
 layout: build/layout/comparator.gds
+
+# The IP top: sar_core with the routed logic's cells on its pins
+FLOW_RESULTS ?= build/flow/results/sky130hd/sar_logic/base
+KIT_LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+ip: build/ip/snecta_cosim.vvp
+
+build/ip/snecta.spice: analog/snecta_gen.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef
+	$(PYTHON) $< --netlist $(FLOW_RESULTS)/6_final.v --spef $(FLOW_RESULTS)/6_final.spef \
+	    --liberty $(KIT_LIBERTY) --kit-spice $(KIT_SPICE) --out $(@D)
+
+build/ip/snecta_cosim.vvp: build/ip/snecta.spice
+	$(IVERILOG) -s snecta_cosim -o $@ build/ip/snecta_cosim.sv build/ip/snecta_logic.v $(KIT_MODELS)
 
 build/layout/comparator.gds: layout/comparator.py
 	@mkdir -p $(@D)

@@ -9,10 +9,20 @@
 + cmp vdd vss
 
 * ------------------------------------------------------------------------------
+* Supply straps
+* ------------------------------------------------------------------------------
+* Each block takes vdd through its own met4 strap, 0.1 ohm, so that a bench
+* can read each block's supply current.
+
+rvdd_smp  vdd  vdd_smp  sky130_fd_pr__res_generic_m4 w=2 l=4
+rvdd_drv  vdd  vdd_drv  sky130_fd_pr__res_generic_m4 w=2 l=4
+rvdd_cmp  vdd  vdd_cmp  sky130_fd_pr__res_generic_m4 w=2 l=4
+
+* ------------------------------------------------------------------------------
 * Sampler and arrays
 * ------------------------------------------------------------------------------
 
-xsampler vinp vinn topp topn sample vdd vss sampler
+xsampler vinp vinn topp topn sample vdd_smp vss sampler
 
 xcdacp   topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefmid cdac
 xcdacn   topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vrefmid cdac
@@ -21,35 +31,35 @@ xcdacn   topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vrefmid cdac
 * Bottom-plate drivers, P side
 * ------------------------------------------------------------------------------
 
-xdrvp8 set8 bitp8 bp8 vref vrefmid vdd vss dac_driver units=256
-xdrvp7 set7 bitp7 bp7 vref vrefmid vdd vss dac_driver units=128
-xdrvp6 set6 bitp6 bp6 vref vrefmid vdd vss dac_driver units=64
-xdrvp5 set5 bitp5 bp5 vref vrefmid vdd vss dac_driver units=32
-xdrvp4 set4 bitp4 bp4 vref vrefmid vdd vss dac_driver units=16
-xdrvp3 set3 bitp3 bp3 vref vrefmid vdd vss dac_driver units=8
-xdrvp2 set2 bitp2 bp2 vref vrefmid vdd vss dac_driver units=4
-xdrvp1 set1 bitp1 bp1 vref vrefmid vdd vss dac_driver units=2
-xdrvp0 set0 bitp0 bp0 vref vrefmid vdd vss dac_driver units=1
+xdrvp8 set8 bitp8 bp8 vref vrefmid vdd_drv vss dac_driver units=256
+xdrvp7 set7 bitp7 bp7 vref vrefmid vdd_drv vss dac_driver units=128
+xdrvp6 set6 bitp6 bp6 vref vrefmid vdd_drv vss dac_driver units=64
+xdrvp5 set5 bitp5 bp5 vref vrefmid vdd_drv vss dac_driver units=32
+xdrvp4 set4 bitp4 bp4 vref vrefmid vdd_drv vss dac_driver units=16
+xdrvp3 set3 bitp3 bp3 vref vrefmid vdd_drv vss dac_driver units=8
+xdrvp2 set2 bitp2 bp2 vref vrefmid vdd_drv vss dac_driver units=4
+xdrvp1 set1 bitp1 bp1 vref vrefmid vdd_drv vss dac_driver units=2
+xdrvp0 set0 bitp0 bp0 vref vrefmid vdd_drv vss dac_driver units=1
 
 * ------------------------------------------------------------------------------
 * Bottom-plate drivers, N side
 * ------------------------------------------------------------------------------
 
-xdrvn8 set8 bitn8 bn8 vref vrefmid vdd vss dac_driver units=256
-xdrvn7 set7 bitn7 bn7 vref vrefmid vdd vss dac_driver units=128
-xdrvn6 set6 bitn6 bn6 vref vrefmid vdd vss dac_driver units=64
-xdrvn5 set5 bitn5 bn5 vref vrefmid vdd vss dac_driver units=32
-xdrvn4 set4 bitn4 bn4 vref vrefmid vdd vss dac_driver units=16
-xdrvn3 set3 bitn3 bn3 vref vrefmid vdd vss dac_driver units=8
-xdrvn2 set2 bitn2 bn2 vref vrefmid vdd vss dac_driver units=4
-xdrvn1 set1 bitn1 bn1 vref vrefmid vdd vss dac_driver units=2
-xdrvn0 set0 bitn0 bn0 vref vrefmid vdd vss dac_driver units=1
+xdrvn8 set8 bitn8 bn8 vref vrefmid vdd_drv vss dac_driver units=256
+xdrvn7 set7 bitn7 bn7 vref vrefmid vdd_drv vss dac_driver units=128
+xdrvn6 set6 bitn6 bn6 vref vrefmid vdd_drv vss dac_driver units=64
+xdrvn5 set5 bitn5 bn5 vref vrefmid vdd_drv vss dac_driver units=32
+xdrvn4 set4 bitn4 bn4 vref vrefmid vdd_drv vss dac_driver units=16
+xdrvn3 set3 bitn3 bn3 vref vrefmid vdd_drv vss dac_driver units=8
+xdrvn2 set2 bitn2 bn2 vref vrefmid vdd_drv vss dac_driver units=4
+xdrvn1 set1 bitn1 bn1 vref vrefmid vdd_drv vss dac_driver units=2
+xdrvn0 set0 bitn0 bn0 vref vrefmid vdd_drv vss dac_driver units=1
 
 * ------------------------------------------------------------------------------
 * Comparator
 * ------------------------------------------------------------------------------
 
-xcomparator topp topn cmp_clk cmp cmpb vdd vss comparator
+xcomparator topp topn cmp_clk cmp cmpb vdd_cmp vss comparator
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
@@ -57,8 +67,6 @@ xcomparator topp topn cmp_clk cmp cmpb vdd vss comparator
 
 ctopp  topp  vss 30f
 ctopn  topn  vss 30f
-ccmp   cmp   vss 50f
-ccmpb  cmpb  vss 50f
 
 * Bottom plates: 5 % of the bit's capacitance and 10 fF of wiring
 cbp8   bp8   vss 130f

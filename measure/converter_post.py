@@ -17,8 +17,18 @@ from measure.waveform import MeasureError, run_post, column, crossings, read_tab
 
 CONVERSIONS = 8
 CYCLES = 14
+DECISIONS = 10
 BITS = 10
 VINCM = 0.9
+
+# Supply straps of each block inside the IP top: the block's own and that of
+# the logic cells on its control pins
+BLOCKS = {
+    "comparator": ("@r.xip.xcore.rvdd_cmp", "@r.xip.rvdd_out_cmp"),
+    "sampler":    ("@r.xip.xcore.rvdd_smp", "@r.xip.rvdd_out_smp"),
+    "drivers":    ("@r.xip.xcore.rvdd_drv", "@r.xip.rvdd_out_drv"),
+}
+PIN_STRAPS = {block: straps[1] for block, straps in BLOCKS.items()}
 
 
 def convert(table, vdd, period):
@@ -38,7 +48,7 @@ def convert(table, vdd, period):
     # ---------------------------------------------------------------------------
     # Input held by each conversion, at the fall of sample
     # ---------------------------------------------------------------------------
-    holds = crossings(time, column(table, "v(sample)"), half, -1)
+    holds = crossings(time, column(table, "v(xip.sample)"), half, -1)
     holds = holds[holds < valid_rises[-1]]
     if holds.size != CONVERSIONS or np.any(holds > valid_rises):
         raise MeasureError(f"{holds.size} holds before the last code, {CONVERSIONS} expected, one a code")
@@ -50,34 +60,64 @@ def convert(table, vdd, period):
     # sample falls half a cycle before the D9 decision and the 256-unit step
     # follows on the next falling edge, so D8 is taken 1.5 cycles after it.
     before_d8 = holds + 1.5 * period - 0.2e-9
-    common = value_at(time, (column(table, "v(xcore.topp)") + column(table, "v(xcore.topn)")) / 2, before_d8)
+    common = value_at(time, (column(table, "v(xip.xcore.topp)") + column(table, "v(xip.xcore.topn)")) / 2, before_d8)
     cm_error = np.max(np.abs(common - VINCM))
 
     # ---------------------------------------------------------------------------
-    # Power over the eight whole conversions
+    # Power over the eight whole conversions, per block
     # ---------------------------------------------------------------------------
     start = holds[0] - 3.5 * period
     stop = start + CONVERSIONS * CYCLES * period
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 100:
         raise MeasureError("too few points in the power window")
-    power = 0.0
-    for source, node in (("i(vvdda)", "v(vdda)"), ("i(vvref)", "v(vref_src)"), ("i(vvrefm)", "v(vrefm_src)")):
-        delivered = -column(table, node)[window] * column(table, source)[window]
-        power += abs(np.trapezoid(delivered, time[window]) / (time[window][-1] - time[window][0]))
+    power, pins = block_power(table, time, window)
+    return vin, codes, cm_error, power, pins
 
-    return vin, codes, cm_error, power
+
+def average(time, value):
+    return np.trapezoid(value, time) / (time[-1] - time[0])
+
+
+def block_power(table, time, window):
+    """Average power of each block in watts, from its supply straps and the reference pins.
+
+    A block's figure holds its own vdd strap and the strap of the logic cells
+    that drive its control pins, so the charge into those pins is counted.
+    Each reference pin counts with the magnitude of its average power, as
+    vrefmid both sources and sinks charge.
+    """
+    t = time[window]
+    vdd = column(table, "v(vdd)")[window]
+    power = {}
+    for block, straps in BLOCKS.items():
+        power[block] = sum(average(t, vdd * column(table, f"{strap}[i]")[window]) for strap in straps)
+    power["references"] = sum(abs(average(t, -column(table, node)[window] * column(table, source)[window]))
+                              for source, node in (("i(vvref)", "v(vref_src)"), ("i(vvrefm)", "v(vrefm_src)")))
+    supply = average(t, -vdd * column(table, "i(vvdd)")[window])
+    power["logic cmp input"] = supply - sum(power[block] for block in BLOCKS)
+    pins = {block: average(t, vdd * column(table, f"{strap}[i]")[window]) for block, strap in PIN_STRAPS.items()}
+    return power, pins
 
 
 def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1 / float(os.environ["SIGNOFF_FCLK"])
-    vin, codes, cm_error, power = convert(read_table(folder / "conversions.txt"), vdd, period)
+    vin, codes, cm_error, power, pins = convert(read_table(folder / "conversions.txt"), vdd, period)
     for index, (value, code) in enumerate(zip(vin, codes), 1):
         print(f"input {index}: {1e3 * value:9.3f} mV  code {int(code):4d}")
     print(f"dc_error_lsb = {fit_error_lsb(vin, codes):.3f}")
     print(f"cm_error_mv = {1e3 * cm_error:.3f}")
-    print(f"power_uw = {1e6 * power:.2f}")
+    for block, watts in power.items():
+        share = f", {1e6 * pins[block]:.2f} uW of it into its control pins" if block in pins else ""
+        print(f"power of {block}: {1e6 * watts:.2f} uW{share}")
+    for block in ("comparator", "sampler", "drivers", "references"):
+        print(f"power_{block}_uw = {1e6 * power[block]:.2f}")
+    print(f"pin_power_uw = {1e6 * sum(pins.values()):.2f}")
+    decisions = DECISIONS * float(os.environ["SIGNOFF_FCLK"]) / CYCLES
+    print(f"comparator_pj = {1e12 * power['comparator'] / decisions:.3f}")
+    analog = sum(watts for block, watts in power.items() if block != "logic cmp input")
+    print(f"power_uw = {1e6 * analog:.2f}")
 
 
 if __name__ == "__main__":
