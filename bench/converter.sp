@@ -97,13 +97,27 @@ save v(xip.sample) v(xip.xcore.topp) v(xip.xcore.topn) v(inp_src) v(inn_src) v(v
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(vvdd) i(vvref) i(vvrefm) v(vdd) v(vref_src) v(vrefm_src)
 + @r.xip.xcore.rvdd_cmp[i] @r.xip.xcore.rvdd_smp[i] @r.xip.xcore.rvdd_drv[i]
-+ @r.xip.rvdd_out_cmp[i] @r.xip.rvdd_out_smp[i] @r.xip.rvdd_out_drv[i]
++ @r.xip.rpin_sample[i] @r.xip.rpin_cmp_clk[i] @r.xip.rpin_set8[i] @r.xip.rpin_set7[i]
++ @r.xip.rpin_set6[i] @r.xip.rpin_set5[i] @r.xip.rpin_set4[i] @r.xip.rpin_set3[i]
++ @r.xip.rpin_set2[i] @r.xip.rpin_set1[i] @r.xip.rpin_set0[i] @r.xip.rpin_bitp8[i]
++ @r.xip.rpin_bitp7[i] @r.xip.rpin_bitp6[i] @r.xip.rpin_bitp5[i] @r.xip.rpin_bitp4[i]
++ @r.xip.rpin_bitp3[i] @r.xip.rpin_bitp2[i] @r.xip.rpin_bitp1[i] @r.xip.rpin_bitp0[i]
++ @r.xip.rpin_bitn8[i] @r.xip.rpin_bitn7[i] @r.xip.rpin_bitn6[i] @r.xip.rpin_bitn5[i]
++ @r.xip.rpin_bitn4[i] @r.xip.rpin_bitn3[i] @r.xip.rpin_bitn2[i] @r.xip.rpin_bitn1[i]
++ @r.xip.rpin_bitn0[i]
 run
 wrdata conversions.txt v(xip.sample) v(xip.xcore.topp) v(xip.xcore.topn) v(inp_src) v(inn_src) v(valid)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + i(vvdd) i(vvref) i(vvrefm) v(vdd) v(vref_src) v(vrefm_src)
 + @r.xip.xcore.rvdd_cmp[i] @r.xip.xcore.rvdd_smp[i] @r.xip.xcore.rvdd_drv[i]
-+ @r.xip.rvdd_out_cmp[i] @r.xip.rvdd_out_smp[i] @r.xip.rvdd_out_drv[i]
++ @r.xip.rpin_sample[i] @r.xip.rpin_cmp_clk[i] @r.xip.rpin_set8[i] @r.xip.rpin_set7[i]
++ @r.xip.rpin_set6[i] @r.xip.rpin_set5[i] @r.xip.rpin_set4[i] @r.xip.rpin_set3[i]
++ @r.xip.rpin_set2[i] @r.xip.rpin_set1[i] @r.xip.rpin_set0[i] @r.xip.rpin_bitp8[i]
++ @r.xip.rpin_bitp7[i] @r.xip.rpin_bitp6[i] @r.xip.rpin_bitp5[i] @r.xip.rpin_bitp4[i]
++ @r.xip.rpin_bitp3[i] @r.xip.rpin_bitp2[i] @r.xip.rpin_bitp1[i] @r.xip.rpin_bitp0[i]
++ @r.xip.rpin_bitn8[i] @r.xip.rpin_bitn7[i] @r.xip.rpin_bitn6[i] @r.xip.rpin_bitn5[i]
++ @r.xip.rpin_bitn4[i] @r.xip.rpin_bitn3[i] @r.xip.rpin_bitn2[i] @r.xip.rpin_bitn1[i]
++ @r.xip.rpin_bitn0[i]
 .endc
 
 .end

@@ -177,7 +177,9 @@ def simulate(folder, deck_text, header_text, netlist, substitutions=()):
             raise BenchError(f"{folder.name}: the deck has no {old}")
         body = body.replace(old, new)
     body = body.replace("$ROOT", str(ROOT))
-    (folder / "kit_cells.spice").write_text(kit_cells(header_text, body))
+    included = [Path(name) for name in re.findall(r"^\.include\s+(\S+)", body, re.MULTILINE)]
+    used = body + "".join(path.read_text() for path in included if path.is_file())
+    (folder / "kit_cells.spice").write_text(kit_cells(header_text, used))
     (folder / "run.sp").write_text("\n".join([
         title, ".include header.spice", f".include {netlist}", ".include kit_cells.spice", body]))
     environment_copy = dict(os.environ, SPICE_USERINIT_DIR=str(folder))

@@ -3,9 +3,7 @@
 # model_dc.py : model against transistor codes on eight DC inputs
 # ==============================================================================
 
-import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -20,25 +18,7 @@ from measure import model_fit  # noqa: E402
 from measure.converter_post import convert  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
 
-COSIM = "$ROOT/build/synth/sar_cosim.vvp"
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
-
-
-def build_logic(folder):
-    """The synthesised conversion logic for d_cosim, as the converter bench runs it, compiled into the run folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    executable = folder / "sar_cosim.vvp"
-    netlist = ROOT / "build" / "synth" / "sar_logic.v"
-    for path in (netlist, KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v"):
-        if not path.is_file():
-            raise model.BenchError(f"{path} is missing; run make first")
-    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "sar_cosim", "-o", str(executable),
-               str(netlist), str(ROOT / "rtl" / "sar_cosim.sv"),
-               "-l", str(KIT_VERILOG / "primitives.v"), "-l", str(KIT_VERILOG / "sky130_fd_sc_hd.v")]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise model.BenchError(f"iverilog: {result.stderr.strip()}")
-    return executable
+IP_TOP = ROOT / "build" / "ip" / "snecta.spice"
 
 
 def main():
@@ -55,18 +35,19 @@ def main():
     # has nominal devices and silent noise, so the model runs without mismatch,
     # noise or sampler distortion, and every decision is in time.
 
-    logic = build_logic(folder / "converter")
+    if not IP_TOP.is_file():
+        raise model.BenchError(f"{IP_TOP} is missing; run make first")
     bench = ROOT / "bench"
     logs = model.run_all([
         ("converter", lambda: model.simulate(folder / "converter", (bench / "converter.sp").read_text(),
-                                             header_text, netlist, [(COSIM, str(logic))])),
+                                             header_text, netlist)),
         ("offset", lambda: model.simulate(folder / "offset", (bench / "comparator_offset.sp").read_text(),
                                           header_text, netlist)),
         ("steps", lambda: model.simulate(folder / "steps", (bench / "model_steps.sp").read_text(),
                                          header_text, netlist)),
     ])
 
-    vin, codes, _, _ = convert(read_table(folder / "converter" / "conversions.txt"), settings["vdd"],
+    vin, codes, *_ = convert(read_table(folder / "converter" / "conversions.txt"), settings["vdd"],
                                1 / settings["fclk"])
     offset = model_fit.figure(logs["offset"], "offset_mv") * 1e-3
     steps = model.measured_steps(folder)

@@ -37,59 +37,80 @@ rsample s_sample sample 100
 vcmpclk s_cmp_clk vss pulse(0 {vdd} 50n {edge} {edge} {0.5*slot-edge} {slot} 4)
 rcmpclk s_cmp_clk cmp_clk 100
 
-vset8  s_set8  vss pwl(0 0 {first+0*slot} 0 {first+0*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+* Slot start of each bit
+
+.param t8 = {first + 0*slot}
+.param t7 = {first + 1*slot}
+.param t6 = {first + 2*slot}
+.param t5 = {first + 3*slot}
+.param t4 = {first + 4*slot}
+.param t3 = {first + 5*slot}
+.param t2 = {first + 6*slot}
+.param t1 = {first + 7*slot}
+.param t0 = {first + 8*slot}
+.param quarter = {0.25*slot}
+
+vset8  s_set8  vss pwl(0 0 {t8} 0 {t8+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rset8  s_set8  set8  100
-vbitp8 s_bitp8 vss pwl(0 0 {first+0*slot+0.25*slot} 0 {first+0*slot+0.25*slot+edge} {vdd} {first+0*slot+0.5*slot} {vdd} {first+0*slot+0.5*slot+edge} 0)
+vbitp8 s_bitp8 vss pwl(0 0 {t8+quarter} 0 {t8+quarter+edge} {vdd} {t8+2*quarter} {vdd} {t8+2*quarter+edge} 0)
 rbitp8 s_bitp8 bitp8 100
-vbitn8 s_bitn8 vss pwl(0 0 {first+0*slot+0.75*slot} 0 {first+0*slot+0.75*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+vbitn8 s_bitn8 vss pwl(0 0 {t8+3*quarter} 0 {t8+3*quarter+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rbitn8 s_bitn8 bitn8 100
-vset7  s_set7  vss pwl(0 0 {first+1*slot} 0 {first+1*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+
+vset7  s_set7  vss pwl(0 0 {t7} 0 {t7+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rset7  s_set7  set7  100
-vbitp7 s_bitp7 vss pwl(0 0 {first+1*slot+0.25*slot} 0 {first+1*slot+0.25*slot+edge} {vdd} {first+1*slot+0.5*slot} {vdd} {first+1*slot+0.5*slot+edge} 0)
+vbitp7 s_bitp7 vss pwl(0 0 {t7+quarter} 0 {t7+quarter+edge} {vdd} {t7+2*quarter} {vdd} {t7+2*quarter+edge} 0)
 rbitp7 s_bitp7 bitp7 100
-vbitn7 s_bitn7 vss pwl(0 0 {first+1*slot+0.75*slot} 0 {first+1*slot+0.75*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+vbitn7 s_bitn7 vss pwl(0 0 {t7+3*quarter} 0 {t7+3*quarter+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rbitn7 s_bitn7 bitn7 100
-vset6  s_set6  vss pwl(0 0 {first+2*slot} 0 {first+2*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+
+vset6  s_set6  vss pwl(0 0 {t6} 0 {t6+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rset6  s_set6  set6  100
-vbitp6 s_bitp6 vss pwl(0 0 {first+2*slot+0.25*slot} 0 {first+2*slot+0.25*slot+edge} {vdd} {first+2*slot+0.5*slot} {vdd} {first+2*slot+0.5*slot+edge} 0)
+vbitp6 s_bitp6 vss pwl(0 0 {t6+quarter} 0 {t6+quarter+edge} {vdd} {t6+2*quarter} {vdd} {t6+2*quarter+edge} 0)
 rbitp6 s_bitp6 bitp6 100
-vbitn6 s_bitn6 vss pwl(0 0 {first+2*slot+0.75*slot} 0 {first+2*slot+0.75*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+vbitn6 s_bitn6 vss pwl(0 0 {t6+3*quarter} 0 {t6+3*quarter+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rbitn6 s_bitn6 bitn6 100
-vset5  s_set5  vss pwl(0 0 {first+3*slot} 0 {first+3*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+
+vset5  s_set5  vss pwl(0 0 {t5} 0 {t5+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rset5  s_set5  set5  100
-vbitp5 s_bitp5 vss pwl(0 0 {first+3*slot+0.25*slot} 0 {first+3*slot+0.25*slot+edge} {vdd} {first+3*slot+0.5*slot} {vdd} {first+3*slot+0.5*slot+edge} 0)
+vbitp5 s_bitp5 vss pwl(0 0 {t5+quarter} 0 {t5+quarter+edge} {vdd} {t5+2*quarter} {vdd} {t5+2*quarter+edge} 0)
 rbitp5 s_bitp5 bitp5 100
-vbitn5 s_bitn5 vss pwl(0 0 {first+3*slot+0.75*slot} 0 {first+3*slot+0.75*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+vbitn5 s_bitn5 vss pwl(0 0 {t5+3*quarter} 0 {t5+3*quarter+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rbitn5 s_bitn5 bitn5 100
-vset4  s_set4  vss pwl(0 0 {first+4*slot} 0 {first+4*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+
+vset4  s_set4  vss pwl(0 0 {t4} 0 {t4+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rset4  s_set4  set4  100
-vbitp4 s_bitp4 vss pwl(0 0 {first+4*slot+0.25*slot} 0 {first+4*slot+0.25*slot+edge} {vdd} {first+4*slot+0.5*slot} {vdd} {first+4*slot+0.5*slot+edge} 0)
+vbitp4 s_bitp4 vss pwl(0 0 {t4+quarter} 0 {t4+quarter+edge} {vdd} {t4+2*quarter} {vdd} {t4+2*quarter+edge} 0)
 rbitp4 s_bitp4 bitp4 100
-vbitn4 s_bitn4 vss pwl(0 0 {first+4*slot+0.75*slot} 0 {first+4*slot+0.75*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+vbitn4 s_bitn4 vss pwl(0 0 {t4+3*quarter} 0 {t4+3*quarter+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rbitn4 s_bitn4 bitn4 100
-vset3  s_set3  vss pwl(0 0 {first+5*slot} 0 {first+5*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+
+vset3  s_set3  vss pwl(0 0 {t3} 0 {t3+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rset3  s_set3  set3  100
-vbitp3 s_bitp3 vss pwl(0 0 {first+5*slot+0.25*slot} 0 {first+5*slot+0.25*slot+edge} {vdd} {first+5*slot+0.5*slot} {vdd} {first+5*slot+0.5*slot+edge} 0)
+vbitp3 s_bitp3 vss pwl(0 0 {t3+quarter} 0 {t3+quarter+edge} {vdd} {t3+2*quarter} {vdd} {t3+2*quarter+edge} 0)
 rbitp3 s_bitp3 bitp3 100
-vbitn3 s_bitn3 vss pwl(0 0 {first+5*slot+0.75*slot} 0 {first+5*slot+0.75*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+vbitn3 s_bitn3 vss pwl(0 0 {t3+3*quarter} 0 {t3+3*quarter+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rbitn3 s_bitn3 bitn3 100
-vset2  s_set2  vss pwl(0 0 {first+6*slot} 0 {first+6*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+
+vset2  s_set2  vss pwl(0 0 {t2} 0 {t2+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rset2  s_set2  set2  100
-vbitp2 s_bitp2 vss pwl(0 0 {first+6*slot+0.25*slot} 0 {first+6*slot+0.25*slot+edge} {vdd} {first+6*slot+0.5*slot} {vdd} {first+6*slot+0.5*slot+edge} 0)
+vbitp2 s_bitp2 vss pwl(0 0 {t2+quarter} 0 {t2+quarter+edge} {vdd} {t2+2*quarter} {vdd} {t2+2*quarter+edge} 0)
 rbitp2 s_bitp2 bitp2 100
-vbitn2 s_bitn2 vss pwl(0 0 {first+6*slot+0.75*slot} 0 {first+6*slot+0.75*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+vbitn2 s_bitn2 vss pwl(0 0 {t2+3*quarter} 0 {t2+3*quarter+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rbitn2 s_bitn2 bitn2 100
-vset1  s_set1  vss pwl(0 0 {first+7*slot} 0 {first+7*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+
+vset1  s_set1  vss pwl(0 0 {t1} 0 {t1+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rset1  s_set1  set1  100
-vbitp1 s_bitp1 vss pwl(0 0 {first+7*slot+0.25*slot} 0 {first+7*slot+0.25*slot+edge} {vdd} {first+7*slot+0.5*slot} {vdd} {first+7*slot+0.5*slot+edge} 0)
+vbitp1 s_bitp1 vss pwl(0 0 {t1+quarter} 0 {t1+quarter+edge} {vdd} {t1+2*quarter} {vdd} {t1+2*quarter+edge} 0)
 rbitp1 s_bitp1 bitp1 100
-vbitn1 s_bitn1 vss pwl(0 0 {first+7*slot+0.75*slot} 0 {first+7*slot+0.75*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+vbitn1 s_bitn1 vss pwl(0 0 {t1+3*quarter} 0 {t1+3*quarter+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rbitn1 s_bitn1 bitn1 100
-vset0  s_set0  vss pwl(0 0 {first+8*slot} 0 {first+8*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+
+vset0  s_set0  vss pwl(0 0 {t0} 0 {t0+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rset0  s_set0  set0  100
-vbitp0 s_bitp0 vss pwl(0 0 {first+8*slot+0.25*slot} 0 {first+8*slot+0.25*slot+edge} {vdd} {first+8*slot+0.5*slot} {vdd} {first+8*slot+0.5*slot+edge} 0)
+vbitp0 s_bitp0 vss pwl(0 0 {t0+quarter} 0 {t0+quarter+edge} {vdd} {t0+2*quarter} {vdd} {t0+2*quarter+edge} 0)
 rbitp0 s_bitp0 bitp0 100
-vbitn0 s_bitn0 vss pwl(0 0 {first+8*slot+0.75*slot} 0 {first+8*slot+0.75*slot+edge} {vdd} {clear} {vdd} {clear+edge} 0)
+vbitn0 s_bitn0 vss pwl(0 0 {t0+3*quarter} 0 {t0+3*quarter+edge} {vdd} {clear} {vdd} {clear+edge} 0)
 rbitn0 s_bitn0 bitn0 100
 
 * ------------------------------------------------------------------------------

@@ -21,14 +21,13 @@ DECISIONS = 10
 BITS = 10
 VINCM = 0.9
 
-# Supply straps of each block inside the IP top: the block's own and that of
-# the logic cells on its control pins
+# Supply strap of each block in sar_core, and the links of its control pins
+BUSES = ("set", "bitp", "bitn")
 BLOCKS = {
-    "comparator": ("@r.xip.xcore.rvdd_cmp", "@r.xip.rvdd_out_cmp"),
-    "sampler":    ("@r.xip.xcore.rvdd_smp", "@r.xip.rvdd_out_smp"),
-    "drivers":    ("@r.xip.xcore.rvdd_drv", "@r.xip.rvdd_out_drv"),
+    "comparator": ("@r.xip.xcore.rvdd_cmp", ["cmp_clk"]),
+    "sampler":    ("@r.xip.xcore.rvdd_smp", ["sample"]),
+    "drivers":    ("@r.xip.xcore.rvdd_drv", [f"{bus}{bit}" for bus in BUSES for bit in range(9)]),
 }
-PIN_STRAPS = {block: straps[1] for block, straps in BLOCKS.items()}
 
 
 def convert(table, vdd, period):
@@ -71,8 +70,8 @@ def convert(table, vdd, period):
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 100:
         raise MeasureError("too few points in the power window")
-    power, pins = block_power(table, time, window)
-    return vin, codes, cm_error, power, pins
+    power, pins, cells = block_power(table, time, window)
+    return vin, codes, cm_error, power, pins, cells
 
 
 def average(time, value):
@@ -80,30 +79,33 @@ def average(time, value):
 
 
 def block_power(table, time, window):
-    """Average power of each block in watts, from its supply straps and the reference pins.
+    """Average power of each block in watts, and the part of it drawn into its control pins.
 
-    A block's figure holds its own vdd strap and the strap of the logic cells
-    that drive its control pins, so the charge into those pins is counted.
-    Each reference pin counts with the magnitude of its average power, as
-    vrefmid both sources and sinks charge.
+    A block's figure holds its own vdd strap and the charge that the logic's
+    cells drive into its control pins, counted as vdd times the current
+    flowing into each pin while it is positive. Each reference pin counts
+    with the magnitude of its average power, as vrefmid both sources and
+    sinks charge.
     """
     t = time[window]
     vdd = column(table, "v(vdd)")[window]
     power = {}
-    for block, straps in BLOCKS.items():
-        power[block] = sum(average(t, vdd * column(table, f"{strap}[i]")[window]) for strap in straps)
+    pins = {}
+    for block, (strap, names) in BLOCKS.items():
+        pins[block] = sum(average(t, vdd * np.maximum(column(table, f"@r.xip.rpin_{name}[i]")[window], 0))
+                          for name in names)
+        power[block] = average(t, vdd * column(table, f"{strap}[i]")[window]) + pins[block]
     power["references"] = sum(abs(average(t, -column(table, node)[window] * column(table, source)[window]))
                               for source, node in (("i(vvref)", "v(vref_src)"), ("i(vvrefm)", "v(vrefm_src)")))
     supply = average(t, -vdd * column(table, "i(vvdd)")[window])
-    power["logic cmp input"] = supply - sum(power[block] for block in BLOCKS)
-    pins = {block: average(t, vdd * column(table, f"{strap}[i]")[window]) for block, strap in PIN_STRAPS.items()}
-    return power, pins
+    cells = supply - sum(average(t, vdd * column(table, f"{strap}[i]")[window]) for strap, _ in BLOCKS.values())
+    return power, pins, cells
 
 
 def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     period = 1 / float(os.environ["SIGNOFF_FCLK"])
-    vin, codes, cm_error, power, pins = convert(read_table(folder / "conversions.txt"), vdd, period)
+    vin, codes, cm_error, power, pins, cells = convert(read_table(folder / "conversions.txt"), vdd, period)
     for index, (value, code) in enumerate(zip(vin, codes), 1):
         print(f"input {index}: {1e3 * value:9.3f} mV  code {int(code):4d}")
     print(f"dc_error_lsb = {fit_error_lsb(vin, codes):.3f}")
@@ -111,12 +113,13 @@ def main(folder):
     for block, watts in power.items():
         share = f", {1e6 * pins[block]:.2f} uW of it into its control pins" if block in pins else ""
         print(f"power of {block}: {1e6 * watts:.2f} uW{share}")
+    print(f"the logic's cells on the pins drew {1e6 * cells:.2f} uW from vdd, pin charge included")
     for block in ("comparator", "sampler", "drivers", "references"):
         print(f"power_{block}_uw = {1e6 * power[block]:.2f}")
     print(f"pin_power_uw = {1e6 * sum(pins.values()):.2f}")
     decisions = DECISIONS * float(os.environ["SIGNOFF_FCLK"]) / CYCLES
     print(f"comparator_pj = {1e12 * power['comparator'] / decisions:.3f}")
-    analog = sum(watts for block, watts in power.items() if block != "logic cmp input")
+    analog = sum(power.values())
     print(f"power_uw = {1e6 * analog:.2f}")
 
 

@@ -21,6 +21,9 @@ GROUPS = {"sample": ["sample"], "cmp_clk": ["cmp_clk"],
           "set": [f"set{bit}" for bit in BITS],
           "bit": [f"{bus}{bit}" for bit in BITS for bus in ("bitp", "bitn")]}
 
+SDC = ROOT / "flow" / "sar_logic.sdc"
+SDC_PORTS = {"sample": ["sample"], "cmp_clk": ["cmp_clk"], "set": ["set[*]"], "bit": ["bitp[*]", "bitn[*]"]}
+
 BEFORE = 0.2e-9  # window start before the source's mid-swing crossing
 AFTER = 3e-9     # window end after it; the pin has settled by then
 
@@ -53,13 +56,46 @@ def pin_loads(table, vdd):
     return loads
 
 
+def sdc_loads(text):
+    """Output loads of the analog ports in the flow's constraints, in farads."""
+    start = text.find("set analog_load {")
+    end = text.find("}", start)
+    if start < 0 or end < 0:
+        raise MeasureError("the constraints hold no analog_load table")
+    loads = {}
+    for line in text[start:end].splitlines()[1:]:
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 2:
+            raise MeasureError(f"unparsed analog_load line: {line.strip()}")
+        try:
+            loads[fields[0]] = 1e-12 * float(fields[1])
+        except ValueError:
+            raise MeasureError(f"unparsed analog_load line: {line.strip()}") from None
+    return loads
+
+
+def load_ratio(measured, constrained):
+    """Worst ratio of a group's measured pin load to the load the flow times it against."""
+    ratios = []
+    for group, ports in SDC_PORTS.items():
+        for port in ports:
+            if port not in constrained:
+                raise MeasureError(f"the constraints give no load for {port}")
+            ratios.append(measured[group] / constrained[port])
+    return max(ratios)
+
+
 def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     loads = pin_loads(read_table(folder / "pins.txt"), vdd)
     for pin, farads in loads.items():
         print(f"pin {pin}: {1e15 * farads:.2f} fF")
-    for group, pins in GROUPS.items():
-        print(f"{group}_ff = {1e15 * max(loads[pin] for pin in pins):.2f}")
+    groups = {group: max(loads[pin] for pin in pins) for group, pins in GROUPS.items()}
+    for group, farads in groups.items():
+        print(f"{group}_ff = {1e15 * farads:.2f}")
+    print(f"sdc_load_ratio = {load_ratio(groups, sdc_loads(SDC.read_text())):.3f}")
 
 
 if __name__ == "__main__":

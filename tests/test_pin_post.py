@@ -91,3 +91,42 @@ def test_missing_column_fails():
     table = {"time": TIME, "v(s_sample)": voltage}
     with pytest.raises(MeasureError):
         pin_post.pin_loads(table, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Constrained loads
+# ------------------------------------------------------------------------------
+
+SDC_TEXT = """
+set analog_load {
+    sample     0.050
+    cmp_clk    0.060
+    set[*]     0.100
+    bitp[*]    0.040
+    bitn[*]    0.030
+}
+"""
+
+
+def test_sdc_table_is_read_in_farads():
+    loads = pin_post.sdc_loads(SDC_TEXT)
+    assert loads["set[*]"] == pytest.approx(100e-15)
+    assert len(loads) == 5
+
+
+def test_ratio_is_the_worst_port():
+    measured = {"sample": 25e-15, "cmp_clk": 30e-15, "set": 50e-15, "bit": 36e-15}
+    assert pin_post.load_ratio(measured, pin_post.sdc_loads(SDC_TEXT)) == pytest.approx(1.2)
+
+
+def test_missing_table_or_port_fails():
+    with pytest.raises(MeasureError):
+        pin_post.sdc_loads("set_load 0.02 [all_outputs]")
+    with pytest.raises(MeasureError):
+        pin_post.load_ratio({"sample": 1e-15, "cmp_clk": 1e-15, "set": 1e-15, "bit": 1e-15},
+                            pin_post.sdc_loads(SDC_TEXT.replace("bitn[*]    0.030\n", "")))
+
+
+def test_garbled_table_line_fails():
+    with pytest.raises(MeasureError):
+        pin_post.sdc_loads(SDC_TEXT.replace("0.060", "sixty"))
