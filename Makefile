@@ -20,9 +20,9 @@ IVERILOG    := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 # The benches' post scripts run as python3 and need numpy from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl synth gates model cdac layout figures results test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
+.PHONY: all venv rtl synth gates flow model cdac layout figures results test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
 
-all: venv rtl synth gates model cdac layout
+all: venv rtl synth gates flow model cdac layout
 
 # ------------------------------------------------------------------------------
 # Build
@@ -52,6 +52,29 @@ gates: build/synth/sar_cosim.vvp
 
 build/synth/sar_cosim.vvp: build/synth/sar_logic.v rtl/sar_cosim.sv
 	$(IVERILOG) -s sar_cosim -o $@ $^ $(KIT_MODELS)
+
+# The kit's stock OpenROAD flow places and routes the synthesised netlist. It
+# runs from the top each time, in its own work folder, so nothing is written
+# under FLOW_HOME and no stale stage is kept. The sub-make gets none of this
+# make's flags or variables.
+FLOW_CORES   ?= 2
+FLOW_WORK    := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/sar_logic/base
+FLOW_FILES   := $(addprefix $(FLOW_RESULTS)/6_final.,v spef sdc odb)
+
+flow: $(FLOW_FILES)
+
+$(FLOW_FILES) &: build/synth/sar_logic.v flow/config.mk flow/sar_logic.sdc
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	@echo "flow: log in $(FLOW_WORK)/flow.log"
+	@start=$$(date +%s); \
+	env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS $(MAKE) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) \
+		> $(FLOW_WORK)/flow.log 2>&1 || { tail -n 30 $(FLOW_WORK)/flow.log; exit 1; }; \
+	echo "flow: $$(( $$(date +%s) - start )) s on $(FLOW_CORES) cores" | tee $(FLOW_WORK)/wall_time.txt
+	@for file in $(FLOW_FILES); do test -s $$file || { echo "flow: $$file is missing"; exit 1; }; done
+	@touch $(FLOW_FILES)
 
 # The model benches compile their own copy; this build shows that it compiles.
 model: build/model/snecta_model.vvp

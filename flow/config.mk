@@ -46,3 +46,15 @@ export TNS_END_PERCENT     = 100
 
 # Kit buffers at the ports, in place of the delay cells that the flow picks
 export BUFFER_PORTS_ARGS   = -buffer_cell sky130_fd_sc_hd__buf_2
+
+# ------------------------------------------------------------------------------
+# Clock tree
+# ------------------------------------------------------------------------------
+# The free clock reaches the cycle count and the AND gates only, and small
+# kit clock buffers drive it. CTS is held to that net with no insertion
+# delay: left to itself it built a tree under every AND gate and balanced
+# them with chains of delay buffers, 59 clkbuf_4 for 54 registers. The flow
+# repairs hold where an AND gate skews its registers against the count.
+
+export CTS_BUF_LIST        = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
+export CTS_ARGS            = -buf_list {$(CTS_BUF_LIST)} -clk_nets clk -no_insertion_delay -repair_clock_nets

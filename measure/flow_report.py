@@ -98,6 +98,83 @@ def net_capacitance_pf(report_text, net):
     return max(float(low), float(high or low))
 
 
+def limit_violations(report_text):
+    """Counts of max-transition and max-capacitance violations of one report.tcl run."""
+    found = {}
+    for check in ("slew", "capacitance"):
+        lines = re.findall(rf"^limit \S+ {check} (\S+)\s*$", report_text, re.MULTILINE)
+        if len(lines) != 1:
+            raise MeasureError(f"{len(lines)} {check} limit lines, one expected")
+        if not re.fullmatch(r"\d+", lines[0]):
+            raise MeasureError(f"{check} violations not a count: {lines[0]}")
+        found[check] = int(lines[0])
+    return found
+
+
+def unannotated_pins(report_text):
+    """Pins that report_activity_annotation finds without an activity from the VCD."""
+    found = re.findall(r"^unannotated\s+(\d+)\s*$", report_text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} counts of unannotated pins, one expected")
+    return int(found[0])
+
+
+POWER_CLASSES = ("clock", "register", "port", "other")
+
+
+def power_classes(report_text, total):
+    """Power of each class of instance in W; the classes must add up to total."""
+    classes = {}
+    for name in POWER_CLASSES:
+        found = re.findall(rf"^power class {name} ({NUMBER})\s*$", report_text, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} power lines of class {name}, one expected")
+        classes[name] = float(found[0])
+    extra = set(re.findall(r"^power class (\S+)", report_text, re.MULTILINE)) - set(POWER_CLASSES)
+    if extra:
+        raise MeasureError(f"unknown power class {' '.join(sorted(extra))}")
+    if abs(sum(classes.values()) - total) > 1e-3 * abs(total):
+        raise MeasureError("the power classes do not add up to the total")
+    return classes
+
+
+def port_activities(report_text):
+    """Transition density of each port that report.tcl lists, in transitions a second."""
+    activities = {}
+    for port, value in re.findall(rf"^activity (\S+) ({NUMBER})\s*$", report_text, re.MULTILINE):
+        if port in activities:
+            raise MeasureError(f"port {port} has two activities")
+        activities[port] = float(value)
+    if not activities:
+        raise MeasureError("no port activity")
+    return activities
+
+
+def port_loads_pf(sdc_text):
+    """Pin load that an SDC sets on each port, in pF; bus ports are named bit by bit."""
+    loads = {}
+    for line in sdc_text.splitlines():
+        words = line.split()
+        if not words or words[0] != "set_load":
+            continue
+        match = re.fullmatch(rf"set_load\s+(?:-pin_load\s+)?({NUMBER})\s+"
+                             r"\[get_ports\s+(?:\{([^{}\s]+)\}|([^{}\s\[\]]+))\]", line.strip())
+        if match is None:
+            raise MeasureError(f"load not read: {line.strip()}")
+        loads[match.group(2) or match.group(3)] = float(match.group(1))
+    return loads
+
+
+def pin_load_power_w(loads_pf, activities, vdd):
+    """Power charging the pin loads of the ports with an activity, in W."""
+    power = 0.0
+    for port, density in activities.items():
+        if port not in loads_pf:
+            raise MeasureError(f"port {port} has no load")
+        power += 0.5 * loads_pf[port] * 1e-12 * vdd ** 2 * density
+    return power
+
+
 def route_violations(metrics_path):
     """Violations left by the detailed router, from its metrics file."""
     path = Path(metrics_path)

@@ -15,7 +15,7 @@ NETLIST = ROOT / "build" / "synth" / "sar_logic.v"
 NETLIST_SOURCES = (RTL, ROOT / "rtl" / "synth.tcl")
 
 # Kit cell models are compiled as libraries: only the cells in use are elaborated.
-KIT_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=")
+KIT_DEFINES = ("-DFUNCTIONAL",)
 
 
 def kit_models():
@@ -44,9 +44,11 @@ def run_folder(bench):
     return folder
 
 
-def compile_testbench(top, sources, output):
+def compile_testbench(top, sources, output, unit_delay=""):
+    """Icarus build of a testbench; unit_delay is the kit flip-flops' clock-to-output delay, none by default."""
     includes = sorted({f"-I{Path(source).parent}" for source in sources})
-    command = ["iverilog", "-g2012", *KIT_DEFINES, *includes, "-s", top, "-o", str(output), *map(str, sources)]
+    defines = [*KIT_DEFINES, f"-DUNIT_DELAY={unit_delay}"]
+    command = ["iverilog", "-g2012", *defines, *includes, "-s", top, "-o", str(output), *map(str, sources)]
     for model in kit_models():
         command += ["-l", str(model)]
     result = subprocess.run(command, capture_output=True, text=True)

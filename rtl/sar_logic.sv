@@ -17,109 +17,138 @@ module sar_logic (
     output logic       valid
 );
 
+    localparam int         BITS       = 9;
+    localparam logic [3:0] HOLD_CYCLE = 4'd3;
     localparam logic [3:0] LAST_CYCLE = 4'd13;
 
-    logic [3:0] cycle;
-    logic       track;
-    logic       hold;
-    logic       converting;
-    logic       compare;
-    logic [9:0] result;
-    logic       result_ok;
-    logic       compare_clk;
+    logic [3:0]      cycle;
+    logic            started;
+    logic            last;
+    logic            track;
+    logic            hold;
+    logic [BITS-1:0] result;
+
+    logic [BITS-1:0] bit_clk;
+    logic            result_clk;
+    logic            hold_clk;
+    logic            track_clk;
+    logic            code_clk;
+    logic            valid_clk;
 
     // ---------------------------------------------------------------------------
-    // Rising edge: cycle count, tracking, result out
+    // Cycle count
     // ---------------------------------------------------------------------------
-    // Reset parks the count on the last cycle, so the first rising edge after
-    // release starts a whole conversion at cycle 0. converting is set on
-    // leaving cycle 0, so its input is low on that first edge and a register
-    // released an edge late cannot mark a partial conversion valid. code is
-    // loaded only with valid, never with the partial result of the cycle 13
-    // that follows release.
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            cycle      <= LAST_CYCLE;
-            track      <= 1'b0;
-            converting <= 1'b0;
-            code       <= '0;
-            valid      <= 1'b0;
-        end else begin
-            cycle <= (cycle == LAST_CYCLE) ? 4'd0 : cycle + 4'd1;
-            track <= (cycle == LAST_CYCLE) || (cycle < 4'd3);
-
-            if (cycle == 4'd0)
-                converting <= 1'b1;
-
-            if (cycle == LAST_CYCLE) begin
-                if (result_ok)
-                    code <= result;
-                valid <= result_ok;
-            end else begin
-                valid <= 1'b0;
-            end
-        end
-    end
-
-    // ---------------------------------------------------------------------------
-    // Falling edge: hold, decisions, capacitor switching
-    // ---------------------------------------------------------------------------
-    // bitp and bitn are separate registers loaded on the same edge, so the two
-    // arrays move apart and the top-plate common mode stays put.
+    // The count steps on the falling edge, so while clk is high it holds the
+    // present cycle and while clk is low the next one. Every clock enable is
+    // decoded from it and is still while clk is high. Reset parks the count
+    // on cycle 0, and it stays there until the first rising edge after
+    // release has set started and so begun a whole conversion.
 
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            hold      <= 1'b0;
-            compare   <= 1'b0;
-            set       <= '0;
-            bitp      <= '0;
-            bitn      <= '0;
-            result    <= '0;
-            result_ok <= 1'b0;
-        end else begin
-            hold    <= (cycle == 4'd3);
-            compare <= (cycle >= 4'd3) && (cycle <= 4'd12);
+        if (!rst_n)
+            cycle <= 4'd0;
+        else if (started)
+            cycle <= last ? 4'd0 : cycle + 4'd1;
+    end
 
-            if (cycle >= 4'd4 && cycle <= 4'd12) begin
-                set [4'd12 - cycle] <= 1'b1;
-                bitp[4'd12 - cycle] <= cmp;
-                bitn[4'd12 - cycle] <= !cmp;
-            end
+    assign last = (cycle == LAST_CYCLE);
 
-            if (cycle == LAST_CYCLE) begin
-                result    <= {bitp, cmp};
-                result_ok <= converting;
-                set       <= '0;
-                bitp      <= '0;
-                bitn      <= '0;
+    // ---------------------------------------------------------------------------
+    // Clock gates
+    // ---------------------------------------------------------------------------
+    // Plain kit AND gates, as every enable changes only while clk is low. Each
+    // gated clock pulses in the high phase of the cycles that its enable names.
+
+    for (genvar k = 0; k < BITS; k++) begin : bit_gates
+        sky130_fd_sc_hd__and2_1 gate (.A(clk), .B(cycle == 4'(12 - k) || last), .X(bit_clk[k]));
+    end
+
+    sky130_fd_sc_hd__and2_1 result_gate (.A(clk), .B(last),                          .X(result_clk));
+    sky130_fd_sc_hd__and2_1 hold_gate   (.A(clk), .B(cycle == HOLD_CYCLE || last),   .X(hold_clk));
+    sky130_fd_sc_hd__and2_1 track_gate  (.A(clk), .B(cycle == 4'd0 || last),         .X(track_clk));
+    sky130_fd_sc_hd__and2_1 code_gate   (.A(clk), .B(cycle == 4'd0),                 .X(code_clk));
+    sky130_fd_sc_hd__and2_1 valid_gate  (.A(clk), .B(cycle == 4'd0 || cycle == 4'd1), .X(valid_clk));
+
+    // ---------------------------------------------------------------------------
+    // Capacitor switching
+    // ---------------------------------------------------------------------------
+    // Bit k is switched on the falling edge of cycle 12 - k with decision
+    // D(k+1), and every bit returns to vrefmid on the falling edge of cycle
+    // 13. bitp and bitn are separate registers on the same edge, so the two
+    // arrays move apart and the top-plate common mode stays put.
+
+    for (genvar k = 0; k < BITS; k++) begin : bits
+        always_ff @(negedge bit_clk[k] or negedge rst_n) begin
+            if (!rst_n) begin
+                set[k]  <= 1'b0;
+                bitp[k] <= 1'b0;
+                bitn[k] <= 1'b0;
+            end else begin
+                set[k]  <= !last;
+                bitp[k] <= !last &&  cmp;
+                bitn[k] <= !last && !cmp;
             end
         end
     end
 
     // ---------------------------------------------------------------------------
-    // Comparator clock
+    // Result
     // ---------------------------------------------------------------------------
-    // The kit's clock gate latches compare while clk is low, so cmp_clk cannot
-    // glitch however the clock tree skews clk against the compare register.
-    // Its latch powers up unknown and keeps its value through a high phase, so
-    // a reset pulse within that phase would leave it open. compare itself,
-    // cleared by reset and changed only while clk is low, closes the gate.
+    // D9 to D1 are kept from bitp on the edge that clears it. D0 is read from
+    // cmp on the next rising edge, where code is loaded: the comparator's SR
+    // latch holds it, as cmp_clk stays low from cycle 13 until cycle 4. On the
+    // first rising edge after release, result is still clear from reset and
+    // started is low, so code keeps its reset value and valid stays low.
 
-    sky130_fd_sc_hd__dlclkp_1 compare_gate (
-        .CLK  (clk),
-        .GATE (compare),
-        .GCLK (compare_clk)
-    );
+    always_ff @(negedge result_clk or negedge rst_n) begin
+        if (!rst_n)
+            result <= '0;
+        else
+            result <= bitp;
+    end
 
-    assign cmp_clk = compare_clk & compare;
+    always_ff @(posedge code_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code    <= '0;
+            started <= 1'b0;
+        end else begin
+            code    <= {result, cmp && started};
+            started <= 1'b1;
+        end
+    end
+
+    always_ff @(posedge valid_clk or negedge rst_n) begin
+        if (!rst_n)
+            valid <= 1'b0;
+        else
+            valid <= started && cycle == 4'd0;
+    end
 
     // ---------------------------------------------------------------------------
-    // Sample
+    // Sample and comparator clock
     // ---------------------------------------------------------------------------
-    // sample rises on a rising edge and falls half a cycle later than a
-    // rising-edge register could drop it.
+    // track rises on the rising edge of cycle 0 and falls on that of cycle 13.
+    // hold rises on the falling edge of cycle 3 and falls on that of cycle 13.
+    // Neither moves on the other's edge, so sample cannot glitch. hold is
+    // cleared by reset and changes only while clk is low, so it also gates
+    // cmp_clk.
 
-    assign sample = track & !hold;
+    always_ff @(posedge track_clk or negedge rst_n) begin
+        if (!rst_n)
+            track <= 1'b0;
+        else
+            track <= (cycle == 4'd0);
+    end
+
+    always_ff @(negedge hold_clk or negedge rst_n) begin
+        if (!rst_n)
+            hold <= 1'b0;
+        else
+            hold <= (cycle == HOLD_CYCLE);
+    end
+
+    sky130_fd_sc_hd__and2_1 compare_gate (.A(clk), .B(hold), .X(cmp_clk));
+
+    assign sample = track && !hold;
 
 endmodule

@@ -14,8 +14,8 @@ set dont_use {*probe* *lpflow*}
 # ------------------------------------------------------------------------------
 # Read
 # ------------------------------------------------------------------------------
-# The kit cells go in as black boxes first, so the clock gate instantiated in
-# the RTL is kept as it is.
+# The kit cells go in as black boxes first, so the clock gates instantiated
+# in the RTL are kept as they are.
 
 read_liberty -lib $liberty
 read_slang --top sar_logic rtl/sar_logic.sv

@@ -3,12 +3,16 @@
 # =============================================================================
 
 import json
+from pathlib import Path
 
 import pytest
 
-from measure.flow_report import (constraint_warnings, derate_percent, net_capacitance_pf,
-                                 route_violations, total_power_w, worst_slacks)
+from measure.flow_report import (constraint_warnings, derate_percent, limit_violations, net_capacitance_pf,
+                                 pin_load_power_w, port_activities, port_loads_pf, power_classes,
+                                 route_violations, total_power_w, unannotated_pins, worst_slacks)
 from measure.waveform import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 # ------------------------------------------------------------------------------
 # Derate
@@ -160,3 +164,95 @@ def test_missing_or_garbled_route_metrics_fail(tmp_path, content):
         path.write_text(content)
     with pytest.raises(MeasureError):
         route_violations(path)
+
+
+# ------------------------------------------------------------------------------
+# Transition and capacitance limits
+# ------------------------------------------------------------------------------
+
+
+def test_limit_violations():
+    text = "limit ss_n40C_1v60 slew 0\nlimit ss_n40C_1v60 capacitance 3\nmax slew\n"
+    assert limit_violations(text) == {"slew": 0, "capacitance": 3}
+
+
+@pytest.mark.parametrize("text", [
+    "limit ss slew 0\n",
+    "limit ss slew 0\nlimit ss capacitance 1\nlimit ss capacitance 0\n",
+    "limit ss slew -1\nlimit ss capacitance 0\n",
+    "limit ss slew 0.5\nlimit ss capacitance 0\n",
+])
+def test_missing_repeated_or_garbled_limit_fails(text):
+    with pytest.raises(MeasureError):
+        limit_violations(text)
+
+
+# ------------------------------------------------------------------------------
+# Power from activity
+# ------------------------------------------------------------------------------
+
+ACTIVITY_REPORT = (CASES / "logic_power_report.txt").read_text()
+
+
+def test_power_classes_add_up_to_the_total():
+    total = total_power_w(ACTIVITY_REPORT)
+    classes = power_classes(ACTIVITY_REPORT, total)
+    assert classes == {"clock": pytest.approx(31.5072e-6), "register": pytest.approx(48.37013e-6),
+                       "port": pytest.approx(44.01495e-6), "other": pytest.approx(19.18021e-6)}
+    assert unannotated_pins(ACTIVITY_REPORT) == 0
+
+
+@pytest.mark.parametrize("text", [
+    ACTIVITY_REPORT.replace("power class other", "power class spare"),
+    ACTIVITY_REPORT.replace("power class other 1.918021e-05", "power class other 9.918021e-05"),
+    ACTIVITY_REPORT + "power class port 1e-6\n",
+    ACTIVITY_REPORT.replace("power class clock 3.150720e-05\n", ""),
+])
+def test_missing_unknown_or_inconsistent_class_fails(text):
+    with pytest.raises(MeasureError):
+        power_classes(text, total_power_w(ACTIVITY_REPORT))
+
+
+@pytest.mark.parametrize("text", [ACTIVITY_REPORT.replace("unannotated     0\n", ""),
+                                  ACTIVITY_REPORT + "unannotated 4\n"])
+def test_missing_or_repeated_annotation_fails(text):
+    with pytest.raises(MeasureError):
+        unannotated_pins(text)
+
+
+SDC_LOADS = """set_load -pin_load 0.0627 [get_ports {cmp_clk}]
+set_load -pin_load 0.0464 [get_ports {sample}]
+set_load -pin_load 0.0955 [get_ports {set[8]}]
+set_load 0.0363 [get_ports bitp]
+set_output_delay 4.9000 -clock [get_clocks {cmp_clk}] -add_delay [get_ports {set[8]}]
+"""
+
+
+def test_port_loads_name_bits_of_a_bus():
+    assert port_loads_pf(SDC_LOADS) == {"cmp_clk": 0.0627, "sample": 0.0464, "set[8]": 0.0955, "bitp": 0.0363}
+
+
+@pytest.mark.parametrize("line", ["set_load -pin_load 0.0627 [get_ports {cmp_clk set[0]}]",
+                                  "set_load -pin_load 0.0627 [all_outputs]",
+                                  "set_load -pin_load x [get_ports {sample}]"])
+def test_unread_load_fails(line):
+    with pytest.raises(MeasureError):
+        port_loads_pf(line + "\n")
+
+
+def test_pin_load_power_is_half_cv2_per_transition():
+    activities = port_activities(ACTIVITY_REPORT)
+    assert activities["set[8]"] == pytest.approx(9.9998e6)
+    loads = {"sample": 0.0464, "cmp_clk": 0.0627, "set[8]": 0.0955, "bitp[8]": 0.0363}
+    expected = 0.5 * 1.8 ** 2 * 1e-12 * (0.0464 * 9.9998e6 + 0.0627 * 9.9998e7 + 0.0955 * 9.9998e6
+                                         + 0.0363 * 4.7499e6)
+    assert pin_load_power_w(loads, activities, 1.8) == pytest.approx(expected)
+
+
+def test_port_without_load_or_activity_fails():
+    with pytest.raises(MeasureError):
+        pin_load_power_w({"sample": 0.0464}, {"sample": 1e7, "cmp_clk": 1e8}, 1.8)
+    with pytest.raises(MeasureError):
+        port_activities("activity sample 1e7\nactivity sample 2e7\n")
+    with pytest.raises(MeasureError):
+        port_activities("no activity here\n")
