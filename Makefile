@@ -68,11 +68,12 @@ $(FLOW_FILES) &: build/synth/sar_logic.v flow/config.mk flow/sar_logic.sdc
 	rm -rf $(FLOW_WORK)
 	@mkdir -p $(FLOW_WORK)
 	@echo "flow: log in $(FLOW_WORK)/flow.log"
-	@start=$$(date +%s); \
+	@start=$$(date +%s); load=$$(cut -d' ' -f1 /proc/loadavg); \
 	env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS $(MAKE) -f $(FLOW_HOME)/Makefile \
 		DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) \
 		> $(FLOW_WORK)/flow.log 2>&1 || { tail -n 30 $(FLOW_WORK)/flow.log; exit 1; }; \
-	echo "flow: $$(( $$(date +%s) - start )) s on $(FLOW_CORES) cores" | tee $(FLOW_WORK)/wall_time.txt
+	echo "flow: $$(( $$(date +%s) - start )) s on $(FLOW_CORES) cores, load average $$load at the start" \
+		| tee $(FLOW_WORK)/wall_time.txt
 	@for file in $(FLOW_FILES); do test -s $$file || { echo "flow: $$file is missing"; exit 1; }; done
 	@touch $(FLOW_FILES)
 

@@ -17,11 +17,15 @@ module sar_logic (
     output logic       valid
 );
 
-    localparam int         BITS       = 9;
-    localparam logic [3:0] HOLD_CYCLE = 4'd3;
-    localparam logic [3:0] LAST_CYCLE = 4'd13;
+    localparam int BITS       = 9;
+    localparam int HOLD_CYCLE = 3;
+    localparam int LAST_CYCLE = 13;
 
+    // Yosys would otherwise encode the count one-hot, fourteen registers on
+    // the free clock.
+    (* fsm_encoding = "none" *)
     logic [3:0]      cycle;
+    logic [3:0]      next_cycle;
     logic            started;
     logic            last;
     logic            track;
@@ -42,16 +46,29 @@ module sar_logic (
     // present cycle and while clk is low the next one. Every clock enable is
     // decoded from it and is still while clk is high. Reset parks the count
     // on cycle 0, and it stays there until the first rising edge after
-    // release has set started and so begun a whole conversion.
+    // release has set started and so begun a whole conversion. Cycle n is
+    // held as the Gray code of n + 1, so every step, the wrap from 13 to 0
+    // included, changes one register.
+
+    function automatic logic [3:0] count_of(int n);
+        return 4'((n + 1) ^ ((n + 1) >> 1));
+    endfunction
+
+    always_comb begin
+        next_cycle = count_of(0);
+        for (int n = 0; n < LAST_CYCLE; n++)
+            if (cycle == count_of(n))
+                next_cycle = count_of(n + 1);
+    end
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
-            cycle <= 4'd0;
+            cycle <= count_of(0);
         else if (started)
-            cycle <= last ? 4'd0 : cycle + 4'd1;
+            cycle <= next_cycle;
     end
 
-    assign last = (cycle == LAST_CYCLE);
+    assign last = (cycle == count_of(LAST_CYCLE));
 
     // ---------------------------------------------------------------------------
     // Clock gates
@@ -60,14 +77,24 @@ module sar_logic (
     // gated clock pulses in the high phase of the cycles that its enable names.
 
     for (genvar k = 0; k < BITS; k++) begin : bit_gates
-        sky130_fd_sc_hd__and2_1 gate (.A(clk), .B(cycle == 4'(12 - k) || last), .X(bit_clk[k]));
+        localparam logic [3:0] OWN_CYCLE = count_of(12 - k);
+
+        sky130_fd_sc_hd__and2_1 gate (.A(clk), .B(cycle == OWN_CYCLE || last), .X(bit_clk[k]));
     end
 
-    sky130_fd_sc_hd__and2_1 result_gate (.A(clk), .B(last),                          .X(result_clk));
-    sky130_fd_sc_hd__and2_1 hold_gate   (.A(clk), .B(cycle == HOLD_CYCLE || last),   .X(hold_clk));
-    sky130_fd_sc_hd__and2_1 track_gate  (.A(clk), .B(cycle == 4'd0 || last),         .X(track_clk));
-    sky130_fd_sc_hd__and2_1 code_gate   (.A(clk), .B(cycle == 4'd0),                 .X(code_clk));
-    sky130_fd_sc_hd__and2_1 valid_gate  (.A(clk), .B(cycle == 4'd0 || cycle == 4'd1), .X(valid_clk));
+    logic first;
+    logic second;
+    logic hold_next;
+
+    assign first     = (cycle == count_of(0));
+    assign second    = (cycle == count_of(1));
+    assign hold_next = (cycle == count_of(HOLD_CYCLE));
+
+    sky130_fd_sc_hd__and2_1 result_gate (.A(clk), .B(last),              .X(result_clk));
+    sky130_fd_sc_hd__and2_1 hold_gate   (.A(clk), .B(hold_next || last), .X(hold_clk));
+    sky130_fd_sc_hd__and2_1 track_gate  (.A(clk), .B(first || last),     .X(track_clk));
+    sky130_fd_sc_hd__and2_1 code_gate   (.A(clk), .B(first),             .X(code_clk));
+    sky130_fd_sc_hd__and2_1 valid_gate  (.A(clk), .B(first || second),   .X(valid_clk));
 
     // ---------------------------------------------------------------------------
     // Capacitor switching
@@ -121,7 +148,7 @@ module sar_logic (
         if (!rst_n)
             valid <= 1'b0;
         else
-            valid <= started && cycle == 4'd0;
+            valid <= started && first;
     end
 
     // ---------------------------------------------------------------------------
@@ -137,14 +164,14 @@ module sar_logic (
         if (!rst_n)
             track <= 1'b0;
         else
-            track <= (cycle == 4'd0);
+            track <= first;
     end
 
     always_ff @(negedge hold_clk or negedge rst_n) begin
         if (!rst_n)
             hold <= 1'b0;
         else
-            hold <= (cycle == HOLD_CYCLE);
+            hold <= hold_next;
     end
 
     sky130_fd_sc_hd__and2_1 compare_gate (.A(clk), .B(hold), .X(cmp_clk));
