@@ -20,9 +20,9 @@ IVERILOG    := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 # The benches' post scripts run as python3 and need numpy from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl synth gates model cdac layout ip figures results test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
+.PHONY: all venv rtl synth flow ip model cdac layout figures results test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
 
-all: venv rtl synth gates model cdac layout
+all: venv rtl synth flow ip model cdac layout
 
 # ------------------------------------------------------------------------------
 # Build
@@ -35,11 +35,11 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-rtl: build/rtl/sar_cosim.vvp
+rtl: build/rtl/sar_logic.vvp
 
-build/rtl/sar_cosim.vvp: rtl/sar_logic.sv rtl/sar_cosim.sv
+build/rtl/sar_logic.vvp: rtl/sar_logic.sv
 	@mkdir -p $(@D)
-	$(IVERILOG) -s sar_cosim -o $@ $^ $(KIT_MODELS)
+	$(IVERILOG) -s sar_logic -o $@ $^ $(KIT_MODELS)
 
 # The netlist that the converter deck, the logic benches and the flow all use
 synth: build/synth/sar_logic.v
@@ -48,10 +48,29 @@ build/synth/sar_logic.v: rtl/sar_logic.sv rtl/synth.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c rtl/synth.tcl -- $@ build/synth/stat.txt
 
-gates: build/synth/sar_cosim.vvp
+# The kit's stock OpenROAD flow places and routes the synthesised netlist. It
+# runs from the top each time, in its own work folder, so nothing is written
+# under FLOW_HOME and no stale stage is kept. The sub-make gets none of this
+# make's flags or variables.
+FLOW_CORES   ?= 2
+FLOW_WORK    := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/sar_logic/base
+FLOW_FILES   := $(addprefix $(FLOW_RESULTS)/6_final.,v spef sdc odb)
 
-build/synth/sar_cosim.vvp: build/synth/sar_logic.v rtl/sar_cosim.sv
-	$(IVERILOG) -s sar_cosim -o $@ $^ $(KIT_MODELS)
+flow: $(FLOW_FILES)
+
+$(FLOW_FILES) &: build/synth/sar_logic.v flow/config.mk flow/sar_logic.sdc
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	@echo "flow: log in $(FLOW_WORK)/flow.log"
+	@start=$$(date +%s); load=$$(cut -d' ' -f1 /proc/loadavg); \
+	env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS $(MAKE) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) NUM_CORES=$(FLOW_CORES) \
+		> $(FLOW_WORK)/flow.log 2>&1 || { tail -n 30 $(FLOW_WORK)/flow.log; exit 1; }; \
+	echo "flow: $$(( $$(date +%s) - start )) s on $(FLOW_CORES) cores, load average $$load at the start" \
+		| tee $(FLOW_WORK)/wall_time.txt
+	@for file in $(FLOW_FILES); do test -s $$file || { echo "flow: $$file is missing"; exit 1; }; done
+	@touch $(FLOW_FILES)
 
 # The model benches compile their own copy; this build shows that it compiles.
 model: build/model/snecta_model.vvp
@@ -70,7 +89,6 @@ build/analog/cdac.spice: analog/cdac_gen.py
 layout: build/layout/comparator.gds
 
 # The IP top: sar_core with the routed logic's cells on its pins
-FLOW_RESULTS ?= build/flow/results/sky130hd/sar_logic/base
 KIT_LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_SPICE    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -157,4 +175,4 @@ pending:
 	@cat signoff/pending
 
 clean:
-	rm -rf build/rtl build/synth build/logic build/analog build/layout build/signoff
+	rm -rf build/rtl build/synth build/flow build/ip build/logic build/analog build/layout build/signoff
