@@ -143,8 +143,9 @@ def main():
     # ---------------------------------------------------------------------------
     # Power
     # ---------------------------------------------------------------------------
-    # Pin power is the charge into the analog pin loads of the constraints,
-    # which the converter's power counts as well.
+    # The charge into the analog pin loads of the constraints is counted in the
+    # converter's power, so the logic's own figure leaves it out. The port
+    # class holds it.
 
     typical = texts[TYPICAL]
     unannotated = unannotated_pins(typical)
@@ -154,14 +155,16 @@ def main():
     classes = power_classes(typical, total)
     pins = pin_load_power_w(port_loads_pf((RESULTS / "6_final.sdc").read_text()), port_activities(typical),
                             TYPICAL_VDD)
+    own = total - pins
 
-    print(f"power_uw = {1e6 * total:.2f}")
+    print(f"power_uw = {1e6 * own:.2f}")
+    print(f"power_with_pins_uw = {1e6 * total:.2f}")
     for name in ("clock", "register", "port", "other"):
         print(f"power_{name}_uw = {1e6 * classes[name]:.2f}")
     print(f"power_pins_uw = {1e6 * pins:.2f}")
-    verdict = "met" if 1e6 * total <= POWER_GOAL_UW else "missed"
-    print(f"power goal {POWER_GOAL_UW:.0f} uW: {verdict} ({1e6 * total:.1f} uW, {1e6 * (total - pins):.1f} uW "
-          f"without the analog pin loads)")
+    verdict = "met" if 1e6 * own <= POWER_GOAL_UW else "missed"
+    print(f"power goal {POWER_GOAL_UW:.0f} uW: {verdict} ({1e6 * own:.1f} uW without the analog pin loads, "
+          f"{1e6 * total:.1f} uW with them)")
 
 
 if __name__ == "__main__":
