@@ -112,7 +112,8 @@ period of 14.29 ns.
      - Clock high
      - Clock low
    * - 0
-     - sample rises, every bottom plate at vrefmid, code and valid updated
+     - sample rises, every bottom plate at vrefmid, D0 read from cmp, code
+       and valid updated
      - tracking
    * - 1, 2
      - tracking
@@ -128,7 +129,7 @@ period of 14.29 ns.
      - each taken, capacitors of 128 to 2 units switched in turn
    * - 13
      - decision D0
-     - D0 taken, code register loaded
+     - every capacitor back to vrefmid, D9 to D1 kept
 
 Tracking lasts 3.5 cycles (50 ns), and the bootstrap capacitors recharge
 during the 10.5 cycles of hold. The comparator clock runs only in cycles 4 to
@@ -228,24 +229,45 @@ top-plate common mode after D9 (top_plate_cm) are given in section 9.
 -------
 
 The conversion control is SystemVerilog, synthesised by Yosys on
-sky130_fd_sc_hd. The converter bench runs the synthesised netlist under
-d_cosim, and its outputs reach the analog cells through kit standard cells at
-transistor level. The comparator clock leaves through the kit's clock-gating
-cell (sky130_fd_sc_hd__dlclkp_1), whose latch loads only while clk is low,
-and is ANDed with compare, which reset clears, so it cannot glitch after
-clock-tree synthesis nor run after a short reset pulse.
+sky130_fd_sc_hd and placed and routed by the kit's stock OpenROAD flow. A
+4-bit count steps on the falling clock edge and is held in a Gray code, so
+that every step changes one register. Only the count and the kit and2 gates
+that clock every other register see the free-running clock. Each gate passes
+clk in the cycles that its
+enable names, and every enable is decoded from the count, which changes only
+while clk is low, so no gated clock can glitch. The bit registers are clocked
+twice a conversion, in their own cycle and at the clear, the result once, and
+the comparator clock is clk ANDed with hold. D9 to D1 are kept from bitp as
+the clear takes it, and D0 is read from cmp on the rising edge of cycle 0,
+where code is loaded, because the SR latch holds the last decision while
+cmp_clk is low.
+
+The flow's clock tree is built of clkbuf_1 and clkbuf_2 on the free clock
+alone. The cells that drive sample, cmp_clk, set, bitp and bitn, and the cell
+that cmp feeds, are chosen and sized by the flow, and the IP top simulates
+exactly those cells (section 8).
+
+The constraints give a clock of 45 to 55 % duty cycle. The spread of the
+falling edge is added to the uncertainty of every half-cycle path, so the
+low phase is timed at its shortest, 6.43 ns. Of this, 4.9 ns before cmp_clk
+rises again is kept for the arrays to settle (dac_settling), which leaves the
+logic 1.53 ns from the falling edge to its DAC controls. Each analog output
+is timed against the measured charge per edge of its sar_core pin over vdd
+(pin_loads, row pin_load_cover), and the transition and capacitance limits
+are checked at the slow libraries.
 
 The logic has three benches. logic_bench checks every control line each half
 cycle and every code against a cycle-level reference and against the
 real-number model, on the RTL and on the netlist, with random comparator
 decisions, known inputs and resets in mid-conversion. logic_reset releases
 reset at several phases of the clock in Icarus and counts unknown outputs.
-logic_flow runs the kit's stock OpenROAD flow at 70 MHz and times the routed
-block at the slow (ss_n40C_1v60, ss_100C_1v60) and fast (ff_n40C_1v95,
-ff_100C_1v95) libraries, each in a session of its own, with a 5 % derate early
-and late. The constraints give the logic 1.64 ns from the fall of cmp_clk to
-its DAC controls, which leaves the 5.5 ns that the arrays need to settle
-before the next decision. Its figures are rows of section 9.
+logic_flow reads the routed block that ``make flow`` leaves in build/flow and
+times it at the slow (ss_n40C_1v60, ss_100C_1v60) and fast (ff_n40C_1v95,
+ff_100C_1v95) libraries, each in a session of its own, with a 5 % derate
+early and late. It takes the logic's power at the typical library from the
+switching activity of 40 conversions of the routed netlist with random
+decisions, simulated in Icarus, and leaves out the charge into the analog
+pins, which the converter's power counts. Its figures are rows of section 9.
 
 8 Whole converter
 -----------------

@@ -165,6 +165,32 @@ and its fix, so that the same slip is not made twice.
    upsized cells to mend them. flow/report.tcl times each library in a
    session of its own.
 
+3.9 Clock tree under every gate
+   Given only the small clock buffers, clock-tree synthesis still built a
+   tree under each AND gate, whose gated clock reaches three registers at
+   most, and balanced them with chained buffers: 59 clkbuf_4 and 256 uW in
+   all. The tree is now built on the free clock alone, with no insertion
+   delay, and each gate drives its own registers. The flow repairs hold where
+   a gate's delay skews them against the count.
+
+3.10 One-hot count
+   Yosys recoded the 4-bit count as a one-hot state machine of 14 registers,
+   every one of them on the free clock. The count is marked to keep its
+   encoding, and it is held in a Gray code, so each step switches one
+   register.
+
+3.11 Zero-delay races on the routed netlist
+   Simulated in zero time, the routed netlist gave wrong codes, because its
+   clock tree is several cells deep and the later registers took the new
+   value on the same edge. The activity run of logic_flow gives the kit
+   flip-flops 0.1 ns from clock to output. The synthesised netlist of the
+   other benches has no tree and is unaffected.
+
+3.12 Power figures kept after a load change
+   OpenSTA kept its power figures after set_load changed a port's load, so
+   the charge into the analog pins is computed from each port's activity and
+   its load in the constraints instead.
+
 4 Converter bench
 -----------------
 
