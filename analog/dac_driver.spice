@@ -36,25 +36,38 @@
 .param wgnn = {max(wmin, units*0.006)}  $ pull-down gate fall, holds ngate as the plate moves
 .param wsb  = {max(wmin, units*0.012)}  $ setb fall, vrefmid switch off before the pull-down is on
 .param wbb  = {max(wmin, units*0.002)}  $ bitb feeds the two gate drivers
+.param wset = {wmin + wsb + 2*wgp}          $ gate width on set_in
+.param wbit = {3*wbb}                       $ gate width on bit_in
+.param lset = {120/wset}                    $ resistor lengths, a time constant set per gate width
+.param lbit = {60/wbit}
 
 * ------------------------------------------------------------------------------
 * Input inverters
 * ------------------------------------------------------------------------------
+* The logic cell on each input kicks a lightly loaded pin about 100 mV past
+* the rail as its own inner node switches. A poly resistor in series with
+* the inverters' gates filters the kick at the cost of their own gate
+* charge alone. set_in is slowed twice as much as bit_in, so bitb falls
+* before pgate can glitch on the grounded side, and the nand's input
+* feedthrough stays under 40 mV at ff.
 
-xsbp   setb   set    vdd      vdd   sky130_fd_pr__pfet_01v8      w={wmin}   l=0.15  ad={0.29*wmin}  as={0.29*wmin}  pd={2*(wmin+0.29)}   ps={2*(wmin+0.29)}   $ minimum, slow setb rise
-xsbn   setb   set    vss      vss   sky130_fd_pr__nfet_01v8      w={wsb}    l=0.15  ad={0.29*wsb}   as={0.29*wsb}   pd={2*(wsb+0.29)}    ps={2*(wsb+0.29)}    $ drives the vrefmid switch
+xrset  set    set_in vss      sky130_fd_pr__res_high_po    w=0.35     l={lset}  $ 14 to 75 kohm
+xrbit  bit    bit_in vss      sky130_fd_pr__res_high_po    w=0.35     l={lbit}  $ 41 to 50 kohm
 
-xbbp   bitb   bit    vdd      vdd   sky130_fd_pr__pfet_01v8      w={2*wbb}  l=0.15  ad={0.58*wbb}   as={0.58*wbb}   pd={2*(2*wbb+0.29)}  ps={2*(2*wbb+0.29)}  $ 2x for equal edges
-xbbn   bitb   bit    vss      vss   sky130_fd_pr__nfet_01v8      w={wbb}    l=0.15  ad={0.29*wbb}   as={0.29*wbb}   pd={2*(wbb+0.29)}    ps={2*(wbb+0.29)}    $ drives two gate inputs
+xsbp   setb   set_in vdd      vdd   sky130_fd_pr__pfet_01v8      w={wmin}   l=0.15  ad={0.29*wmin}  as={0.29*wmin}  pd={2*(wmin+0.29)}   ps={2*(wmin+0.29)}   $ minimum, slow setb rise
+xsbn   setb   set_in vss      vss   sky130_fd_pr__nfet_01v8      w={wsb}    l=0.15  ad={0.29*wsb}   as={0.29*wsb}   pd={2*(wsb+0.29)}    ps={2*(wsb+0.29)}    $ drives the vrefmid switch
+
+xbbp   bitb   bit_in vdd      vdd   sky130_fd_pr__pfet_01v8      w={2*wbb}  l=0.15  ad={0.58*wbb}   as={0.58*wbb}   pd={2*(2*wbb+0.29)}  ps={2*(2*wbb+0.29)}  $ 2x for equal edges
+xbbn   bitb   bit_in vss      vss   sky130_fd_pr__nfet_01v8      w={wbb}    l=0.15  ad={0.29*wbb}   as={0.29*wbb}   pd={2*(wbb+0.29)}    ps={2*(wbb+0.29)}    $ drives two gate inputs
 
 * ------------------------------------------------------------------------------
 * Pull-up gate, nand(set, bitb)
 * ------------------------------------------------------------------------------
 * The gate swings to vdd, above the 1.2 V source, so the pull-up is off hard.
 
-xgpp1  pgate  set    vdd      vdd   sky130_fd_pr__pfet_01v8      w={wgp}    l=0.15  ad={0.29*wgp}   as={0.29*wgp}   pd={2*(wgp+0.29)}    ps={2*(wgp+0.29)}    $ turns the pull-up off
+xgpp1  pgate  set_in vdd      vdd   sky130_fd_pr__pfet_01v8      w={wgp}    l=0.15  ad={0.29*wgp}   as={0.29*wgp}   pd={2*(wgp+0.29)}    ps={2*(wgp+0.29)}    $ turns the pull-up off
 xgpp2  pgate  bitb   vdd      vdd   sky130_fd_pr__pfet_01v8      w={wgp}    l=0.15  ad={0.29*wgp}   as={0.29*wgp}   pd={2*(wgp+0.29)}    ps={2*(wgp+0.29)}    $ turns the pull-up off
-xgpn1  pgate  set    gpm      vss   sky130_fd_pr__nfet_01v8      w={wgp}    l=0.15  ad={0.29*wgp}   as={0.29*wgp}   pd={2*(wgp+0.29)}    ps={2*(wgp+0.29)}    $ series pair, fanout near 5
+xgpn1  pgate  set_in gpm      vss   sky130_fd_pr__nfet_01v8      w={wgp}    l=0.15  ad={0.29*wgp}   as={0.29*wgp}   pd={2*(wgp+0.29)}    ps={2*(wgp+0.29)}    $ series pair, fanout near 5
 xgpn2  gpm    bitb   vss      vss   sky130_fd_pr__nfet_01v8      w={wgp}    l=0.15  ad={0.29*wgp}   as={0.29*wgp}   pd={2*(wgp+0.29)}    ps={2*(wgp+0.29)}    $ series pair, fanout near 5
 
 * ------------------------------------------------------------------------------
@@ -81,15 +94,11 @@ xmid   out    setb   vrefmid  vss   sky130_fd_pr__nfet_01v8_lvt  w={wmid}   l=0.
 * ------------------------------------------------------------------------------
 * Node loads
 * ------------------------------------------------------------------------------
-* The kit buffers that drive set and bit overshoot a light input by 85 mV at
-* ff, which puts 1.98 V on the input inverters. Fast input edges kick bitb,
-* and on the small bits ngate, past the rails in the same way. gnm floats
-* once both PMOS above it are off at the end of a conversion, and their
-* channel charge lifts it over vdd.
+* Fast input edges kick bitb, and on the small bits ngate, past the rails.
+* gnm floats once both PMOS above it are off at the end of a conversion, and
+* their channel charge lifts it over vdd.
 
-xldset set    vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4    $ 35 fF, buffer overshoot under 30 mV
-xldbit bit    vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4    $ 35 fF, as xldset
-xldbb  bitb   vss    sky130_fd_pr__cap_mim_m3_1 w=3 l=3    $ 20 fF Miller load
+xldbb  bitb   vss    sky130_fd_pr__cap_mim_m3_1 w=2 l=2    $ 10 fF Miller load
 xldgn  gnm    vss    sky130_fd_pr__cap_mim_m3_1 w=3 l=3    $ 20 fF, absorbs the channel charge
 xldng  ngate  vss    sky130_fd_pr__cap_mim_m3_1 w=2 l=2    $ 10 fF, small bits' Miller load
 

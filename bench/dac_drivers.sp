@@ -25,6 +25,7 @@ dac_drivers : driver device voltages over one forced conversion
 * ------------------------------------------------------------------------------
 
 vsup    vdd        0    {vdd}
+vlogic  vlogic     0    {vdd}
 vgnd    vss        0    0
 vvref   vref_src   0    {vref}
 vvrefm  vrefm_src  0    {vrefmid}
@@ -35,8 +36,11 @@ rvrefm  vrefm_src  vrefmid  10
 * Logic inputs
 * ------------------------------------------------------------------------------
 * cmp_clk is high in the first half of each of the ten decision cycles. stepK
-* is high from the edge that switches bit K to the release. Each line
-* reaches sar_core through a kit buffer.
+* is high from the edge that switches bit K to the release. The logic drives
+* set and bit with buf_6, the strongest cell the flow places on them, whose
+* kick on a light pin is the largest, through 1 fF of wire. A zero-volt
+* source at each pin reads the charge into it. The cells have a supply of
+* their own.
 
 vcclk   cclk_in  vss  pulse(0 {vdd} {first-period/2} 100p 100p {period/2-100p} {period})
 vstep8  step8    vss  pulse(0 {vdd} {first+0*period+clk2q} 100p 100p {release-(first+0*period+clk2q)-100p} 1u)
@@ -51,35 +55,91 @@ vstep0  step0    vss  pulse(0 {vdd} {first+8*period+clk2q} 100p 100p {release-(f
 
 xbcclk   cclk_in  vss vss vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 
-xbset8   step8    vss vss vdd vdd set8   sky130_fd_sc_hd__buf_2
-xbset7   step7    vss vss vdd vdd set7   sky130_fd_sc_hd__buf_2
-xbset6   step6    vss vss vdd vdd set6   sky130_fd_sc_hd__buf_2
-xbset5   step5    vss vss vdd vdd set5   sky130_fd_sc_hd__buf_2
-xbset4   step4    vss vss vdd vdd set4   sky130_fd_sc_hd__buf_2
-xbset3   step3    vss vss vdd vdd set3   sky130_fd_sc_hd__buf_2
-xbset2   step2    vss vss vdd vdd set2   sky130_fd_sc_hd__buf_2
-xbset1   step1    vss vss vdd vdd set1   sky130_fd_sc_hd__buf_2
-xbset0   step0    vss vss vdd vdd set0   sky130_fd_sc_hd__buf_2
+xbset8   step8    vss vss vlogic vlogic set8_out  sky130_fd_sc_hd__buf_6
+xbset7   step7    vss vss vlogic vlogic set7_out  sky130_fd_sc_hd__buf_6
+xbset6   step6    vss vss vlogic vlogic set6_out  sky130_fd_sc_hd__buf_6
+xbset5   step5    vss vss vlogic vlogic set5_out  sky130_fd_sc_hd__buf_6
+xbset4   step4    vss vss vlogic vlogic set4_out  sky130_fd_sc_hd__buf_6
+xbset3   step3    vss vss vlogic vlogic set3_out  sky130_fd_sc_hd__buf_6
+xbset2   step2    vss vss vlogic vlogic set2_out  sky130_fd_sc_hd__buf_6
+xbset1   step1    vss vss vlogic vlogic set1_out  sky130_fd_sc_hd__buf_6
+xbset0   step0    vss vss vlogic vlogic set0_out  sky130_fd_sc_hd__buf_6
 
-xbbitp8  step8    vss vss vdd vdd bitp8  sky130_fd_sc_hd__buf_2
-xbbitp7  step7    vss vss vdd vdd bitp7  sky130_fd_sc_hd__buf_2
-xbbitp6  step6    vss vss vdd vdd bitp6  sky130_fd_sc_hd__buf_2
-xbbitp5  vss      vss vss vdd vdd bitp5  sky130_fd_sc_hd__buf_2
-xbbitp4  step4    vss vss vdd vdd bitp4  sky130_fd_sc_hd__buf_2
-xbbitp3  vss      vss vss vdd vdd bitp3  sky130_fd_sc_hd__buf_2
-xbbitp2  step2    vss vss vdd vdd bitp2  sky130_fd_sc_hd__buf_2
-xbbitp1  vss      vss vss vdd vdd bitp1  sky130_fd_sc_hd__buf_2
-xbbitp0  step0    vss vss vdd vdd bitp0  sky130_fd_sc_hd__buf_2
+xbbitp8  step8    vss vss vlogic vlogic bitp8_out sky130_fd_sc_hd__buf_6
+xbbitp7  step7    vss vss vlogic vlogic bitp7_out sky130_fd_sc_hd__buf_6
+xbbitp6  step6    vss vss vlogic vlogic bitp6_out sky130_fd_sc_hd__buf_6
+xbbitp5  vss      vss vss vlogic vlogic bitp5_out sky130_fd_sc_hd__buf_6
+xbbitp4  step4    vss vss vlogic vlogic bitp4_out sky130_fd_sc_hd__buf_6
+xbbitp3  vss      vss vss vlogic vlogic bitp3_out sky130_fd_sc_hd__buf_6
+xbbitp2  step2    vss vss vlogic vlogic bitp2_out sky130_fd_sc_hd__buf_6
+xbbitp1  vss      vss vss vlogic vlogic bitp1_out sky130_fd_sc_hd__buf_6
+xbbitp0  step0    vss vss vlogic vlogic bitp0_out sky130_fd_sc_hd__buf_6
 
-xbbitn8  vss      vss vss vdd vdd bitn8  sky130_fd_sc_hd__buf_2
-xbbitn7  vss      vss vss vdd vdd bitn7  sky130_fd_sc_hd__buf_2
-xbbitn6  vss      vss vss vdd vdd bitn6  sky130_fd_sc_hd__buf_2
-xbbitn5  step5    vss vss vdd vdd bitn5  sky130_fd_sc_hd__buf_2
-xbbitn4  vss      vss vss vdd vdd bitn4  sky130_fd_sc_hd__buf_2
-xbbitn3  step3    vss vss vdd vdd bitn3  sky130_fd_sc_hd__buf_2
-xbbitn2  vss      vss vss vdd vdd bitn2  sky130_fd_sc_hd__buf_2
-xbbitn1  step1    vss vss vdd vdd bitn1  sky130_fd_sc_hd__buf_2
-xbbitn0  vss      vss vss vdd vdd bitn0  sky130_fd_sc_hd__buf_2
+xbbitn8  vss      vss vss vlogic vlogic bitn8_out sky130_fd_sc_hd__buf_6
+xbbitn7  vss      vss vss vlogic vlogic bitn7_out sky130_fd_sc_hd__buf_6
+xbbitn6  vss      vss vss vlogic vlogic bitn6_out sky130_fd_sc_hd__buf_6
+xbbitn5  step5    vss vss vlogic vlogic bitn5_out sky130_fd_sc_hd__buf_6
+xbbitn4  vss      vss vss vlogic vlogic bitn4_out sky130_fd_sc_hd__buf_6
+xbbitn3  step3    vss vss vlogic vlogic bitn3_out sky130_fd_sc_hd__buf_6
+xbbitn2  vss      vss vss vlogic vlogic bitn2_out sky130_fd_sc_hd__buf_6
+xbbitn1  step1    vss vss vlogic vlogic bitn1_out sky130_fd_sc_hd__buf_6
+xbbitn0  vss      vss vss vlogic vlogic bitn0_out sky130_fd_sc_hd__buf_6
+
+cwset8   set8_out   vss 1f
+cwset7   set7_out   vss 1f
+cwset6   set6_out   vss 1f
+cwset5   set5_out   vss 1f
+cwset4   set4_out   vss 1f
+cwset3   set3_out   vss 1f
+cwset2   set2_out   vss 1f
+cwset1   set1_out   vss 1f
+cwset0   set0_out   vss 1f
+cwbitp8  bitp8_out  vss 1f
+cwbitp7  bitp7_out  vss 1f
+cwbitp6  bitp6_out  vss 1f
+cwbitp5  bitp5_out  vss 1f
+cwbitp4  bitp4_out  vss 1f
+cwbitp3  bitp3_out  vss 1f
+cwbitp2  bitp2_out  vss 1f
+cwbitp1  bitp1_out  vss 1f
+cwbitp0  bitp0_out  vss 1f
+cwbitn8  bitn8_out  vss 1f
+cwbitn7  bitn7_out  vss 1f
+cwbitn6  bitn6_out  vss 1f
+cwbitn5  bitn5_out  vss 1f
+cwbitn4  bitn4_out  vss 1f
+cwbitn3  bitn3_out  vss 1f
+cwbitn2  bitn2_out  vss 1f
+cwbitn1  bitn1_out  vss 1f
+cwbitn0  bitn0_out  vss 1f
+
+vpset8   set8_out   set8   0
+vpset7   set7_out   set7   0
+vpset6   set6_out   set6   0
+vpset5   set5_out   set5   0
+vpset4   set4_out   set4   0
+vpset3   set3_out   set3   0
+vpset2   set2_out   set2   0
+vpset1   set1_out   set1   0
+vpset0   set0_out   set0   0
+vpbitp8  bitp8_out  bitp8  0
+vpbitp7  bitp7_out  bitp7  0
+vpbitp6  bitp6_out  bitp6  0
+vpbitp5  bitp5_out  bitp5  0
+vpbitp4  bitp4_out  bitp4  0
+vpbitp3  bitp3_out  bitp3  0
+vpbitp2  bitp2_out  bitp2  0
+vpbitp1  bitp1_out  bitp1  0
+vpbitp0  bitp0_out  bitp0  0
+vpbitn8  bitn8_out  bitn8  0
+vpbitn7  bitn7_out  bitn7  0
+vpbitn6  bitn6_out  bitn6  0
+vpbitn5  bitn5_out  bitn5  0
+vpbitn4  bitn4_out  bitn4  0
+vpbitn3  bitn3_out  bitn3  0
+vpbitn2  bitn2_out  bitn2  0
+vpbitn1  bitn1_out  bitn1  0
+vpbitn0  bitn0_out  bitn0  0
 
 * ------------------------------------------------------------------------------
 * Analog top
@@ -105,9 +165,12 @@ xcore vinp vinn vref vrefmid vss cmp_clk
 * Analysis
 * ------------------------------------------------------------------------------
 * Plate dips and Miller kicks last a few hundred ps, so the step is held to
-* 10 ps. Each driver gets its own table of its ports and inner nodes.
+* 10 ps. Each driver gets its own table of its ports and inner nodes, and
+* power.txt holds the drivers' supply strap, the cells' supply and the
+* current into each pin.
 
 .tran 10p {stop} 0 10p
+.save all @r.xcore.rvdd_drv[i]
 
 .control
 set num_threads=1
@@ -118,12 +181,18 @@ foreach side p n
   foreach k 8 7 6 5 4 3 2 1 0
     wrdata driver_{$side}{$k}.txt v(set{$k}) v(bit{$side}{$k}) v(xcore.b{$side}{$k})
     + v(vref) v(vrefmid) v(vdd)
+    + v(xcore.xdrv{$side}{$k}.set_in) v(xcore.xdrv{$side}{$k}.bit_in)
     + v(xcore.xdrv{$side}{$k}.setb) v(xcore.xdrv{$side}{$k}.bitb)
     + v(xcore.xdrv{$side}{$k}.pgate) v(xcore.xdrv{$side}{$k}.gpm)
     + v(xcore.xdrv{$side}{$k}.ngate) v(xcore.xdrv{$side}{$k}.gnm)
   end
 end
 wrdata plates.txt v(xcore.topp) v(xcore.topn) v(cmp_clk)
+wrdata power.txt v(vdd) @r.xcore.rvdd_drv[i] i(vlogic) i(vpset8) i(vpset7)
++ i(vpset6) i(vpset5) i(vpset4) i(vpset3) i(vpset2) i(vpset1) i(vpset0)
++ i(vpbitp8) i(vpbitp7) i(vpbitp6) i(vpbitp5) i(vpbitp4) i(vpbitp3) i(vpbitp2)
++ i(vpbitp1) i(vpbitp0) i(vpbitn8) i(vpbitn7) i(vpbitn6) i(vpbitn5) i(vpbitn4)
++ i(vpbitn3) i(vpbitn2) i(vpbitn1) i(vpbitn0)
 .endc
 
 .end

@@ -18,7 +18,8 @@ rvrefm  vrefm_src  vrefmid  10
 * Logic inputs
 * ------------------------------------------------------------------------------
 * set8 rises at 2 ns with bitp8 high and bitn8 low; every other bit stays
-* parked. Each line reaches its drivers through a kit buffer.
+* parked. The flow places buf_2 or buf_6 on set and bit. buf_2 through 3 fF
+* of wire gives the slowest edge, the worst case for settling.
 
 vset8   set8_in    vss  pulse(0 {vdd} 2n 100p 100p 200n 400n)
 vhigh   high       vss  {vdd}
@@ -52,6 +53,9 @@ xbbitn3  vss      vss vss vdd vdd bitn3  sky130_fd_sc_hd__buf_2
 xbbitn2  vss      vss vss vdd vdd bitn2  sky130_fd_sc_hd__buf_2
 xbbitn1  vss      vss vss vdd vdd bitn1  sky130_fd_sc_hd__buf_2
 xbbitn0  vss      vss vss vdd vdd bitn0  sky130_fd_sc_hd__buf_2
+
+cwset8   set8     vss 3f
+cwbitp8  bitp8    vss 3f
 
 * ------------------------------------------------------------------------------
 * Analog top
@@ -92,7 +96,7 @@ run
 let vhalf = v(vdd)[0]/2
 meas tran t0 when v(set8_in)=$&vhalf rise=1
 let ta = t0 - 0.5n
-let tb = t0 + 5.5n
+let tb = t0 + 4.9n
 let tc = t0 + 100n
 let vd = v(xcore.topp) - v(xcore.topn)
 meas tran vd_before find vd at=$&ta

@@ -24,8 +24,13 @@ vsrcn  srcn    0       sin({vincm} 0.6 {fin} 0 0 180)
 rsrcp  srcp    vinp    100
 rsrcn  srcn    vinn    100
 
+* sample comes from buf_6, the strongest cell the flow places on it, through
+* 1 fF of wire, and a zero-volt source reads the charge into the pin.
+
 vclk   clock   0       pulse(0 {vdd} {first} 100p 100p {track-100p} {period})
-xbuf   clock   0       0       vlogic  vlogic  sample  sky130_fd_sc_hd__buf_2
+xbuf   clock   0       0       vlogic  vlogic  sample_out  sky130_fd_sc_hd__buf_6
+cwire  sample_out  0   1f
+vpin   sample_out  sample  0
 
 * ------------------------------------------------------------------------------
 * Analog top with the DAC held
@@ -104,6 +109,7 @@ xcore vinp vinn vref vrefmid sample cmp_clk
 .tran 0.5n {stop} {window}
 
 .save v(vdd) v(sample) v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) i(vsup)
+.save v(xcore.xsampler.sample_in) @r.xcore.rvdd_smp[i] i(vpin) i(vlogic)
 .save v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.holdb) v(xcore.xsampler.off) v(xcore.xsampler.offm)
 .save v(xcore.xsampler.gatep) v(xcore.xsampler.bootp) v(xcore.xsampler.basep) v(xcore.xsampler.pgp) v(xcore.xsampler.midp) v(xcore.xsampler.qp) v(xcore.xsampler.pdp) v(xcore.xsampler.pup)
 .save v(xcore.xsampler.gaten) v(xcore.xsampler.bootn) v(xcore.xsampler.basen) v(xcore.xsampler.pgn) v(xcore.xsampler.midn) v(xcore.xsampler.qn) v(xcore.xsampler.pdn) v(xcore.xsampler.pun)
@@ -118,7 +124,19 @@ wrdata held.txt v(sample) v(xcore.topp) v(xcore.topn) v(vinp) v(vinn)
 meas tran supply_a avg i(vsup) from=450n to=13.25u
 let power_uw = -supply_a * v(vdd)[0] * 1e6
 print power_uw
-wrdata nodes.txt v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(sample) v(vdd) v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.holdb) v(xcore.xsampler.off) v(xcore.xsampler.offm) v(xcore.xsampler.gatep) v(xcore.xsampler.bootp) v(xcore.xsampler.basep) v(xcore.xsampler.pgp) v(xcore.xsampler.midp) v(xcore.xsampler.qp) v(xcore.xsampler.pdp) v(xcore.xsampler.pup) v(xcore.xsampler.gaten) v(xcore.xsampler.bootn) v(xcore.xsampler.basen) v(xcore.xsampler.pgn) v(xcore.xsampler.midn) v(xcore.xsampler.qn) v(xcore.xsampler.pdn) v(xcore.xsampler.pun)
+
+* sampler power: its own strap, and the charge that the cell drives into sample
+let strap = @r.xcore.rvdd_smp[i]
+let into_pin = (i(vpin) + abs(i(vpin)))/2
+meas tran strap_a avg strap from=450n to=13.25u
+meas tran pin_a avg into_pin from=450n to=13.25u
+meas tran cell_a avg i(vlogic) from=450n to=13.25u
+let sampler_uw = strap_a * v(vdd)[0] * 1e6
+let sample_pin_uw = pin_a * v(vdd)[0] * 1e6
+let sample_cell_uw = -cell_a * v(vdd)[0] * 1e6
+let sampler_total_uw = sampler_uw + sample_pin_uw
+print sampler_uw sample_pin_uw sampler_total_uw sample_cell_uw
+wrdata nodes.txt v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(sample) v(vdd) v(xcore.xsampler.sample_in) v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.holdb) v(xcore.xsampler.off) v(xcore.xsampler.offm) v(xcore.xsampler.gatep) v(xcore.xsampler.bootp) v(xcore.xsampler.basep) v(xcore.xsampler.pgp) v(xcore.xsampler.midp) v(xcore.xsampler.qp) v(xcore.xsampler.pdp) v(xcore.xsampler.pup) v(xcore.xsampler.gaten) v(xcore.xsampler.bootn) v(xcore.xsampler.basen) v(xcore.xsampler.pgn) v(xcore.xsampler.midn) v(xcore.xsampler.qn) v(xcore.xsampler.pdn) v(xcore.xsampler.pun)
 .endc
 
 .end

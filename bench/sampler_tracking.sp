@@ -24,8 +24,12 @@ vsrcn  srcn    0       pwl(0 {vincm-vswing+vstep} {tstep} {vincm-vswing+vstep} {
 rsrcp  srcp    vinp    100
 rsrcn  srcn    vinn    100
 
+* sample comes from buf_6, the strongest cell the flow places on it, through
+* 1 fF of wire.
+
 vclk   clock   0       pulse(0 {vdd} {first} 100p 100p {track-100p} 1u)
-xbuf   clock   0       0       vdd     vdd     sample  sky130_fd_sc_hd__buf_2
+xbuf   clock   0       0       vdd     vdd     sample  sky130_fd_sc_hd__buf_6
+cwire  sample  0       1f
 
 * ------------------------------------------------------------------------------
 * Analog top with the DAC held

@@ -2,11 +2,14 @@
 # drivers_post.py : device voltages of every DAC driver
 # =============================================================================
 # Reads the driver_SIDEBIT.txt tables written by bench/dac_drivers.sp in the
-# run folder and prints driver_v.
+# run folder and prints driver_v, and from power.txt the drivers' power at
+# 5 MS/s.
 
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -18,6 +21,9 @@ SIDES = ("p", "n")
 BITS = tuple(range(8, -1, -1))
 LEVEL_TOLERANCE = 0.05  # V, a bottom plate against the level its driver is set to
 SETTLED = 1e-9  # before the release, where the switched levels are checked
+PINS = tuple(f"set{bit}" for bit in BITS) + tuple(f"bit{side}{bit}" for side in SIDES for bit in BITS)
+IDLE = (1e-9, 9e-9)  # before the first step, where the idle power is read
+SAMPLE_RATE = 5e6  # conversions a second of the power figures
 
 
 def column_name(side, bit):
@@ -67,6 +73,34 @@ def worst_driver(tables, devices):
     return worst
 
 
+def average(time, value):
+    return np.trapezoid(value, time) / (time[-1] - time[0])
+
+
+def conversion_power(table, sample_rate):
+    """Power in watts of the drivers' strap, of the charge into their pins and of the cells on the pins.
+
+    The run holds one conversion. Each figure is its idle power plus the
+    energy of the conversion above it, once per conversion. Only current
+    into a pin costs supply charge; the charge that leaves it goes to ground.
+    """
+    time = column(table, "time")
+    vdd = column(table, "v(vdd)")
+    idle = (time >= IDLE[0]) & (time <= IDLE[1])
+    after = time >= IDLE[1]
+    if np.count_nonzero(idle) < 10 or np.count_nonzero(after) < 100:
+        raise MeasureError("too few points for the power")
+    sources = {"drivers": vdd * column(table, "@r.xcore.rvdd_drv[i]"),
+               "pins": vdd * sum(np.clip(column(table, f"i(vp{pin})"), 0, None) for pin in PINS),
+               "cells": -vdd * column(table, "i(vlogic)")}
+    power = {}
+    for name, watts in sources.items():
+        idle_power = average(time[idle], watts[idle])
+        energy = np.trapezoid(watts[after] - idle_power, time[after])
+        power[name] = idle_power + energy * sample_rate
+    return power
+
+
 def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     _, devices = mosfets((ROOT / "analog" / "dac_driver.spice").read_text(), "dac_driver")
@@ -75,6 +109,12 @@ def main(folder):
     worst, where = worst_driver(tables, devices)
     print(f"worst driver device voltage at {where}")
     print(f"driver_v = {worst:.4f}")
+
+    power = conversion_power(read_table(folder / "power.txt"), SAMPLE_RATE)
+    print(f"drivers_uw = {1e6 * power['drivers']:.3f}")
+    print(f"driver_pins_uw = {1e6 * power['pins']:.3f}")
+    print(f"drivers_total_uw = {1e6 * (power['drivers'] + power['pins']):.3f}")
+    print(f"driver_cells_uw = {1e6 * power['cells']:.3f}")
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ VREF = 1.2
 VREFMID = 0.6
 TIME = np.linspace(0, 20e-9, 2001)
 RELEASE = 15e-9
-INNER = ("setb", "bitb", "pgate", "gpm", "ngate", "gnm")
+INNER = ("set_in", "bit_in", "setb", "bitb", "pgate", "gpm", "ngate", "gnm")
 
 
 def driver_devices():
@@ -109,3 +109,34 @@ def test_missing_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(MeasureError):
         drivers_post.main(tmp_path)
+
+
+def power_table(idle_amps=1e-6, pulse_amps=100e-6, pin_amps=50e-6):
+    """Strap current idle with one 1 ns pulse; set8 takes charge in for 1 ns and gives it back."""
+    time = np.linspace(0, 20e-9, 20001)
+    pulse = (time >= 12e-9) & (time < 13e-9)
+    table = {"time": time, "v(vdd)": np.full(time.size, VDD),
+             "@r.xcore.rvdd_drv[i]": idle_amps + np.where(pulse, pulse_amps, 0.0),
+             "i(vlogic)": np.zeros(time.size)}
+    for pin in drivers_post.PINS:
+        table[f"i(vp{pin})"] = np.zeros(time.size)
+    table["i(vpset8)"] = np.where(pulse, pin_amps, 0.0) - np.where((time >= 15e-9) & (time < 16e-9), pin_amps, 0.0)
+    return table
+
+
+def test_power_is_idle_plus_one_conversion_a_sample():
+    power = drivers_post.conversion_power(power_table(), 5e6)
+    assert power["drivers"] == pytest.approx(VDD * 1e-6 + VDD * 100e-6 * 1e-9 * 5e6, rel=1e-3)
+
+
+def test_only_charge_into_a_pin_counts():
+    power = drivers_post.conversion_power(power_table(), 5e6)
+    assert power["pins"] == pytest.approx(VDD * 50e-6 * 1e-9 * 5e6, rel=1e-3)
+    assert power["cells"] == pytest.approx(0.0)
+
+
+def test_power_table_without_a_pin_current_fails():
+    table = power_table()
+    del table["i(vpbitn0)"]
+    with pytest.raises(MeasureError):
+        drivers_post.conversion_power(table, 5e6)
