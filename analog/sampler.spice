@@ -10,8 +10,10 @@
 * Every logic node carries a MIM load of ten or more times its NMOS width in
 * fF/um. Miller kicks then stay near 30 mV, which the 1.95 V limit needs at
 * 1.9 V. The logic cell on sample kicks its light pin about 100 mV past the
-* rail as its own inner node switches, so the pin reaches the gates through
-* a poly resistor that, with their 12 um of gate, filters the kick.
+* rail as its own inner node switches, so the pin reaches the clock gates
+* through a poly resistor that, with their 8 um of gate, filters the kick.
+* xpep and xpen stay on the pin itself: basep and basen rise with the input
+* while tracking and lift a resistive sample_in through their gates.
 * At turn-off the boost PMOS gates are lifted first (phib), the switch gates
 * are pulled down only after phi has fallen (off), the bottoms are grounded
 * after phid (hold), and the boost PMOS gates are taken to vdd last (holdb).
@@ -19,7 +21,7 @@
 * the boost PMOS, and hold falls only after phid, so a bottom never floats
 * while its boost PMOS is sourcing.
 
-xrsam  sample sample_in vss        sky130_fd_pr__res_high_po   w=0.35 l=5                                            ; 6 kohm, about 80 ps with the gates at ff
+xrsam  sample sample_in vss        sky130_fd_pr__res_high_po   w=0.35 l=7.5                                          ; 9 kohm, about 80 ps with the gates at ff
 
 xckn1  phib   sample_in vss vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; drives the pg followers and xpq
 xckp1  phib   sample_in vdd vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; 2x for equal edges
@@ -69,7 +71,7 @@ xbop   gatep  pgp    bootp  bootp  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=
 xpgp   pgp    gatep  qp     vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; keeps xbop on for inputs above vdd - Vth
 xpqp   qp     phib   basep  vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; as xpgp, passes the high inputs xpgp carries
 xpdp   pgp    phi    pdp    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; turns xbop on
-xpep   pdp    sample_in basep vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpdp, series pair
+xpep   pdp    sample basep  vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpdp, series pair
 xpfp   vdd    phib   pgp    vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; lifts pgp within one phib edge, low Vt for the vdd - Vtn level
 xpup   pup    phi    vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; turns xbop fully off in hold
 xpwp   pgp    holdb  pup    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpup, series pair
@@ -91,7 +93,7 @@ xbon   gaten  pgn    bootn  bootn  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=
 xpgn   pgn    gaten  qn     vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; as xpgp
 xpqn   qn     phib   basen  vdd    sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; as xpqp
 xpdn   pgn    phi    pdn    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpdp
-xpen   pdn    sample_in basen vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpep
+xpen   pdn    sample basen  vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpep
 xpfn   vdd    phib   pgn    vss    sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpfp
 xpun   pun    phi    vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpup
 xpwn   pgn    holdb  pun    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xpwp
