@@ -14,13 +14,15 @@ set settle_ns   4.9
 # ------------------------------------------------------------------------------
 # Pin loads of the analog inputs, pF
 # ------------------------------------------------------------------------------
+# Charge per edge over vdd at the worst corner of pin_loads, with about 10 %
+# over it. The row pin_load_cover fails if a pin outgrows its entry.
 
 set analog_load {
-    sample      0.0464
-    cmp_clk     0.0627
-    set[*]      0.0955
-    bitp[*]     0.0363
-    bitn[*]     0.0363
+    sample      0.0150
+    cmp_clk     0.0720
+    set[*]      0.0320
+    bitp[*]     0.0042
+    bitn[*]     0.0042
 }
 
 # ------------------------------------------------------------------------------
