@@ -192,7 +192,10 @@ input and the gate during tracking. The top device of the turn-off stack is
 an lvt NMOS in its own p-well in deep n-well, tied to its source, so that it
 conducts before its drain-source voltage passes 1.95 V while the gate falls
 from up to 3.2 V. A chain of clock phases orders the turn-on and turn-off of
-the boost switches.
+the boost switches. The first gates of that chain take sample through a poly
+resistor of about 9 kohm, which filters the kick of the logic cell that
+drives the pin, and only the gates of the two boost PMOS switches sit on the
+pin itself.
 
 The spectrum below is of 64 held samples of a 2.42 MHz full-scale sine, taken
 on the analog top with the DAC held. The record of the datasheet figures names
@@ -215,7 +218,12 @@ netlist back. Each capacitor has its own driver, a tri-state inverter between
 vref and ground and an lvt switch to vrefmid. The driver widths scale with
 the capacitor down to the 0.42 um minimum, and the vrefmid switches are sized
 so that the whole loop of the largest step, parked capacitors and reference
-pins included, settles within the low half of the clock.
+pins included, settles within the low half of the clock. Each driver takes
+set and bit through a poly resistor in series with its input gates, 14 to
+75 kohm on set and 41 to 50 kohm on bit, scaled to the gate width behind it.
+The resistor filters the kick of the logic cell that drives the pin, and set
+is slowed twice as much as bit, so that bitb falls before the pull-up gate
+can glitch on the grounded side.
 
 The drivers invert, and the two sides are driven apart. A decision of 1 (topp
 above topn) takes the P-side bottom plate to ground and the N-side one to

@@ -39,8 +39,9 @@ and its fix, so that the same slip is not made twice.
 1.5 Kit buffer overshoot on the driver inputs
    The sky130_fd_sc_hd__buf_2 cells that drive set and bit overshoot a light
    input by about 85 mV at ff, which put 1.985 V on the input inverters.
-   Each input carries 35 fF of MIM, because 20 fF still gave 1.946 V at ff
-   and -20 C.
+   Each input carried 35 fF of MIM, because 20 fF still gave 1.946 V at ff
+   and -20 C. Those loads cost about 18 uW of pin charge at 5 MS/s, and a
+   poly resistor in series with the input gates replaces them (1.8).
 
 1.6 Floating NOR node at the end of a conversion
    set and bit fall on the same edge, so both PMOS of the pull-down gate's
@@ -57,6 +58,14 @@ and its fix, so that the same slip is not made twice.
    switch of a grounded plate conducts from setb near Vt, before those of the
    plates at vref. The pull-down's turn-off NMOS scale with the pull-down,
    because a minimum one let ngate dip to -36 mV as the plate fell.
+
+1.8 Series input resistor with equal time constants
+   With equal time constants on set and bit, set_in rose before bitb fell,
+   pgate glitched low on the grounded side, and its recovery lifted the
+   resistive set_in to 2.027 V on xsbn at ff and -20 C. set is now slowed
+   twice as much as bit and the bitb load halved to 10 fF, so bitb falls
+   first. The worst driver device then reads 1.9357 V at ff and -20 C with
+   buf_6 cells on both pins.
 
 2 Sampler
 ---------
@@ -111,6 +120,12 @@ and its fix, so that the same slip is not made twice.
    is 14 um, which gives 1.35 ns. The wider switch deepened the basep dip at
    the rise of sample (1.945 V on xgrp at ff), so the grounding switches are
    8 um.
+
+2.5 Boost switch gates behind the sample resistor
+   With the gates of xpep and xpen behind the new sample resistor, basep and
+   basen rising with the input during tracking lifted sample_in to 1.9515 V
+   at ff and -20 C. Those two gates now sit on the pin, which the logic cell
+   holds firmly, and their worst device reads 1.918 V.
 
 3 Conversion logic under d_cosim
 --------------------------------
