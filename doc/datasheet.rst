@@ -280,12 +280,24 @@ pins, which the converter's power counts. Its figures are rows of section 9.
 8 Whole converter
 -----------------
 
-The converter bench runs the analog top with the logic under d_cosim from
-empty bootstrap capacitors, holds rst_n low for 100 ns and converts eight DC
-inputs. The inputs lie within +-1.1 V and sit on either side of the first two
-decisions' transitions. Its error after offset and gain are removed
-(converter_dc_tt and converter_dc) and its power (power) are given in
-section 9.
+The IP top is one subcircuit, snecta, with the pins of section 2. It is
+generated from the routed logic by analog/snecta_gen.py (``make ip``): the
+cells that the flow placed on sample, cmp_clk, set, bitp and bitn, and the
+cell that cmp feeds, run at transistor level from the kit's netlists with
+the routed wire of each net, and the rest of the logic runs under d_cosim.
+No bench adds a buffer between the logic and sar_core. The drawn comparator
+takes its clock through a poly resistor and the drivers and sampler take
+their control inputs through poly resistors, so the fast edges of the
+flow's cells do not kick any device past 1.95 V.
+
+The converter bench runs the IP top from empty bootstrap capacitors, holds
+rst_n low for 100 ns and converts eight DC inputs. The inputs lie within
++-1.1 V and sit on either side of the first two decisions' transitions. Its
+error after offset and gain are removed (converter_dc_tt and converter_dc)
+and its power (power, section 13) are given in section 9. The pin_loads
+bench drives each control input of sar_core from its own source and prints
+the charge of each edge over vdd, which the flow's constraints take as the
+pin's load.
 
 9 Results
 ---------
@@ -342,10 +354,20 @@ at ss and at ff, 3.28 mV and 3.62 mV.
 13 Power
 --------
 
-The power row is counted at 5 MS/s, 1.8 V and 27 C over the analog supply and
-the two reference pins. For each pin the magnitude of its average power, its
-source voltage times its current, is taken over eight whole conversions, and
-the three are summed. The kit buffers that stand for the logic's outputs in
-the converter bench sit on their own supply, which is not counted. The
-logic's own power is reported apart by the OpenROAD flow (logic_power, a
-stretch row).
+The power row counts every pin of sar_core at 5 MS/s, 1.8 V and 27 C over
+eight whole conversions of the converter bench. Each block of sar_core takes
+vdd through its own strap, and each control pin takes its charge through a
+0.1 ohm link from the logic cell that drives it, so both currents can be
+read. A block's figure is its vdd strap's average power plus vdd times the
+average current into each of its control pins while that current is
+positive, which is the energy that the logic's supply gives to charge the
+pin. The two reference pins count with the magnitude of their average power,
+because vrefmid both sources and sinks charge. The power row is the sum of
+the comparator (with cmp_clk), the sampler (with sample), the drivers (with
+set, bitp and bitn) and the references.
+
+The cells of the logic that drive the pins are the logic's own, and their
+inner power is in the logic's figure (logic_power). That figure comes from
+the switching activity of 40 conversions of the routed netlist at the
+typical library, and leaves out the charge into the analog pins, which the
+power row already counts.

@@ -12,13 +12,15 @@ the 14-cycle conversion.
 
 This tree holds every block on transistors with device voltages held at
 every corner, the conversion logic synthesised on sky130_fd_sc_hd and routed
-by the OpenROAD flow, the real-number model with its benches, the benches and
-their measurement code, and the comparator drawn with its SR latch. Every
-bench that uses the comparator simulates its extracted layout, the converter
-runs the synthesised logic under d_cosim, and the other blocks are simulated
-from their schematics. The datasheet, doc/datasheet.rst,
-gives the pins, the timing, each block and every result with the run that
-made it.
+by the OpenROAD flow, the IP top that joins them, the real-number model with
+its benches, the benches and their measurement code, and the comparator
+drawn with its SR latch. The IP top, snecta, is generated from the routed
+logic: the cells that the flow placed on sar_core's control inputs run at
+transistor level with their routed wire, and the rest of the logic runs
+under d_cosim. Every bench that uses the comparator simulates its extracted
+layout, and the other blocks are simulated from their schematics. The
+datasheet, doc/datasheet.rst, gives the pins, the timing, each block and
+every result with the run that made it.
 
 ## 1 Block diagram
 
