@@ -22,13 +22,11 @@ xbuf1p  clkb  clk   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0
 xbuf2n  clkd  clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ slow clkd fall, spares the tails, sized for the drawn clkd
 xbuf2p  clkd  clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=8     l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ fast clkd rise starts the decision
 
-* The kit buffer that drives clk lifts it about 80 mV over vdd through its
-* own Miller coupling at the start of each fall. About 60 fF on the pin
-* holds that spike under 20 mV and slows the clk edges, which spares clkb.
-* The rising clk still lifts clkb through the gates of xbuf1n and xbuf1p
-* before xbuf1n turns on. A short xbuf1p holds clkb under 1.95 V at ff and
-* -20 C with no more gate on clk, where a long one let it reach 1.96 V.
-xclkcap vss   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=4     l=1.75 ad=1.16   as=1.16   pd=8.58  ps=8.58  $ clk load, 7 um2 of gate
+* The kit buffer that drives clk lifts it about 60 mV over vdd through its
+* own Miller coupling at the start of each fall, and the rising clk lifts
+* clkb through the gates of xbuf1n and xbuf1p before xbuf1n turns on. The
+* pin carries no load capacitor, because 60 fF there cost 0.19 pJ a
+* decision, so both spikes reach the devices on clk and clkb.
 
 xrstn1  rst   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=1.3   l=0.15 ad=0.377  as=0.377  pd=3.18  ps=3.18  $ opens the short soon after clk rises, drawn rst load
 xrstn2  rst   clkd  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ second NOR input
@@ -108,11 +106,14 @@ xrstn4  rstb  clkd  rstn  vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0
 * ------------------------------------------------------------------------------
 * SR latch
 * ------------------------------------------------------------------------------
-* A NAND SR latch holds the decision. On a 0 decision q used to wait for qb
-* to rise through its 50 fF before its own NAND could pull it down, 0.18 ns
-* at ss. xqa now pulls q down as soon as rstb falls, through rsti, rstb
+* A NAND SR latch holds the decision. q drives the cmp net, one kit buf_2
+* input and about 3 fF of routed wire, and qb drives nothing outside the
+* cell. xqa pulls q down as soon as rstb falls, through rsti, rstb
 * inverted, and xqba does the same for qb; q still rises from setb directly.
 * xqa overrides the NAND's 1 um pull-up until qb has risen.
+*
+* The unloaded qb takes the Miller kick of xqba's gate as seti rises, about
+* 65 mV over vdd at ff, 1.9 V and -20 C.
 *
 * The cross-coupled input of each NAND stack sits at its drain side. At the
 * bottom it left qm floating when qb fell, about 0.18 V below vss under a
@@ -123,18 +124,18 @@ xrstn4  rstb  clkd  rstn  vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0
 * xsin also lets seti fall slowly at the start of the reset, so that xqba
 * turning off does not kick qb far below vss.
 
-xqp1    q     setb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=6     l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ drives the 50 fF cmp net
+xqp1    q     setb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ drives the cmp net, sized for its 6 fF
 xqp2    q     qb    vdd   vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ cross-coupled side
 xqn1    qm    setb  vss   vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pull-down, on in reset, loads setb against the clkd kick
 xqn2    q     qb    qm    vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pull-down, drain side
-xqa     q     rsti  vss   vss   sky130_fd_pr__nfet_01v8      w=3     l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ pulls q down as soon as rsti rises, overrides xqp2
+xqa     q     rsti  vss   vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ pulls q down as soon as rsti rises, overrides xqp2
 xrip    rsti  rstb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ fast rsti rise, loads only xqa
 xrin    rsti  rstb  vss   vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.3  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ holds rsti low; long, so its gate loads rstb and rsti falls slowly
-xqbp1   qb    rstb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=6     l=0.15 ad=1.74   as=1.74   pd=12.58 ps=12.58 $ matches xqp1
+xqbp1   qb    rstb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xqp1
 xqbp2   qb    q     vdd   vdd   sky130_fd_pr__pfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ matches xqp2
 xqbn1   qbm   rstb  vss   vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xqn1
 xqbn2   qb    q     qbm   vss   sky130_fd_pr__nfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xqn2
-xqba    qb    seti  vss   vss   sky130_fd_pr__nfet_01v8      w=3     l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58  $ matches xqa
+xqba    qb    seti  vss   vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58  $ matches xqa
 xsip    seti  setb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matches xrip
 xsin    seti  setb  vss   vss   sky130_fd_pr__nfet_01v8      w=1.5   l=0.3  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ matches xrin
 

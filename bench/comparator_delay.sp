@@ -13,7 +13,12 @@ comparator_delay : decision time, hold and reset level of the comparator
 vsup    vdd   0     {vdd}
 vgnd    vss   0     0
 vclk    clksrc vss  pulse(0 {vdd} 64n 100p 100p {0.5/fclk-100p} {1/fclk})
-xbclk   clksrc vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+
+* The logic's cells sit on a supply of their own, so that vsup carries the
+* comparator alone. vclkpin measures the current into the clk pin.
+vlogic  vlog  0     {vdd}
+xbclk   clksrc vss vss vlog vlog clkout sky130_fd_sc_hd__buf_2
+vclkpin clkout clk  0
 
 * ------------------------------------------------------------------------------
 * Inputs
@@ -118,9 +123,12 @@ cdacn   inn   vss   4.7p
 * The SR latch starts with q low, so that the first decision also flips it.
 
 xdut    inp   inn   clk   q     qb    vdd   vss   comparator
-* estimated cmp net, logic inputs and wiring
-cq      q     vss   50f
-cqb     qb    vss   50f
+
+* q is the cmp net: one kit buf_2 input of the logic and 3.2 fF, the worst
+* routed wire. qb leaves the cell for nothing, so it carries no load here and
+* the 1.79 fF from the rst track in the extraction acts on it in full.
+xbq     q     vss   vss   vlog  vlog  qlogic sky130_fd_sc_hd__buf_2
+cwire   q     vss   3.2f
 .ic v(q)=0 v(qb)={vdd}
 
 * A 5 ps step resolves the coupled spikes that the device voltage scan
@@ -131,7 +139,7 @@ cqb     qb    vss   50f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(clk) v(q) v(qb) v(inp) v(inn) v(vdd) v(vss) i(vsup)
+save v(clk) v(q) v(qb) v(inp) v(inn) v(vdd) v(vss) i(vsup) i(vclkpin)
 + v(xdut.clkb) v(xdut.clkd) v(xdut.rst) v(xdut.rstm) v(xdut.fp) v(xdut.fn)
 + v(xdut.tail1) v(xdut.outp) v(xdut.outn) v(xdut.tail2) v(xdut.head)
 + v(xdut.keep) v(xdut.keepn) v(xdut.setb) v(xdut.setm) v(xdut.rstb)
@@ -260,6 +268,9 @@ end
 * ------------------------------------------------------------------------------
 * Energy over decisions 2 to 11
 * ------------------------------------------------------------------------------
+* The clock cell has a supply of its own, so only the charge that it drives
+* into the clk pin is counted, while the pin current is positive. What flows
+* back out goes to ground.
 
 let tr2 = -1
 meas tran tr2 when v(clk)=$&vh rise=2
@@ -267,7 +278,10 @@ let tr12 = -1
 meas tran tr12 when v(clk)=$&vh rise=12
 let charge = 1
 meas tran charge integ i(vsup) from=$&tr2 to=$&tr12
-if tr2 lt 0 or tr12 lt tr2 or charge gt 0
+let iclkin = (i(vclkpin) + abs(i(vclkpin)))/2
+let clkcharge = -1
+meas tran clkcharge integ iclkin from=$&tr2 to=$&tr12
+if tr2 lt 0 or tr12 lt tr2 or charge gt 0 or clkcharge le 0
   let bad = bad + 1
 end
 
@@ -292,8 +306,14 @@ else
   let delay_200mv_ns = 1e9*delay[19]
   print delay_1mv_ns delay_2mv_ns delay_5mv_ns delay_10mv_ns
   print delay_20mv_ns delay_50mv_ns delay_100mv_ns delay_200mv_ns
-  let energy_pj = -1e12*charge*vsupply/10
-  print energy_pj
+  let energy_vdd_pj = -1e12*charge*vsupply/10
+  let energy_clk_pj = 1e12*clkcharge*vsupply/10
+  let energy_pj     = energy_vdd_pj + energy_clk_pj
+  print energy_pj energy_vdd_pj energy_clk_pj
+  * ten decisions a conversion of 14 clock cycles
+  let period   = (tr12 - tr2)/10
+  let power_uw = 1e6*1e-12*energy_pj*10/(14*period)
+  print power_uw
 end
 let hold_errors      = holderr
 let reset_level_mv   = 1e3*level

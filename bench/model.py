@@ -215,10 +215,11 @@ def build_model(folder):
     return executable
 
 
-def model_parameters(steps, vref, offset, noise, ktc, delays, sampler, seed):
+def model_parameters(steps, vref, offset, noise, ktc, delays, sampler, seed, memory=0.0):
     """Lines of the model's parameter file.
 
-    steps are the differential steps (V) of bits 0 to 8 at vref; delays maps
+    steps are the differential steps (V) of bits 0 to 8 at vref; offset is
+    the offset after a 0 and memory the offset after a 1 less it; delays maps
     rise and fall to (t0, tau) in s, or is None for decisions that are always
     in time; sampler is (amplitude, frequency, static, moving) or None.
     """
@@ -231,6 +232,7 @@ def model_parameters(steps, vref, offset, noise, ktc, delays, sampler, seed):
     rise, fall = (delays["rise"], delays["fall"]) if delays else ((0.0, 0.0), (0.0, 0.0))
     lines += [
         f"offset_v {offset:.12e}",
+        f"memory_v {memory:.12e}",
         f"noise_v {noise:.12e}",
         f"ktc_v {ktc:.12e}",
         f"t0_rise_ns {rise[0] * 1e9:.12e}",
@@ -298,7 +300,8 @@ def comparator_figures(logs):
     return {
         "delays": delays,
         "fits": fits,
-        "offset": model_fit.figure(logs["offset"], "offset_mv") * 1e-3,
+        "offset": model_fit.figure(logs["offset"], "offset_after_zero_mv") * 1e-3,
+        "memory": model_fit.figure(logs["offset"], "memory_mv") * 1e-3,
         "noise": model_fit.figure(logs["noise"], "noise_mv") * 1e-3,
     }
 
@@ -356,6 +359,7 @@ def main():
     print_figure("t0_ns", comparator["fits"][worst_polarity][0] * 1e9)
     print_figure("tau_ns", comparator["fits"][worst_polarity][1] * 1e9, 5)
     print_figure("offset_mv", comparator["offset"] * 1e3)
+    print_figure("memory_mv", comparator["memory"] * 1e3)
     print_figure("noise_mv", comparator["noise"] * 1e3)
 
     steps = measured_steps(folder)
@@ -394,7 +398,7 @@ def main():
 
     # the model's sampler alone on the sampler run's sine
     parameters = model_parameters(steps, settings["vref"], comparator["offset"], 0.0, 0.0, comparator["fits"],
-                                  fits, DRAWS[0])
+                                  fits, DRAWS[0], comparator["memory"])
     _, held = run_model(executable, models, "sampler", parameters, settings, 2 * SAMPLER_POINTS,
                         mode="sine", amplitude=FULL_SCALE, cycles=2 * SAMPLER_CYCLES + 1)
     model_sampler = analyse(held)
@@ -405,9 +409,9 @@ def main():
     def draw_job(seed):
         weights = steps * model_fit.step_ratios(nominal, drawn[seed])
         noisy = model_parameters(weights, settings["vref"], comparator["offset"], comparator["noise"], ktc,
-                                 comparator["fits"], fits, seed)
+                                 comparator["fits"], fits, seed, comparator["memory"])
         quiet = model_parameters(weights, settings["vref"], comparator["offset"], 0.0, 0.0,
-                                 comparator["fits"], fits, seed)
+                                 comparator["fits"], fits, seed, comparator["memory"])
         level = FULL_SCALE * 10 ** (SINE_LEVEL_DB / 20)
         codes, _ = run_model(executable, models, f"sine_{seed}", noisy, settings, SINE_POINTS,
                              mode="sine", amplitude=level, cycles=SINE_CYCLES)

@@ -24,7 +24,6 @@ name     type      w     l     fingers  d      g      s      row  slot
 xin1     nfet      14    0.5   8        fp     inp    tail1  1     0
 xin2     nfet      14    0.5   8        fn     inn    tail1  1     0
 xtail1   nfet      2     0.15  1        tail1  clkd   vss    1    ±1
-xclkcap  nfet      4     1.75  2        vss    clk    vss    1    ±2
 
 xpre1    pfet      0.5   0.25  1        fp     clkd   vdd    2    -1
 xpre2    pfet      0.5   0.25  1        fn     clkd   vdd    2    +1
@@ -36,8 +35,8 @@ xsetp1   pfet_lvt  1     0.35  1        setb   outp   vdd    3    -2
 xrstp3   pfet_lvt  1     0.35  1        rstb   outn   vdd    3    +2
 xsetp2   pfet      0.5   0.15  1        setb   clkd   vdd    3    -3
 xrstp4   pfet      0.5   0.15  1        rstb   clkd   vdd    3    +3
-xqp1     pfet      6     0.15  4        q      setb   vdd    3    -4
-xqbp1    pfet      6     0.15  4        qb     rstb   vdd    3    +4
+xqp1     pfet      2     0.15  2        q      setb   vdd    3    -4
+xqbp1    pfet      2     0.15  2        qb     rstb   vdd    3    +4
 xqp2     pfet      1     0.15  1        q      qb     vdd    3    -5
 xqbp2    pfet      1     0.15  1        qb     q      vdd    3    +5
 xsip     pfet      2     0.15  2        seti   setb   vdd    3    -6
@@ -60,9 +59,9 @@ xqbn1    nfet      2     0.15  1        qbm    rstb   vss    4    +8
 xqn2     nfet      2     0.15  1        q      qb     qm     4    -8
 xqbn2    nfet      2     0.15  1        qb     q      qbm    4    +8
 xsin     nfet      1.5   0.3   1        seti   setb   vss    4    -9
-xqba     nfet      3     0.15  2        qb     seti   vss    4    -9
+xqba     nfet      1.5   0.15  1        qb     seti   vss    4    -9
 xrin     nfet      1.5   0.3   1        rsti   rstb   vss    4    +9
-xqa      nfet      3     0.15  2        q      rsti   vss    4    +9
+xqa      nfet      1.5   0.15  1        q      rsti   vss    4    +9
 
 xkeepu   nfet      0.65  4     1        vdd    rst    keep   5     0
 xkeepd   nfet      0.65  11.5  1        keep   keep   keepn  5     0

@@ -34,7 +34,8 @@ module sar_core_model (
     // -------------------------------------------------------------------------
 
     real    weight [0:BITS-1];       // differential step of each bit over vref
-    real    offset_v;                // input that flips the decision
+    real    offset_v;                // input that flips the decision after a 0
+    real    memory_v;                // offset after a 1 less offset_v
     real    noise_v;                 // comparator rms noise, .noise estimate
     real    ktc_v;                   // differential kT/C rms of the arrays
     real    t0_rise_ns, tau_rise_ns; // delay = t0 + tau ln(vx / |dvin|), q rising
@@ -62,7 +63,7 @@ module sar_core_model (
     // Parameter file
     // -------------------------------------------------------------------------
 
-    localparam integer SCALARS = 11;
+    localparam integer SCALARS = 12;
     localparam integer NAMES   = BITS + 2 * (ORDER + 1) + SCALARS;
 
     function automatic string scalar_name(input integer index);
@@ -77,6 +78,7 @@ module sar_core_model (
             7:       scalar_name = "vx_v";
             8:       scalar_name = "fit_amplitude_v";
             9:       scalar_name = "fit_frequency_hz";
+            10:      scalar_name = "memory_v";
             default: scalar_name = "seed";
         endcase
     endfunction
@@ -113,6 +115,7 @@ module sar_core_model (
             7:       vx_v             = value;
             8:       fit_amplitude_v  = value;
             9:       fit_frequency_hz = value;
+            10:      memory_v         = value;
             default: seed             = $rtoi(value);
         endcase
     endtask
@@ -263,7 +266,8 @@ module sar_core_model (
     // -------------------------------------------------------------------------
     // The SR latch keeps its last state, so a decision that is not out before
     // cmp_clk falls leaves cmp where the previous one put it. A tau of zero
-    // puts every decision out at once.
+    // puts every decision out at once. The latch outputs keep a trace of the
+    // previous decision through the reset, so the offset follows cmp.
 
     task automatic settle(input integer mine, input real wait_ns, input logic decision);
         #(wait_ns);
@@ -285,7 +289,8 @@ module sar_core_model (
 
     always @(posedge cmp_clk) begin
         evaluation = evaluation + 1;
-        decision_v = top_plate_difference() - offset_v + noise_v * gaussian();
+        decision_v = top_plate_difference() - offset_v - (cmp ? memory_v : 0.0)
+                   + noise_v * gaussian();
         delay_ns   = regeneration_ns(decision_v, decision_v > 0.0);
         fork
             settle(evaluation, delay_ns, decision_v > 0.0);

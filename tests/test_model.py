@@ -26,8 +26,8 @@ def executable(tmp_path_factory):
     return bench.build_model(tmp_path_factory.mktemp("model"))
 
 
-def parameters(steps=IDEAL_STEPS, offset=0.0, noise=0.0, ktc=0.0, delays=None, sampler=None, seed=1):
-    return bench.model_parameters(steps, VREF, offset, noise, ktc, delays, sampler, seed)
+def parameters(steps=IDEAL_STEPS, offset=0.0, noise=0.0, ktc=0.0, delays=None, sampler=None, seed=1, memory=0.0):
+    return bench.model_parameters(steps, VREF, offset, noise, ktc, delays, sampler, seed, memory)
 
 
 def convert(executable, folder, inputs, text=None):
@@ -68,6 +68,15 @@ def test_offset_shifts_the_transition(executable, tmp_path):
     inputs = [1e-3, 3e-3]
     assert list(convert(executable, tmp_path, inputs, parameters(offset=2e-3))[0]) == [511, 512]
     assert list(convert(executable, tmp_path, inputs, parameters(offset=-2e-3))[0]) == [513, 514]
+
+
+def test_memory_moves_decisions_after_a_one(executable, tmp_path):
+    inputs = [0.3 + 0.37e-3 * k for k in range(24)]
+    plain, _ = convert(executable, tmp_path, inputs)
+    moved, _ = convert(executable, tmp_path, inputs, parameters(memory=2e-3))
+    assert list(convert(executable, tmp_path, inputs, parameters(memory=0.0))[0]) == list(plain)
+    assert any(moved != plain)
+    assert all(moved <= plain)
 
 
 # ------------------------------------------------------------------------------

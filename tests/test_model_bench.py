@@ -58,4 +58,4 @@ def test_kit_cells_need_the_kit_folder():
 def test_parameter_file_lists_every_name_once():
     text = bench.model_parameters([1e-3] * 9, 1.2, 0.0, 0.0, 0.0, None, None, 1)
     names = [line.split()[0] for line in text.splitlines()]
-    assert len(names) == len(set(names)) == 9 + 2 * 16 + 11
+    assert len(names) == len(set(names)) == 9 + 2 * 16 + 12
