@@ -16,8 +16,16 @@ vclk    clksrc vss  pulse(0 {vdd} 64n 100p 100p {0.5/fclk-100p} {1/fclk})
 
 * The logic's cells sit on a supply of their own, so that vsup carries the
 * comparator alone. vclkpin measures the current into the clk pin.
+*
+* The flow may place a buf_2 or a buf_6 on cmp_clk, so both are here and
+* clock_drive (2 or 6) picks the one that reaches the pin. The other drives
+* an open.
+.param clock_drive = 2
 vlogic  vlog  0     {vdd}
-xbclk   clksrc vss vss vlog vlog clkout sky130_fd_sc_hd__buf_2
+xbclk2  clksrc vss vss vlog vlog clk2 sky130_fd_sc_hd__buf_2
+xbclk6  clksrc vss vss vlog vlog clk6 sky130_fd_sc_hd__buf_6
+rpick2  clk2  clkout {clock_drive == 2 ? 1m : 1t}
+rpick6  clk6  clkout {clock_drive == 6 ? 1m : 1t}
 vclkpin clkout clk  0
 
 * ------------------------------------------------------------------------------
@@ -140,7 +148,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(clk) v(q) v(qb) v(inp) v(inn) v(vdd) v(vss) i(vsup) i(vclkpin)
-+ v(xdut.clkb) v(xdut.clkd) v(xdut.rst) v(xdut.rstm) v(xdut.fp) v(xdut.fn)
++ v(xdut.clki) v(xdut.clkb) v(xdut.clkd) v(xdut.rst) v(xdut.rstm) v(xdut.fp) v(xdut.fn)
 + v(xdut.tail1) v(xdut.outp) v(xdut.outn) v(xdut.tail2) v(xdut.head)
 + v(xdut.keep) v(xdut.keepn) v(xdut.setb) v(xdut.setm) v(xdut.rstb)
 + v(xdut.rstn) v(xdut.qm) v(xdut.qbm)
@@ -149,7 +157,7 @@ run
 
 * every comparator node, for the device voltage scan
 wrdata nodes.txt v(clk) v(q) v(qb) v(inp) v(inn) v(vdd) v(vss)
-+ v(xdut.clkb) v(xdut.clkd) v(xdut.rst) v(xdut.rstm) v(xdut.fp) v(xdut.fn)
++ v(xdut.clki) v(xdut.clkb) v(xdut.clkd) v(xdut.rst) v(xdut.rstm) v(xdut.fp) v(xdut.fn)
 + v(xdut.tail1) v(xdut.outp) v(xdut.outn) v(xdut.tail2) v(xdut.head)
 + v(xdut.keep) v(xdut.keepn) v(xdut.setb) v(xdut.setm) v(xdut.rstb)
 + v(xdut.rstn) v(xdut.qm) v(xdut.qbm)
