@@ -16,21 +16,25 @@
 * start the reset are slow, because a weak pull-down on clkd and weak
 * pull-ups on clkb and rst let the tails, fp, fn and the latch settle
 * without being kicked past the rails.
+*
+* The kit buffer that drives clk, a buf_2 or a buf_6, lifts the pin 60 to
+* 100 mV over vdd through its own Miller coupling at the start of each fall,
+* and more the lighter its load. The pin therefore reaches only a poly
+* resistor, and the spike is filtered by it and the gates on clki. clki lags
+* the pin by about 60 ps at ss. A load capacitor on the pin did the same for
+* 0.19 pJ a decision.
 
-xbuf1n  clkb  clk   vss   vss   sky130_fd_pr__nfet_01v8      w=1.3   l=0.15 ad=0.377  as=0.377  pd=3.18  ps=3.18  $ light load on clk, sets the clkb fall
-xbuf1p  clkb  clk   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ short, holds clkb against the rising clk
+xrclk1  clk   clkr  sky130_fd_pr__res_generic_po w=0.33 l=10    $ two legs in series, about 2.8 kohm
+xrclk2  clkr  clki  sky130_fd_pr__res_generic_po w=0.33 l=9.3
+
+xbuf1n  clkb  clki  vss   vss   sky130_fd_pr__nfet_01v8      w=1.3   l=0.15 ad=0.377  as=0.377  pd=3.18  ps=3.18  $ sets the clkb fall
+xbuf1p  clkb  clki  vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ short, holds clkb against the rising clki
 xbuf2n  clkd  clkb  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ slow clkd fall, spares the tails, sized for the drawn clkd
 xbuf2p  clkd  clkb  vdd   vdd   sky130_fd_pr__pfet_01v8      w=8     l=0.15 ad=2.32   as=2.32   pd=16.58 ps=16.58 $ fast clkd rise starts the decision
 
-* The kit buffer that drives clk lifts it about 60 mV over vdd through its
-* own Miller coupling at the start of each fall, and the rising clk lifts
-* clkb through the gates of xbuf1n and xbuf1p before xbuf1n turns on. The
-* pin carries no load capacitor, because 60 fF there cost 0.19 pJ a
-* decision, so both spikes reach the devices on clk and clkb.
-
-xrstn1  rst   clk   vss   vss   sky130_fd_pr__nfet_01v8      w=1.3   l=0.15 ad=0.377  as=0.377  pd=3.18  ps=3.18  $ opens the short soon after clk rises, drawn rst load
+xrstn1  rst   clki  vss   vss   sky130_fd_pr__nfet_01v8      w=1.3   l=0.15 ad=0.377  as=0.377  pd=3.18  ps=3.18  $ opens the short soon after clk rises, drawn rst load
 xrstn2  rst   clkd  vss   vss   sky130_fd_pr__nfet_01v8      w=1     l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58  $ second NOR input
-xrstp1  rstm  clk   vdd   vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pull-up, rst up within 0.6 ns at ss when drawn
+xrstp1  rstm  clki  vdd   vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pull-up, rst up within 0.6 ns at ss when drawn
 xrstp2  rst   clkd  rstm  vdd   sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58  $ series pull-up
 
 * ------------------------------------------------------------------------------

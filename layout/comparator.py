@@ -11,7 +11,7 @@ import klayout.db as db
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# Every MOSFET of analog/comparator.spice, placed by row and slot. Rows count
+# Every device of analog/comparator.spice, placed by row and slot. Rows count
 # from the bottom. Slot 0 is centred on the cell's axis, negative slots are
 # packed to its left and positive ones to its right, drawn mirrored, so the
 # devices at -n and +n are mirror images. A device at ±n is drawn twice at
@@ -66,15 +66,18 @@ xqa      nfet      1.5   0.15  1        q      rsti   vss    4    +9
 xkeepu   nfet      0.65  4     1        vdd    rst    keep   5     0
 xkeepd   nfet      0.65  11.5  1        keep   keep   keepn  5     0
 xkeepe   nfet      0.65  0.15  1        keepn  rst    vss    5     0
-xbuf1n   nfet      1.3   0.15  2        clkb   clk    vss    5    -2
+xbuf1n   nfet      1.3   0.15  2        clkb   clki   vss    5    -2
 xbuf2n   nfet      1     0.15  2        clkd   clkb   vss    5    -3
 xrstn2   nfet      1     0.15  2        rst    clkd   vss    5    -4
-xrstn1   nfet      1.3   0.15  2        rst    clk    vss    5    -1
+xrstn1   nfet      1.3   0.15  2        rst    clki   vss    5    -1
 
-xbuf1p   pfet      0.42  0.15  1        clkb   clk    vdd    6    -1
+xbuf1p   pfet      0.42  0.15  1        clkb   clki   vdd    6    -1
 xbuf2p   pfet      8     0.15  8        clkd   clkb   vdd    6    -2
 xrstp2   pfet      2     0.15  2        rst    clkd   rstm   6    -3
-xrstp1   pfet      2     0.15  2        rstm   clk    vdd    6    -4
+xrstp1   pfet      2     0.15  2        rstm   clki   vdd    6    -4
+
+xrclk1   res_po    0.33  10    1        clk    -      clkr   6    +1
+xrclk2   res_po    0.33  9.3   1        clkr   -      clki   6    +1
 """
 
 # Input pair finger by finger from the left: A is xin1, B is xin2 and D a
@@ -112,7 +115,7 @@ PORTS = ["inp", "inn", "clk", "q", "qb", "vdd", "vss"]
 # ------------------------------------------------------------------------------
 
 NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
-NPC, NSDM, PSDM, LVTN = (95, 20), (93, 44), (94, 20), (125, 44)
+NPC, NSDM, PSDM, LVTN, POLYRES = (95, 20), (93, 44), (94, 20), (125, 44), (66, 13)
 LI, MCON, MET1, VIA1, MET2, VIA2, MET3 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
 LABEL = {MET1: (68, 5), MET2: (69, 5)}
 
@@ -175,7 +178,8 @@ for key, members in groups.items():
     for device in members:
         users[device.d].add(key)
         users[device.s].add(key)
-        users[device.g].add((key, "gate"))
+        if device.g != "-":
+            users[device.g].add((key, "gate"))
 
 
 def internal(net, key):
@@ -343,6 +347,39 @@ def input_pair(first, second):
     return shapes, pins, columns[-1] + 0.145
 
 
+def resistor(members):
+    """Poly resistors in series, one straight leg each, stacked away from the rail.
+
+    Both legs end at one right edge, where li joins them, so both ends of
+    the resistor sit on the left. The upper leg is at least 0.7 um shorter,
+    so that the stub of the lower end passes clear of the upper one.
+    """
+    if len({device.w for device in members}) != 1 or len(members) != 2 \
+            or members[0].l - members[1].l < 0.7 - 1e-6:
+        sys.exit("comparator.py: a poly resistor is two legs of one width, the upper 0.7 um shorter")
+    width = members[0].w
+    head = 0.08 + 0.17 + 0.2           # licon in poly, then clear of the marker
+    right = 2 * head + members[0].l
+    pitch = width + 0.48               # mrp1 to poly
+    bottom = 0.205 + 0.48              # mrp1 to the rail's tap
+    shapes, pins = [], []
+    for index, device in enumerate(members):
+        y = bottom + pitch * index
+        middle = y + width / 2
+        left = right - 2 * head - device.l
+        shapes += [(POLY, left, y, right, y + width),
+                   (POLYRES, left + head, y, right - head, y + width)]
+        for x in (left + 0.165, right - 0.165):
+            shapes += [(LICON, x - 0.085, middle - 0.085, x + 0.085, middle + 0.085),
+                       (NPC, x - 0.185, middle - 0.185, x + 0.185, middle + 0.185),
+                       (LI, x - 0.085, middle - 0.165, x + 0.085, middle + 0.165)]
+        net = device.d if index == 0 else device.s
+        shapes.append((MCON, left + 0.08, middle - 0.085, left + 0.25, middle + 0.085))
+        pins.append((net, left + 0.165, middle - 0.145))
+    shapes.append((LI, right - 0.25, bottom + width / 2, right - 0.08, bottom + pitch + width / 2))
+    return shapes, pins, right
+
+
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
@@ -356,6 +393,8 @@ for key, members in groups.items():
         if names != set(PAIR.values()):
             sys.exit("comparator.py: the input pair must have its slot to itself")
         drawn[key] = input_pair(BY_NAME[PAIR["A"]], BY_NAME[PAIR["B"]])
+    elif members[0].kind == "res_po":
+        drawn[key] = resistor(members)
     else:
         drawn[key] = strip(key, members)
 
@@ -556,7 +595,7 @@ def pieces(net, row):
 # at the start of each reset after a 1 decision and kicks outp towards the
 # last decision; apart, their coupling is 0.31 fF against 0.36 fF.
 APART = {frozenset(pair) for pair in [("q", "qb"), ("q", "clkd"), ("qb", "clkd"), ("q", "rst"), ("qb", "rst"),
-                                       ("clk", "clkb"), ("clk", "rst"), ("clk", "rstm"), ("clkd", "setb"), ("clkd", "rstb"),
+                                       ("clki", "clkb"), ("clki", "rst"), ("clki", "rstm"), ("clkd", "setb"), ("clkd", "rstb"),
                                        ("outp", "setb"), ("outn", "rstb"), ("outp", "rstb"), ("outn", "setb")]}
 
 # Units routed first, in this order, after the quiet pairs. The input pair
