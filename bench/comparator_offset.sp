@@ -14,27 +14,14 @@ vclk    clk   vss   pulse(0 {vdd} 10n 100p 100p {0.5/fclk-100p} {1/fclk})
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------
-* The first run ramps the difference from -40 mV at the first clock edge to
-* +40 mV at edge 161, 0.5 mV an edge. It moves by 35 uV within a 1 ns
-* decision, which is small against the step.
-*
-* The second run reads the offset after each previous decision. Every odd
-* edge is forced by 40 mV, to a 1 at edges 1, 5, 9 and so on and to a 0 at
-* edges 3, 7, 11, and every even edge is a test decision on a fine ramp of
-* +-0.8 mV about the first run's offset. Tests of one kind are 0.04 mV
-* apart.
+* The difference ramps from -40 mV at the first clock edge to +40 mV at edge
+* 161, 0.5 mV an edge. It moves by 35 uV within a 1 ns decision, which is
+* small against the step.
 
 .param tfirst = {10n + 50p}
 .param tlast  = {10n + 50p + 160/fclk}
-.param tforce = {10n - 0.5/fclk + 0.2n}
-vramp   ramp   vss  pwl(0 -20m {tfirst} -20m {tlast} 20m)
-vfine   fine   vss  pwl(0 -0.4m {tfirst} -0.4m {tlast} 0.4m)
-vone    one    vss  pulse(0 20m {tforce} 100p 100p {1/fclk-100p} {4/fclk})
-vzero   zero   vss  pulse(0 -20m {tforce+2/fclk} 100p 100p {1/fclk-100p} {4/fclk})
-vmode   mode   vss  dc 0
-vcentre centre vss  dc 0
-bsigp   sigp   vss  v = {vincm} + (1 - v(mode))*v(ramp) + v(mode)*(v(centre) + v(fine) + v(one) + v(zero))
-bsign   sign   vss  v = {vincm} - (1 - v(mode))*v(ramp) - v(mode)*(v(centre) + v(fine) + v(one) + v(zero))
+vsigp   sigp  vss   pwl(0 {vincm-20m} {tfirst} {vincm-20m} {tlast} {vincm+20m})
+vsign   sign  vss   pwl(0 {vincm+20m} {tfirst} {vincm+20m} {tlast} {vincm-20m})
 rinp    sigp  inp   100
 rinn    sign  inn   100
 * stand-in for the held DAC array, one side each
@@ -119,58 +106,6 @@ if vhigh > 0.5 or vlow > 0.5 or nedge < 1
 end
 let offset_mv = 1e3*(vhigh + vlow)/2
 print offset_mv
-
-* ------------------------------------------------------------------------------
-* Offset after each previous decision
-* ------------------------------------------------------------------------------
-* let makes vectors in the plot of its run, so values pass to the second
-* run as variables.
-
-let centre = offset_mv/2000
-let tstop  = time[length(time)-1]
-set centre = "$&centre"
-set tone   = "$&t1"
-set period = "$&period"
-set tstop  = "$&tstop"
-alter vmode dc = 1
-alter vcentre dc = $centre
-tran 50p $tstop
-
-let vh      = v(vdd)[0]/2
-let vdiff   = v(inp) - v(inn)
-let after   = 0*vector(2)
-let found   = 0*vector(2)
-let last    = 0*vector(2)
-let k = 2
-while k le 160
-  let kind   = (k - 4*floor(k/4))/2
-  let tedge  = $tone + (k - 1)*$period
-  let tfall  = tedge + $period/2
-  let qend   = -1e3
-  meas tran qend find v(q) at=$&tfall
-  let vtest  = 1
-  meas tran vtest find vdiff at=$&tedge
-  if qend < -1 or vtest > 0.5
-    echo error: test decision $&k not found
-    quit 1
-  end
-  if found[kind] = 0 and qend > vh and last[kind] ne 0
-    let after[kind] = (vtest + last[kind])/2
-    let found[kind] = 1
-  end
-  if qend < vh
-    let last[kind] = vtest
-  end
-  let k = k + 2
-end
-if found[0] = 0 or found[1] = 0
-  echo error: no transition within the fine ramp
-  quit 1
-end
-let offset_after_one_mv  = 1e3*after[1]
-let offset_after_zero_mv = 1e3*after[0]
-let memory_mv            = offset_after_one_mv - offset_after_zero_mv
-print offset_after_one_mv offset_after_zero_mv memory_mv
 .endc
 
 .end

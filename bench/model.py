@@ -286,7 +286,7 @@ def block_jobs(settings, folder, header_text, draws):
         ("sampler", lambda: simulate(folder / "sampler", sampler_deck(), header_text, netlist)),
         ("steps", lambda: simulate(folder / "steps", deck("model_steps.sp"), header_text, netlist)),
         ("delay", lambda: simulate(folder / "delay", deck("comparator_delay.sp"), header_text, netlist)),
-        ("offset", lambda: simulate(folder / "offset", deck("comparator_offset.sp"), header_text, netlist)),
+        ("offset", lambda: simulate(folder / "offset", deck("comparator_memory.sp"), header_text, netlist)),
         ("noise", lambda: simulate(folder / "noise", deck("comparator_noise.sp"), header_text, netlist)),
         ("cdac", lambda: simulate(folder / "cdac", deck("model_cdac.sp"), header_text, netlist)),
     ]

@@ -41,7 +41,7 @@ def main():
     logs = model.run_all([
         ("converter", lambda: model.simulate(folder / "converter", (bench / "converter.sp").read_text(),
                                              header_text, netlist)),
-        ("offset", lambda: model.simulate(folder / "offset", (bench / "comparator_offset.sp").read_text(),
+        ("offset", lambda: model.simulate(folder / "offset", (bench / "comparator_memory.sp").read_text(),
                                           header_text, netlist)),
         ("steps", lambda: model.simulate(folder / "steps", (bench / "model_steps.sp").read_text(),
                                          header_text, netlist)),
@@ -49,9 +49,11 @@ def main():
 
     vin, codes, *_ = convert(read_table(folder / "converter" / "conversions.txt"), settings["vdd"],
                                1 / settings["fclk"])
-    offset = model_fit.figure(logs["offset"], "offset_mv") * 1e-3
+    offset = model_fit.figure(logs["offset"], "offset_after_zero_mv") * 1e-3
+    memory = model_fit.figure(logs["offset"], "memory_mv") * 1e-3
     steps = model.measured_steps(folder)
     model.print_figure("offset_mv", offset * 1e3)
+    model.print_figure("memory_mv", memory * 1e3)
     for bit in range(model.BITS - 2, -1, -1):
         model.print_figure(f"step_{bit}_mv", steps[bit] * 1e3, 5)
 
@@ -63,7 +65,7 @@ def main():
     (folder / "model").mkdir(exist_ok=True)
     inputs = folder / "model" / "inputs.txt"
     inputs.write_text("".join(f"{value:.9e}\n" for value in vin))
-    parameters = model.model_parameters(steps, settings["vref"], offset, 0.0, 0.0, None, None, 1)
+    parameters = model.model_parameters(steps, settings["vref"], offset, 0.0, 0.0, None, None, 1, memory)
     model_codes, _ = model.run_model(executable, folder / "model", "dc", parameters, settings, len(vin),
                                      mode="list", inputs=str(inputs))
 

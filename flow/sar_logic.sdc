@@ -19,7 +19,7 @@ set settle_ns   4.9
 
 set analog_load {
     sample      0.0150
-    cmp_clk     0.0720
+    cmp_clk     0.0165
     set[*]      0.0320
     bitp[*]     0.0042
     bitn[*]     0.0042
