@@ -155,17 +155,26 @@ reset. A pull-down on each output, driven from the other side's gate output
 through an inverter, takes a falling output down without waiting for the
 other output to rise through its load: q follows setb by 0.206 ns and rstb
 by 0.215 ns at ss, read from the waveforms of the delay bench in the
-``.ci/run`` of commit 01f0ae3. A local buffer drives the tails and precharge
-devices from clk.
+``.ci/run`` of commit 01f0ae3, with the 50 fF loads that the bench then put
+on q and qb. q drives the cmp net, one cell input of the logic and about
+3 fF of wire, and qb drives nothing outside the cell. The clk pin reaches
+only a poly resistor of about 2.8 kohm, and its other end (clki) drives the
+local buffer of the tails and precharge devices, so the overshoot of the
+logic cell on the pin does not reach a gate. The latch keeps a trace of
+its last decision through the reset, so comparator_memory reads the offset
+after a 1 and after a 0 apart, and the model takes both.
 
 The layout is drawn by a klayout.db script. The input pair is 8 + 8 fingers
 of 1.75 by 0.5 um in a common-centroid row with tied dummies at both ends.
-Its gate tracks are routed first, beside tail1, so that clkd couples alike
-to both inputs, 0.037 and 0.033 fF in the extraction by ``signoff extract
-signoff/comparator.toml comparator`` on commit 286bd8e. ``make layout`` on
-that commit reports a cell of 29.86 by 29.49 um. The
-layout is checked by DRC in KLayout and Magic and by LVS in netgen in the
-comparator's own sign-off configuration.
+Its gate tracks are routed first, between the spare tracks and tail1. In
+the extraction by ``signoff extract signoff/comparator.toml comparator`` on
+commit fbb25b9, clkd couples 0.041 fF to inp and 0.035 fF to inn, but tail1,
+which moves by a few tenths of a volt in each decision, couples 2.74 fF to
+inp against 1.25 fF to inn. With nominal devices at tt that imbalance shifts
+the offset by 0.04 to 0.08 mV (design notes 10.5), small against the offset
+sigma. ``make layout`` on that commit reports a cell of 29.86 by 29.07 um.
+The layout is checked by DRC in KLayout and Magic and by LVS in netgen in
+the comparator's own sign-off configuration.
 
 The decision delay is fitted to t = t0 + tau ln(Vx/dVin) over inputs from 1
 to 200 mV. The delay bench alternates the sign of its input, so q rises and
@@ -176,6 +185,16 @@ and date of the run.
 
 .. image:: figures/comparator_delay.png
    :width: 640
+
+The .noise estimate integrates the input stage's noise up to the moment
+the latch takes over and leaves out the latch stage. Referred to the input
+through the first stage's gain at that moment, 3.8 to 4.7 in the delay
+bench at tt on commit 0a99777, whose first stage is the present one (the
+difference of fp and fn over that of the inputs when their common mode
+falls to 1.2 V), the kT/C noise of the latch outputs (about
+20 fF a side of extracted wiring and devices, an estimate) adds about
+0.15 mV in quadrature. The estimate therefore reads low by about 8 %, a hand
+calculation that no bench checks.
 
 The decision time at 1 mV (decision_time), the offset sigma (offset_sigma),
 the .noise estimate of the input-referred noise (noise) and the comparator's

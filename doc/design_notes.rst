@@ -583,3 +583,73 @@ between the input stage and the latch. The cell is 29.86 by 29.49 um.
    no longer compiled once sar_logic used the kit's clock gate, and which
    differed from the netlist that the converter bench runs. It now compiles
    the synthesised netlist with the kit's cell models, as the build does.
+
+9.4 Offset after each decision in every Monte Carlo sample
+   The fine pass that reads the offset after a 1 and after a 0 doubled the
+   run time of comparator_offset, which runs 30 mismatch samples. The pass
+   now has a deck of its own, comparator_memory, run once a corner and read
+   by both model benches, and comparator_offset keeps the single ramp.
+
+10 Comparator on the IP's loads
+-------------------------------
+
+In the IP the comparator's clk is driven by the logic cell that the flow
+places (buf_2, with buf_6 possible), q drives the cmp net (one cell input and
+about 3 fF of wire) and qb drives nothing outside the cell. The benches had
+loaded q and qb with 50 fF each and clk with a kit buf_2 and the cell's own
+60 fF gate capacitor, which cost about 10 uW. The comparator of the main line
+read 1.9469 V at ff and -20 C with those loads, and 2.084 V on xqba at the
+same crossing with the IP's loads (comparator_delay with the IP's loads, hand
+run, ff at -20 C). The rows comparator_device_voltage and
+comparator_device_voltage_cold stay open in signoff/pending after the three
+attempts below.
+
+10.1 First attempt: no pin capacitor, lighter SR latch
+   With xclkcap removed, the SR latch output PMOS narrowed from 6 to 2 um and
+   xqa and xqba from 3 to 1.5 um, every row held at tt, ss and ss_hot, and
+   energy fell from 1.17 to 1.03 pJ a decision at tt. At ff clk rose to
+   1.9635 V and clkb to 1.9725 V at -20 C, and qb was kicked 65 mV over vdd
+   by seti's rise through xqba's gate. Narrowing xsip and xrip to 1 um made
+   the kick worse (2.016 V). The SR latch pull-down NMOS stayed at 2 um,
+   because they hold setb and rstb against the clkd kick.
+
+10.2 Second attempt: a resistor ahead of the clock buffer
+   The clk pin now reaches only a poly resistor of about 2.8 kohm, whose
+   other end, clki, drives the clock buffer and the reset devices. clki
+   peaks at 1.9455 V with a buf_6 on the pin, which itself reaches 1.993 V,
+   for 0.1 ns more decision time at ss (1.401 ns). Removing xqa and xqba
+   left qb at 2.05 V, because q's rise then kicks the unloaded qb through
+   2.4 fF of wiring and the gates of xqbn2 and xqbp2, so the pull-downs
+   stay. At ff the worst device read 1.9601 V (xqba) and at ff and -20 C
+   1.9676 V with a buf_2 and 1.9762 V with a buf_6 (xbuf1n, clkb).
+
+10.3 Third attempt: balancing loads and slower inner edges
+   In 25 hand runs on the extracted netlist, the clkb spike came almost
+   wholly from 0.79 fF between clki and clkb, most likely the gate contact
+   stubs beside the drain stubs of xbuf1n and xbuf1p. The spike on setb and
+   rstb came from clkd through 0.88 and 0.79 fF of wiring, and the spike on
+   qb from q. A 5 fF dummy load on qb, equal to q's, removed the qb spike at
+   no cost in delay. xbuf2n had no safe width between the two drives: at
+   1.5 um clkd fell below vss with a buf_6, and at 2 um clki fell below vss
+   with a buf_2. The best set (about 8 fF on qb and clkb, 5.4 fF on setb and
+   rstb, xbuf2p 6 um, xbuf2n 2 um) read 1.9493 V with a buf_6 and 1.9529 V
+   with a buf_2 at ff and -20 C, at 1.491 ns at ss, and its capacitors do
+   not fit the present rows. Cutting the three couplings in the netlist gave
+   1.381 ns at ss and about 1.955 V, which points at a routing change:
+   clki away from clkb, clkd away from setb and rstb, q away from qb.
+
+10.4 Energy a decision
+   The hand breakdown at tt (each device's vdd on its own source, decisions
+   2 to 11) gave 0.330 pJ in the clock buffer and rst NOR, 0.218 pJ in the
+   first stage, 0.223 pJ in the latch, header and keeper, 0.088 pJ in the set
+   gates, 0.128 pJ in the SR latch and 0.052 pJ into the clk pin, 1.04 pJ in
+   all against the 0.5 pJ goal. Most of the clock buffer's share is likely
+   crowbar current through the 8 um xbuf2p while clkb rises slowly. Every
+   change of edge rate tried moved a kick past 1.95 V elsewhere.
+
+10.5 Input-track imbalance
+   In the extraction tail1 couples 2.741 fF to inp and 1.246 fF to inn. With
+   nominal devices at tt, comparator_memory read 0.065 mV after a 1 and
+   0.085 mV after a 0 as drawn, and 0.023 and 0.003 mV with the two
+   couplings made equal by hand, so the imbalance shifts the offset by 0.04
+   to 0.08 mV against an offset sigma of 3.4 mV. It is stated, not mended.
