@@ -63,58 +63,105 @@ block is clocked.
 
 ## 3 Results
 
-The table gives each row of the specification and the project's own rows with
-the worst figure over tt, ss, ss_hot and ff, and over the ff, 1.9 V, -20 C
-crossing where a row holds it. Every figure is from the `.ci/run` of a clean
-clone of commit 511ef97 on 2026-12-25 (`signoff run` on
+The table gives each row of the specification with its worst figure over tt,
+ss, ss_hot and ff. Every figure is from the `.ci/run` of a clean clone of
+commit 3bb1b56 on 2026-12-26, run with an empty HOME (`signoff run` on
 signoff/snecta.toml and signoff/comparator.toml). The datasheet,
-doc/datasheet.rst, gives every row at every corner with its source. Every
-bench that holds the comparator simulates its extracted layout (capacitance
-only); the sampler, arrays and drivers are simulated from their schematics.
-signoff labels these benches "schematic" or "configured" in its own tables,
-but each run folder's cells.spice holds the comparator extracted by Magic.
+doc/datasheet.rst, gives every row with its source. Every bench that holds
+the comparator simulates its extracted layout (capacitance only), the
+converter runs the IP top with the routed logic's own cells on sar_core's
+pins, and the sampler, arrays and drivers are simulated from their
+schematics.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| decision_time | at most 1.5 ns | 1.440 ns (1.443 ns in comparator.toml) | ss (ss_hot 1.288) | comparator extracted |
-| offset_sigma | at most 6 mV | 3.37 mV | tt, 30 samples | comparator extracted |
+| decision_time | at most 1.5 ns | 1.401 ns (1.401 ns in comparator.toml) | ss | comparator extracted |
+| offset_sigma | at most 6 mV | 3.80 mV | tt, 30 samples | comparator extracted |
 | noise (stretch, .noise estimate) | at most 0.5 mV rms | 0.382 mV rms | ff | comparator extracted |
-| sampler_sfdr | at least 68 dB | 85.2 dB | ss_hot | schematic |
-| converter_dc_tt, converter_dc | at most 3 LSB | 0.417 LSB at tt, 0.56 LSB at ss_hot | tt, ss_hot | comparator extracted, rest schematic |
-| power | at most 120 uW | 84.5 uW | tt | comparator extracted, rest schematic |
-| sndr | at least 56 dB | 60.3 dB | ss_hot | model |
-| model_agreement | at most 1 LSB | 1 LSB | tt | model against transistors |
-| dnl (stretch) | at most 0.5 LSB | 0.10 LSB | ss | model |
+| sampler_sfdr | at least 68 dB | 85.7 dB | ss_hot | schematic |
+| converter_dc_tt, converter_dc | at most 3 LSB | 0.417 LSB at tt, 0.575 LSB at ss | tt, ss | IP top |
+| power | at most 120 uW | 89.6 uW, every pin counted | tt | IP top |
+| sndr | at least 56 dB | 60.3 dB | ff | model |
+| model_agreement | at most 1 LSB | 1 LSB | tt | model against the IP top |
+| dnl (stretch) | at most 0.5 LSB | 0.23 LSB | ss | model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL and synthesised netlist |
-| logic_setup_slack, logic_hold_slack | at least 0 ns | 0.262 ns setup, 0.151 ns hold | slow and fast libraries, 5 % derate | routed logic |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | 0.373 ns setup, 0.225 ns hold | slow and fast libraries, 5 % derate, 45 to 55 % duty | routed logic |
 | logic_route_violations | 0 | 0 | | routed logic |
-| logic_power (stretch) | | 463 uW | tt library, 70 MHz | routed logic |
+| logic_power (stretch) | | 97.4 uW | tt library, activity of 40 conversions | routed logic |
 
-The own rows (device voltages at 1.95 V, tracking time constant, DAC settling,
-top-plate common mode, SR latch hold, latch reset level, missed and wrong
-decisions, and the comparator's size) are all met and are listed in the
-datasheet.
+Every own row is met but two. The comparator's device voltage reads
+1.9601 V at ff and 1.9762 V at ff, 1.9 V and -20 C with a buf_6 on its
+clock, against 1.95 V. The comparator that held 1.9469 V there did so only
+with 50 fF on q and qb in its bench. With the IP's loads (q on one cell
+input and 3 fF of wire, qb on nothing) it reads 2.084 V, and three attempts
+since have come down to 1.96 V (doc/design_notes.rst, section 10). Both rows
+stand in signoff/pending, so snecta.toml ends SIGNOFF OPEN and
+comparator.toml SIGNOFF PASS. The other device voltages hold: 1.9412 V for
+the sampler and 1.9357 V for the drivers at ff and -20 C. Each control pin's
+measured load is at most 0.907 of the load that the flow times it against
+(pin_load_cover), and the routed logic has no transition or capacitance
+violation at the slow libraries.
 
-Both configurations end SIGNOFF PASS, and signoff/pending holds no item.
-The comparator's layout passes DRC in KLayout and Magic and matches its
-schematic in netgen, and its decision time is met extracted at every corner.
-The design notes (section "Decision time on the extracted netlist") give
-the attempts that led there. The device voltages hold with little margin:
-1.9469 V for the comparator and 1.934 V for the drivers at ff and -20 C.
+### 3.1 Power
 
-Power is the sum over the analog supply and the two reference pins of the
-magnitude of each pin's average power (its source voltage times its current)
-over eight whole conversions at 5 MS/s. The kit buffers that stand for the
-logic's outputs sit on their own supply, which is not counted. The logic's
-own power is the OpenROAD figure above.
+Power counts vdd, vref, vrefmid and the charge drawn into every control
+input of sar_core at 1.8 V, 27 C and 5 MS/s, over eight conversions of the
+converter bench (datasheet section 13). The table gives each block against
+its goal, from the same run.
 
-The runs outside CI are recorded in doc/crossings.md (every block at the six
-crossings, with the extracted comparator, made on commit 2c67902 while only
-documents were being edited in the tree: every row met),
-doc/crossings_comparator.md (the comparator delay bench alone at the same
-crossings, made on commit 9aa0297: every row met, worst decision time
-1.440 ns at ss with passives low) and doc/mismatch.md (offset sigma of the
-extracted comparator, 3.28 mV at ss and 3.62 mV at ff).
+| Part | Measured | Goal |
+|---|---|---|
+| comparator with its clk pin | 48.0 uW, 0.960 pJ a decision (3.1 uW into clk) | at most 25 uW, 0.5 pJ |
+| sampler with its sample pin | 8.8 uW (0.6 uW into sample) | at most 10 uW |
+| DAC charge from vref and vrefmid | 14.9 uW | at most 15 uW |
+| drivers with set, bitp and bitn | 17.9 uW (6.0 uW into the pins) | at most 10 uW |
+| analog in all | 89.6 uW | at most 60 uW |
+| logic, from 40 conversions' activity | 97.4 uW (clock 30.2, registers 42.1, port cells 16.2, other 17.2, less 8.2 of pin charge counted above) | at most 40 uW |
+
+The sampler and the references meet their goals. The comparator, the
+drivers and the logic do not, and each miss stands in signoff/pending with
+its cause. Removing the 35 fF pin loads and the comparator's 60 fF clk
+capacitor took the pin charge from about 26 uW to 9.8 uW, and the clock
+gating and small clock buffers took the logic from 463 uW to 97.4 uW.
+
+### 3.2 Run times
+
+The `.ci/run` above took 36 min 24 s and 232 CPU-minutes on 8 idle cores,
+which misses the 30 minute aim (signoff/pending, ci_time). The build with
+the flow takes about 3 minutes, comparator.toml 1.5 minutes, the benches of
+snecta.toml 25 minutes and its three planted faults 8 minutes. Each bench's
+longest run and its CPU time over all its runs in that CI run are given
+below, from the run folders' times. Each run's time-out is at least three
+times its bench's longest run: 45 minutes for sampler_sfdr, set after that
+CI run, and signoff's 30 minutes for every other bench.
+
+| Bench | Runs | Longest run | CPU over all runs |
+|---|---|---|---|
+| sampler_sfdr | 5 | 13.6 min | 54 min |
+| model | 4 | 9.3 min | 36 min |
+| converter | 4 | 7.5 min | 28 min |
+| model_dc | 4 | 6.9 min | 29 min |
+| comparator_offset | 30 | 52 s | 22 min |
+| dac_drivers | 5 | 3.5 min | 17 min |
+| comparator_delay | 6 | 80 s | 6.4 min |
+| pin_loads | 4 | 43 s | 2.7 min |
+| sampler_tracking | 4 | 35 s | 2.0 min |
+| dac_settling | 4 | 30 s | 1.7 min |
+| comparator_noise | 4 | 4 s | 13 s |
+| logic_flow, logic_bench, logic_reset | 1 each | 6 s | under 1 min |
+
+On a machine with two cores the same run needs about two hours. The flow
+itself runs once, in the build, in about 100 s on two cores.
+
+### 3.3 Runs outside CI
+
+The runs outside CI were made on earlier designs and have not been repeated
+on this one: doc/crossings.md (every block at the six crossings, commit
+2c67902), doc/crossings_comparator.md (the comparator delay bench at the
+same crossings, commit 9aa0297) and doc/mismatch.md (offset sigma of the
+extracted comparator at ss and ff). Each names its commit. The comparator's
+clock input, the SR latch, the drivers' and the sampler's inputs and the
+logic have changed since.
 
 ## 4 Set-up
 
@@ -157,7 +204,7 @@ The folders are listed below.
 |---|---|
 | analog/ | one subcircuit a file: comparator, sampler, cdac and its generator, dac_driver, sar_core |
 | layout/ | klayout.db script of the comparator and the script of its picture |
-| rtl/ | sar_logic.sv, its d_cosim wrapper and the Yosys script |
+| rtl/ | sar_logic.sv and the Yosys script |
 | model/ | snecta_model.sv, the real-number model, and its Icarus testbench |
 | flow/ | OpenROAD flow settings and constraints of sar_logic |
 | bench/ | ngspice decks, the model and logic benches, and the scripts of the runs outside CI, the results table and the datasheet plots |
