@@ -267,3 +267,120 @@ of a clean clone of commit 511ef97 made on 2026-12-25.
      - sampler_tracking at every corner (row tracking_tau, 1.5 ns);
        test_tracking
      - met, worst 1.35 ns at ss_hot
+
+4 Review of the built specification and of the second plan
+----------------------------------------------------------
+
+The tree that met every row was read as a design review (W1 to W5), and the
+plan that followed it, section 8 of the architecture, was reviewed before
+any work (P1 to P5). Status gives the figure from the ``.ci/run`` of a clean
+clone of commit 3bb1b56 made on 2026-12-26, and the other runs that it
+names. The statuses of sections 1 to 3 stand as they were on commit
+511ef97. Since then the comparator's device-voltage rows of case V1 are
+open again, because its bench now carries the IP's loads (W5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 6 26 18 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - The power row counted vdd, vref and vrefmid of sar_core only, and
+       the kit buffers in front of every control input ran from their own
+       supply, so the charge into the 35 fF pin loads and the 60 fF clk
+       load, about 26 uW, was counted by no figure.
+     - high
+     - One IP top in which the routed logic's own cells drive sar_core. The
+       converter bench reads each block's vdd strap and the charge through
+       a link on every control pin. The pin loads were replaced by series
+       poly resistors, and the comparator's clk capacitor by a resistor
+       ahead of its clock buffer.
+     - converter at every corner (row power, with every pin); pin_loads
+       (row pin_load_cover); test_pin_post, test_snecta_gen
+     - met, power 89.63 uW at tt with 9.76 uW of pin charge (was about 110 uW counted in full); pin loads within 0.907 of their constraints
+   * - W2
+     - The flow timed set, bitp and bitn against 20 fF and cmp_clk against
+       10 fF, a fifth of their load.
+     - high
+     - The constraints take each port's load from the charge per edge that
+       pin_loads measures, about 10 % over its worst corner, and the slow
+       libraries check output transition and capacitance.
+     - pin_loads at every corner (row pin_load_cover); logic_flow (rows
+       logic_slew_violations and logic_cap_violations)
+     - met; 0 transition and 0 capacitance violations at both slow libraries, setup slack 0.373 ns
+   * - W3
+     - Twelve clkbuf_16 in the clock tree and every register clocked every
+       cycle: 463 uW of logic power from a default activity.
+     - medium
+     - Clock tree of clkbuf_1 and clkbuf_2 on the free clock alone, bit
+       registers clocked through and2 gates only in their own cycle and at
+       the clear, a Gray count, and power from the activity of 40
+       conversions of the routed netlist.
+     - logic_flow power at the typical library (stretch row logic_power)
+     - logic_power 97.44 uW, of which 30.2 uW clock and 42.1 uW registers; the 40 uW goal is missed (signoff/pending, goal_logic_power)
+   * - W4
+     - The 1.64 ns from the fall of cmp_clk to the DAC controls held only at
+       a 50 % duty cycle.
+     - medium
+     - The constraints give a 45 to 55 % duty cycle, and its spread is added
+       to the uncertainty of every half-cycle path. The low phase is split
+       at its shortest, 1.53 ns for the logic and 4.9 ns for settling.
+     - logic_flow (rows logic_setup_slack, logic_hold_slack); dac_settling
+       read at 4.9 ns at every corner
+     - met; setup slack 0.373 ns and hold slack 0.225 ns, dac_settling 0.113 mV at 4.9 ns (ss_hot)
+   * - W5
+     - The delay bench loaded q and qb with 50 fF each, though qb has no load
+       in the IP, and the inputs' wiring differs by 12.8 %.
+     - low
+     - The delay, offset and memory benches load q with one cell input and
+       3.2 fF and leave qb unloaded. The input-track imbalance is stated
+       with its effect on offset (0.04 to 0.08 mV).
+     - comparator_delay at every corner (rows comparator_device_voltage and
+       comparator_device_voltage_cold); comparator_memory
+     - open: device voltage 1.9601 V at ff and 1.9762 V at ff, -20 C with the IP's loads (signoff/pending); the imbalance is stated in the datasheet
+   * - P1
+     - A 45 to 55 % duty cycle with the low phase still split 1.64 / 5.5 ns
+       leaves the logic 0.45 ns short at the slow library.
+     - high
+     - As W4.
+     - logic_flow; dac_settling at every corner
+     - covered by the runs of W4
+   * - P2
+     - Eleven kit latch clock gates and a 4-bit count cost about 43 uW
+       before wiring.
+     - medium
+     - Enables decoded from the count, which changes only while clk is low,
+       applied with and2 gates. No latch gate was needed.
+     - logic_flow power (stretch row logic_power); logic_bench and
+       logic_reset on the RTL and the netlist
+     - logic_bench and logic_reset pass on both; power as W3
+   * - P3
+     - The 60 uW analog goal named no block that gives up the difference.
+     - medium
+     - A budget per block, printed by the converter bench, each removed load
+       rerun at ff, 1.9 V and -20 C.
+     - converter at tt (power_comparator_uw, power_sampler_uw,
+       power_drivers_uw, power_references_uw)
+     - printed: comparator 48.01, sampler 8.81, drivers 17.89, references 14.93 uW at tt; the comparator and drivers miss their budgets (signoff/pending)
+   * - P4
+     - A raw start a setup time before an edge can split the count's step
+       from 13 to 0.
+     - medium
+     - start and pd are each registered once, and only that register feeds
+       the rest.
+     - logic_bench sweeping start and pd across the cycle
+     - open: the modes are not built (signoff/pending, review_P4)
+   * - P5
+     - CI with both arrays and the sampler drawn would take about
+       50 minutes.
+     - low
+     - One array cell for both sides, extracted once, and its run timed
+       before the CI budget is settled.
+     - the CI time recorded in the README
+     - open: the sampler and the arrays are not drawn (signoff/pending,
+       review_P5)

@@ -177,8 +177,12 @@ Two commands set the tree up and show that it works:
 
 ```
 make converter CORNER=tt    # runs the whole converter at tt and prints its codes
-make test                   # builds the logic, the array netlist and the layout, runs pytest
+make test                   # builds the logic, routes it, makes the IP top, the array netlist and the layout, runs pytest
 ```
+
+`make flow` routes the logic with the kit's stock OpenROAD flow in
+build/flow, and `make ip` writes the IP top, build/ip/snecta.spice, from its
+results. Both are part of `make all`, which every bench needs.
 
 The runs outside CI are make targets whose records are committed in doc/.
 
@@ -202,7 +206,7 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| analog/ | one subcircuit a file: comparator, sampler, cdac and its generator, dac_driver, sar_core |
+| analog/ | one subcircuit a file: comparator, sampler, cdac and its generator, dac_driver, sar_core; the generator of the IP top |
 | layout/ | klayout.db script of the comparator and the script of its picture |
 | rtl/ | sar_logic.sv and the Yosys script |
 | model/ | snecta_model.sv, the real-number model, and its Icarus testbench |
