@@ -14,14 +14,14 @@ vclk    clk   vss   pulse(0 {vdd} 10n 100p 100p {0.5/fclk-100p} {1/fclk})
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------
-* The difference ramps from -40 mV at the first clock edge to +40 mV at edge
-* 161, 0.5 mV an edge. It moves by 35 uV within a 1 ns decision, which is
-* small against the step.
+* The difference ramps from -20 mV at the first clock edge to +20 mV at edge
+* 81, 0.5 mV an edge, more than five times the offset sigma either way. It
+* moves by 35 uV within a 1 ns decision, which is small against the step.
 
 .param tfirst = {10n + 50p}
-.param tlast  = {10n + 50p + 160/fclk}
-vsigp   sigp  vss   pwl(0 {vincm-20m} {tfirst} {vincm-20m} {tlast} {vincm+20m})
-vsign   sign  vss   pwl(0 {vincm+20m} {tfirst} {vincm+20m} {tlast} {vincm-20m})
+.param tlast  = {10n + 50p + 80/fclk}
+vsigp   sigp  vss   pwl(0 {vincm-10m} {tfirst} {vincm-10m} {tlast} {vincm+10m})
+vsign   sign  vss   pwl(0 {vincm+10m} {tfirst} {vincm+10m} {tlast} {vincm-10m})
 rinp    sigp  inp   100
 rinn    sign  inn   100
 * stand-in for the held DAC array, one side each
@@ -41,7 +41,7 @@ cwire   q     vss   3.2f
 .ic v(q)=0 v(qb)={vdd}
 
 .save v(clk) v(q) v(inp) v(inn) v(vdd)
-.tran 50p {10n + 161/fclk}
+.tran 50p {10n + 81/fclk}
 
 .control
 set num_threads=1
@@ -62,9 +62,9 @@ let t2     = -1
 meas tran t2 when v(clk)=$&vh rise=2
 let tf1    = -1
 meas tran tf1 when v(clk)=$&vh fall=1
-let tf161  = -1
-meas tran tf161 when v(clk)=$&vh fall=161
-if t1 < 0 or t2 < t1 or tf1 < t1 or tf161 < t1
+let tf81   = -1
+meas tran tf81 when v(clk)=$&vh fall=81
+if t1 < 0 or t2 < t1 or tf1 < t1 or tf81 < t1
   echo error: clock edges not found
   quit 1
 end
@@ -74,13 +74,13 @@ let period = t2 - t1
 let qfirst = -1e3
 meas tran qfirst find v(q) at=$&tf1
 let qlast  = -1e3
-meas tran qlast find v(q) at=$&tf161
+meas tran qlast find v(q) at=$&tf81
 if qfirst < -1 or qlast < -1
   echo error: q not found at the decisions
   quit 1
 end
 if qfirst > vh or qlast < vh
-  echo error: no transition within -40 to +40 mV
+  echo error: no transition within -20 to +20 mV
   quit 1
 end
 

@@ -37,8 +37,10 @@ vpin   sample_out  sample  0
 * ------------------------------------------------------------------------------
 * set low parks every bottom plate at vrefmid through its driver, and
 * cmp_clk low keeps the comparator in reset, as during tracking and hold of a
-* conversion before D9. Each control line is held low by its own kit buffer.
-* The references come through 10 ohm.
+* conversion before D9. The held control lines are tied to ground: each
+* reaches its gates through a poly resistor of kilohms, so a logic cell's
+* output resistance would change nothing, and 28 kit buffers took 40 % of
+* the run time. The references come through 10 ohm.
 
 .include $ROOT/analog/sar_core.spice
 
@@ -47,42 +49,10 @@ vvrefm vrefm_src 0  {vrefmid}
 rref   vref_src  vref     10
 rrefm  vrefm_src vrefmid  10
 
-xbcclk   0  0 0 vdd vdd cmp_clk  sky130_fd_sc_hd__buf_2
-
-xbset8   0  0 0 vdd vdd set8     sky130_fd_sc_hd__buf_2
-xbset7   0  0 0 vdd vdd set7     sky130_fd_sc_hd__buf_2
-xbset6   0  0 0 vdd vdd set6     sky130_fd_sc_hd__buf_2
-xbset5   0  0 0 vdd vdd set5     sky130_fd_sc_hd__buf_2
-xbset4   0  0 0 vdd vdd set4     sky130_fd_sc_hd__buf_2
-xbset3   0  0 0 vdd vdd set3     sky130_fd_sc_hd__buf_2
-xbset2   0  0 0 vdd vdd set2     sky130_fd_sc_hd__buf_2
-xbset1   0  0 0 vdd vdd set1     sky130_fd_sc_hd__buf_2
-xbset0   0  0 0 vdd vdd set0     sky130_fd_sc_hd__buf_2
-
-xbbitp8  0  0 0 vdd vdd bitp8    sky130_fd_sc_hd__buf_2
-xbbitp7  0  0 0 vdd vdd bitp7    sky130_fd_sc_hd__buf_2
-xbbitp6  0  0 0 vdd vdd bitp6    sky130_fd_sc_hd__buf_2
-xbbitp5  0  0 0 vdd vdd bitp5    sky130_fd_sc_hd__buf_2
-xbbitp4  0  0 0 vdd vdd bitp4    sky130_fd_sc_hd__buf_2
-xbbitp3  0  0 0 vdd vdd bitp3    sky130_fd_sc_hd__buf_2
-xbbitp2  0  0 0 vdd vdd bitp2    sky130_fd_sc_hd__buf_2
-xbbitp1  0  0 0 vdd vdd bitp1    sky130_fd_sc_hd__buf_2
-xbbitp0  0  0 0 vdd vdd bitp0    sky130_fd_sc_hd__buf_2
-
-xbbitn8  0  0 0 vdd vdd bitn8    sky130_fd_sc_hd__buf_2
-xbbitn7  0  0 0 vdd vdd bitn7    sky130_fd_sc_hd__buf_2
-xbbitn6  0  0 0 vdd vdd bitn6    sky130_fd_sc_hd__buf_2
-xbbitn5  0  0 0 vdd vdd bitn5    sky130_fd_sc_hd__buf_2
-xbbitn4  0  0 0 vdd vdd bitn4    sky130_fd_sc_hd__buf_2
-xbbitn3  0  0 0 vdd vdd bitn3    sky130_fd_sc_hd__buf_2
-xbbitn2  0  0 0 vdd vdd bitn2    sky130_fd_sc_hd__buf_2
-xbbitn1  0  0 0 vdd vdd bitn1    sky130_fd_sc_hd__buf_2
-xbbitn0  0  0 0 vdd vdd bitn0    sky130_fd_sc_hd__buf_2
-
-xcore vinp vinn vref vrefmid sample cmp_clk
-+ set8 set7 set6 set5 set4 set3 set2 set1 set0
-+ bitp8 bitp7 bitp6 bitp5 bitp4 bitp3 bitp2 bitp1 bitp0
-+ bitn8 bitn7 bitn6 bitn5 bitn4 bitn3 bitn2 bitn1 bitn0
+xcore vinp vinn vref vrefmid sample 0
++ 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0
 + cmp vdd 0 sar_core
 
 * empty boost capacitors

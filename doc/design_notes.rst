@@ -653,3 +653,19 @@ attempts below.
    0.085 mV after a 0 as drawn, and 0.023 and 0.003 mV with the two
    couplings made equal by hand, so the imbalance shifts the offset by 0.04
    to 0.08 mV against an offset sigma of 3.4 mV. It is stated, not mended.
+
+11 CI time
+----------
+
+11.1 A run of 36 minutes
+   The first ``.ci/run`` with the IP top took 36 min 24 s and 232
+   CPU-minutes on 8 cores. The sampler deck held its 28 idle control lines
+   through kit buffers, which took 598 s of a tt run against 340 s with the
+   lines tied to ground, with the same 90.3 dB and 1.8414 V, because every
+   line now reaches its gates through a poly resistor. The offset deck
+   ramped over +-40 mV, where +-20 mV is more than five sigma, and the 30
+   samples at tt then gave the same 3.802 mV sigma for 14 CPU-minutes
+   against 22. The planted boost-capacitor fault ran the model at four
+   corners for 8 minutes after every bench had finished, and the tracking
+   time constant catches it in half a minute a corner (4.12 ns at tt against
+   1.5 ns).
