@@ -665,7 +665,12 @@ attempts below.
    line now reaches its gates through a poly resistor. The offset deck
    ramped over +-40 mV, where +-20 mV is more than five sigma, and the 30
    samples at tt then gave the same 3.802 mV sigma for 14 CPU-minutes
-   against 22. The planted boost-capacitor fault ran the model at four
-   corners for 8 minutes after every bench had finished, and the tracking
-   time constant catches it in half a minute a corner (4.12 ns at tt against
-   1.5 ns).
+   against 22.
+
+11.2 A fault that the tracking bench cannot judge
+   The planted boost-capacitor fault runs the model at four corners after
+   every bench has finished. Caught by the tracking time constant instead,
+   it read 4.12 ns at tt against 1.5 ns, but at ss and one more corner the
+   weakened switch's step response was no longer exponential, the fit
+   stopped with no figure, and signoff counted the fault as not caught
+   (``.ci/run`` of commit fe84594). The model's SNDR catches it again.
