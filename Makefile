@@ -111,7 +111,7 @@ RUN           ?= build/signoff/snecta
 FIGURE_CORNER ?=
 
 figures: doc/figures/comparator_layout.png all
-	$(PYTHON) bench/figures.py --run $(RUN) $(if $(FIGURE_CORNER),--corner $(FIGURE_CORNER))
+	$(PYTHON) doc/figures/figures.py --run $(RUN) $(if $(FIGURE_CORNER),--corner $(FIGURE_CORNER))
 
 doc/figures/comparator_layout.png: build/layout/comparator.gds layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py $< $@
@@ -120,7 +120,7 @@ doc/figures/comparator_layout.png: build/layout/comparator.gds layout/plot.py
 COMMIT ?= $(shell git rev-parse --short HEAD)
 
 results: venv
-	$(PYTHON) bench/results.py --run $(RUN) --commit $(COMMIT)
+	$(PYTHON) doc/results.py --run $(RUN) --commit $(COMMIT)
 
 # ------------------------------------------------------------------------------
 # Tests and benches

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench.figures import (FigureError, delay_points, draw_model_spectrum, fits, model_codes, spectrum_db,
+from doc.figures.figures import (FigureError, delay_points, draw_model_spectrum, fits, model_codes, spectrum_db,
                            worst_corner, worst_draw)
-from bench.results import load_config
+from doc.results import load_config
 from measure.spectrum import sndr_db
 
 CASE = Path(__file__).resolve().parent / "cases" / "results"
