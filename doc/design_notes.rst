@@ -665,7 +665,9 @@ attempts below.
    line now reaches its gates through a poly resistor. The offset deck
    ramped over +-40 mV, where +-20 mV is more than five sigma, and the 30
    samples at tt then gave the same 3.802 mV sigma for 14 CPU-minutes
-   against 22.
+   against 22. With both changes the ``.ci/run`` of commit aba24a6 took
+   22 min 13 s and 132 CPU-minutes on the same 8 cores, which still needs
+   about 70 minutes on two.
 
 11.2 A fault that the tracking bench cannot judge
    The planted boost-capacitor fault runs the model at four corners after

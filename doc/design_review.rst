@@ -274,7 +274,7 @@ of a clean clone of commit 511ef97 made on 2026-12-25.
 The tree that met every row was read as a design review (W1 to W5), and the
 plan that followed it, section 8 of the architecture, was reviewed before
 any work (P1 to P5). Status gives the figure from the ``.ci/run`` of a clean
-clone of commit 3bb1b56 made on 2026-12-26, and the other runs that it
+clone of commit aba24a6 made on 2026-12-26, and the other runs that it
 names. The statuses of sections 1 to 3 stand as they were on commit
 511ef97. Since then the comparator's device-voltage rows of case V1 are
 open again, because its bench now carries the IP's loads (W5).

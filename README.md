@@ -65,7 +65,7 @@ block is clocked.
 
 The table gives each row of the specification with its worst figure over tt,
 ss, ss_hot and ff. Every figure is from the `.ci/run` of a clean clone of
-commit 3bb1b56 on 2026-12-26, run with an empty HOME (`signoff run` on
+commit aba24a6 on 2026-12-26, run with an empty HOME (`signoff run` on
 signoff/snecta.toml and signoff/comparator.toml). The datasheet,
 doc/datasheet.rst, gives every row with its source. Every bench that holds
 the comparator simulates its extracted layout (capacitance only), the
@@ -81,7 +81,7 @@ schematics.
 | sampler_sfdr | at least 68 dB | 85.7 dB | ss_hot | schematic |
 | converter_dc_tt, converter_dc | at most 3 LSB | 0.417 LSB at tt, 0.575 LSB at ss | tt, ss | IP top |
 | power | at most 120 uW | 89.6 uW, every pin counted | tt | IP top |
-| sndr | at least 56 dB | 60.3 dB | ff | model |
+| sndr | at least 56 dB | 60.3 dB | ss_hot | model |
 | model_agreement | at most 1 LSB | 1 LSB | tt | model against the IP top |
 | dnl (stretch) | at most 0.5 LSB | 0.23 LSB | ss | model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL and synthesised netlist |
@@ -126,32 +126,34 @@ gating and small clock buffers took the logic from 463 uW to 97.4 uW.
 
 ### 3.2 Run times
 
-The `.ci/run` above took 36 min 24 s and 232 CPU-minutes on 8 idle cores,
-which misses the 30 minute aim (signoff/pending, ci_time). The build with
-the flow takes about 3 minutes, comparator.toml 1.5 minutes, the benches of
-snecta.toml 25 minutes and its three planted faults 8 minutes. Each bench's
-longest run and its CPU time over all its runs in that CI run are given
-below, from the run folders' times. Each run's time-out is at least three
-times its bench's longest run: 45 minutes for sampler_sfdr, set after that
-CI run, and signoff's 30 minutes for every other bench.
+The `.ci/run` above took 22 min 13 s and 132 CPU-minutes on 8 cores, which
+meets the 30 minute aim there. Three layout runs shared the machine with it,
+so the times below are upper bounds. The build with the flow takes 1.5
+minutes, comparator.toml 1 minute, the benches of snecta.toml 14.6 minutes
+and its three planted faults 5.1 minutes. Each bench's longest run and the
+sum of its runs in that CI run are given below, from the run folders' times.
+Every run keeps signoff's 30 minute time-out, at least three times its
+bench's longest run.
 
-| Bench | Runs | Longest run | CPU over all runs |
+| Bench | Runs | Longest run | Sum of runs |
 |---|---|---|---|
-| sampler_sfdr | 5 | 13.6 min | 54 min |
-| model | 4 | 9.3 min | 36 min |
-| converter | 4 | 7.5 min | 28 min |
-| model_dc | 4 | 6.9 min | 29 min |
-| comparator_offset | 30 | 52 s | 22 min |
-| dac_drivers | 5 | 3.5 min | 17 min |
-| comparator_delay | 6 | 80 s | 6.4 min |
-| pin_loads | 4 | 43 s | 2.7 min |
-| sampler_tracking | 4 | 35 s | 2.0 min |
-| dac_settling | 4 | 30 s | 1.7 min |
-| comparator_noise | 4 | 4 s | 13 s |
-| logic_flow, logic_bench, logic_reset | 1 each | 6 s | under 1 min |
+| model_dc | 4 | 6.3 min | 24 min |
+| model | 4 | 5.2 min | 20 min |
+| sampler_sfdr | 5 | 4.5 min | 20 min |
+| converter | 4 | 3.8 min | 14 min |
+| dac_drivers | 5 | 3.3 min | 16 min |
+| comparator_offset | 30 | 22 s | 9.0 min |
+| comparator_delay | 6 | 58 s | 5.2 min |
+| pin_loads | 4 | 53 s | 3.4 min |
+| sampler_tracking | 4 | 39 s | 1.9 min |
+| dac_settling | 4 | 36 s | 2.0 min |
+| comparator_noise | 4 | 2 s | 12 s |
+| logic_flow, logic_bench, logic_reset | 1 each | 5 s | under 1 min |
 
-On a machine with two cores the same run needs about two hours. The flow
-itself runs once, in the build, in about 100 s on two cores.
+The sampler deck's run fell from 13.6 to 4.5 minutes once its idle control
+lines were tied to ground, and the offset ramp's from 52 to 22 s once it
+spanned five sigma. A machine with two cores needs about 70 minutes for the
+same 132 CPU-minutes, which misses the aim (signoff/pending, ci_time).
 
 ### 3.3 Runs outside CI
 
