@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import model  # noqa: E402
 from measure import model_fit  # noqa: E402
-from measure.converter_post import convert  # noqa: E402
+from measure.converter_post import convert, residues  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
 
 IP_TOP = ROOT / "build" / "ip" / "snecta.spice"
@@ -47,8 +47,9 @@ def main():
                                          header_text, netlist)),
     ])
 
-    vin, codes, *_ = convert(read_table(folder / "converter" / "conversions.txt"), settings["vdd"],
-                               1 / settings["fclk"])
+    table = read_table(folder / "converter" / "conversions.txt")
+    vin, codes, *_ = convert(table, settings["vdd"], 1 / settings["fclk"])
+    measured = residues(table, settings["vdd"], 1 / settings["fclk"])
     offset = model_fit.figure(logs["offset"], "offset_after_zero_mv") * 1e-3
     memory = model_fit.figure(logs["offset"], "memory_mv") * 1e-3
     steps = model.measured_steps(folder)
@@ -69,10 +70,33 @@ def main():
     model_codes, _ = model.run_model(executable, folder / "model", "dc", parameters, settings, len(vin),
                                      mode="list", inputs=str(inputs))
 
+    # --------------------------------------------------------------------------
+    # Decision levels
+    # --------------------------------------------------------------------------
+    # Along the transistors' own decisions the model's residue is the held
+    # input less the kept steps. Its difference from the measured top plates
+    # moves the model's decision levels, so an input closer to a level than
+    # that difference may take the neighbouring code.
+
+    lsb = 2 * model.FULL_SCALE / 2 ** model.BITS
+    decided = (codes[:, None].astype(int) >> np.arange(model.BITS - 1, -1, -1)[None, :]) & 1
+    kept = (2 * decided[:, :-1] - 1) * steps[::-1][None, :]
+    modelled_residue = vin[:, None] - np.concatenate([np.zeros((len(vin), 1)), np.cumsum(kept, axis=1)], axis=1)
+    level_error = (measured - modelled_residue) / lsb
+    previous = np.concatenate([[0], decided[:-1, -1]])[:, None]
+    threshold = offset + memory * np.concatenate([previous, decided[:, :-1]], axis=1)
+    distance = np.abs(measured - threshold) / lsb
+
     difference = np.abs(model_codes - codes)
     for index, (value, transistor, modelled) in enumerate(zip(vin, codes, model_codes), 1):
-        print(f"input {index}: {1e3 * value:9.3f} mV  transistors {int(transistor):4d}  model {int(modelled):4d}")
+        row = index - 1
+        print(f"input {index}: {1e3 * value:9.3f} mV  transistors {int(transistor):4d}  model {int(modelled):4d}"
+              f"  level error {np.abs(level_error[row]).max():.3f} LSB"
+              f"  nearest level {distance[row].min():.3f} LSB (D{model.BITS - 1 - int(distance[row].argmin())})")
+    gain = np.polyfit(np.repeat(vin, model.BITS), level_error.ravel() * lsb, 1)[0]
     print(f"agreement_lsb = {int(difference.max())}")
+    model.print_figure("level_error_lsb", np.abs(level_error).max(), 3)
+    model.print_figure("level_gain_pct", 100 * gain, 3)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model_dc: {usage.ru_utime + usage.ru_stime:.0f} s of CPU in simulations and model runs")

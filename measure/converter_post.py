@@ -74,6 +74,22 @@ def convert(table, vdd, period):
     return vin, codes, cm_error, power, pins, cells
 
 
+def residues(table, vdd, period):
+    """Top-plate difference just before each decision, D9 first, one row a conversion."""
+    time = column(table, "time")
+    half = vdd / 2
+    valid_rises = crossings(time, column(table, "v(valid)"), half, 1)
+    holds = crossings(time, column(table, "v(xip.sample)"), half, -1)
+    holds = holds[holds < valid_rises[-1]]
+    if holds.size != CONVERSIONS:
+        raise MeasureError(f"{holds.size} holds before the last code, {CONVERSIONS} expected")
+
+    # D9 is taken half a cycle after the hold and each later bit a cycle on
+    difference = column(table, "v(xip.xcore.topp)") - column(table, "v(xip.xcore.topn)")
+    instants = holds[:, None] + (0.5 + np.arange(DECISIONS))[None, :] * period - 0.2e-9
+    return np.array([value_at(time, difference, row) for row in instants])
+
+
 def average(time, value):
     return np.trapezoid(value, time) / (time[-1] - time[0])
 
