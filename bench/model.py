@@ -48,10 +48,12 @@ SAMPLER_HOLD   = 10e-9     # after sample falls, where sampler_sfdr.sp reads the
 SAMPLER_ORDER  = 11
 MODEL_ORDER    = 15        # highest power that snecta_model.sv takes
 
-# Bit step deck timing, as in bench/model_steps.sp
-STEP_FIRST = 10e-9
-STEP_SLOT  = 30e-9
-STEP_ON    = 15e-9
+# Bit step deck timing, as in bench/model_steps.sp: the first rise of
+# cmp_clk, the delay of each set after a fall, and how long before a rise
+# the plates are read, in the comparator's reset as in a conversion
+STEP_RISE  = 5e-9
+STEP_LAG   = 0.5e-9
+STEP_EARLY = 0.3e-9
 
 # comparator_delay.sp alternates the input's sign, and its 1 mV fit decision
 # drives q up, so q rises at 1, 5, 20 and 100 mV and falls at the others.
@@ -217,13 +219,14 @@ def build_model(folder):
     return executable
 
 
-def model_parameters(steps, vref, offset, noise, ktc, delays, sampler, seed, memory=0.0):
+def model_parameters(steps, vref, offset, noise, ktc, delays, sampler, seed, memory=0.0, top_load=0.0):
     """Lines of the model's parameter file.
 
     steps are the differential steps (V) of bits 0 to 8 at vref; offset is
     the offset after a 0 and memory the offset after a 1 less it; delays maps
     rise and fall to (t0, tau) in s, or is None for decisions that are always
-    in time; sampler is (amplitude, frequency, static, moving) or None.
+    in time; sampler is (amplitude, frequency, static, moving) or None;
+    top_load is a of the plates' charge x + a |x| x, in 1/V.
     """
     lines = [f"weight_{bit} {step / vref:.12e}" for bit, step in enumerate(steps)]
     amplitude, frequency, static, moving = sampler if sampler else (FULL_SCALE, 1e6, [], [])
@@ -235,6 +238,7 @@ def model_parameters(steps, vref, offset, noise, ktc, delays, sampler, seed, mem
     lines += [
         f"offset_v {offset:.12e}",
         f"memory_v {memory:.12e}",
+        f"top_load_per_v {top_load:.12e}",
         f"noise_v {noise:.12e}",
         f"ktc_v {ktc:.12e}",
         f"t0_rise_ns {rise[0] * 1e9:.12e}",
@@ -308,8 +312,26 @@ def comparator_figures(logs):
     }
 
 
-def measured_steps(folder):
-    return model_fit.bit_steps(read_table(folder / "steps" / "steps.txt"), STEP_FIRST, STEP_SLOT, STEP_ON)
+def measured_steps(folder, fclk):
+    """Bit steps (V) and the top-plate load coefficient (1/V) of the steps deck."""
+    period = 1 / fclk
+    table = read_table(folder / "steps" / "steps.txt")
+    steps = model_fit.bit_steps(table, STEP_RISE + period / 2 + STEP_LAG, 2 * period, period,
+                                settle=period / 2 + STEP_LAG + STEP_EARLY)
+    return steps, model_fit.top_load(table, STEP_RISE, period, STEP_EARLY, steps)
+
+
+def plate_charge(x, top_load):
+    """The plates' charge in volts of difference, x + a |x| x, as snecta_model.sv takes it."""
+    return x + top_load * np.abs(x) * x
+
+
+def plate_difference(charge, top_load):
+    """Inverse of plate_charge."""
+    if top_load == 0:
+        return np.asarray(charge, dtype=float)
+    magnitude = (np.sqrt(1 + 4 * top_load * np.abs(charge)) - 1) / (2 * top_load)
+    return np.sign(charge) * magnitude
 
 
 def print_figure(name, value, digits=4):
@@ -364,11 +386,12 @@ def main():
     print_figure("memory_mv", comparator["memory"] * 1e3)
     print_figure("noise_mv", comparator["noise"] * 1e3)
 
-    steps = measured_steps(folder)
+    steps, top_load = measured_steps(folder, settings["fclk"])
     lsb = 2 * FULL_SCALE / 2**BITS
     for bit in range(BITS - 2, -1, -1):
         print_figure(f"step_{bit}_mv", steps[bit] * 1e3, 5)
     print_figure("attenuation_pct", 100 * (1 - steps.sum() / (lsb * (2 ** (BITS - 1) - 1))), 3)
+    print_figure("top_load_per_v", top_load, 6)
 
     nominal = model_fit.capacitances(logs["cdac"])
     drawn = {seed: model_fit.capacitances(logs[f"cdac_{seed}"]) for seed in DRAWS}
@@ -400,7 +423,7 @@ def main():
 
     # the model's sampler alone on the sampler run's sine
     parameters = model_parameters(steps, settings["vref"], comparator["offset"], 0.0, 0.0, comparator["fits"],
-                                  fits, DRAWS[0], comparator["memory"])
+                                  fits, DRAWS[0], comparator["memory"], top_load)
     _, held = run_model(executable, models, "sampler", parameters, settings, 2 * SAMPLER_POINTS,
                         mode="sine", amplitude=FULL_SCALE, cycles=2 * SAMPLER_CYCLES + 1)
     model_sampler = analyse(held)
@@ -411,9 +434,9 @@ def main():
     def draw_job(seed):
         weights = steps * model_fit.step_ratios(nominal, drawn[seed])
         noisy = model_parameters(weights, settings["vref"], comparator["offset"], comparator["noise"], ktc,
-                                 comparator["fits"], fits, seed, comparator["memory"])
+                                 comparator["fits"], fits, seed, comparator["memory"], top_load)
         quiet = model_parameters(weights, settings["vref"], comparator["offset"], 0.0, 0.0,
-                                 comparator["fits"], fits, seed, comparator["memory"])
+                                 comparator["fits"], fits, seed, comparator["memory"], top_load)
         level = FULL_SCALE * 10 ** (SINE_LEVEL_DB / 20)
         codes, _ = run_model(executable, models, f"sine_{seed}", noisy, settings, SINE_POINTS,
                              mode="sine", amplitude=level, cycles=SINE_CYCLES)

@@ -52,11 +52,12 @@ def main():
     measured = residues(table, settings["vdd"], 1 / settings["fclk"])
     offset = model_fit.figure(logs["offset"], "offset_after_zero_mv") * 1e-3
     memory = model_fit.figure(logs["offset"], "memory_mv") * 1e-3
-    steps = model.measured_steps(folder)
+    steps, top_load = model.measured_steps(folder, settings["fclk"])
     model.print_figure("offset_mv", offset * 1e3)
     model.print_figure("memory_mv", memory * 1e3)
     for bit in range(model.BITS - 2, -1, -1):
         model.print_figure(f"step_{bit}_mv", steps[bit] * 1e3, 5)
+    model.print_figure("top_load_per_v", top_load, 6)
 
     # --------------------------------------------------------------------------
     # Model on the same inputs
@@ -66,7 +67,7 @@ def main():
     (folder / "model").mkdir(exist_ok=True)
     inputs = folder / "model" / "inputs.txt"
     inputs.write_text("".join(f"{value:.9e}\n" for value in vin))
-    parameters = model.model_parameters(steps, settings["vref"], offset, 0.0, 0.0, None, None, 1, memory)
+    parameters = model.model_parameters(steps, settings["vref"], offset, 0.0, 0.0, None, None, 1, memory, top_load)
     model_codes, _ = model.run_model(executable, folder / "model", "dc", parameters, settings, len(vin),
                                      mode="list", inputs=str(inputs))
 
@@ -74,14 +75,17 @@ def main():
     # Decision levels
     # --------------------------------------------------------------------------
     # Along the transistors' own decisions the model's residue is the held
-    # input less the kept steps. Its difference from the measured top plates
-    # moves the model's decision levels, so an input closer to a level than
-    # that difference may take the neighbouring code.
+    # input less the kept steps, taken in the plates' charge. Its difference
+    # from the measured top plates moves the model's decision levels, so an
+    # input closer to a level than that difference may take the neighbouring
+    # code.
 
     lsb = 2 * model.FULL_SCALE / 2 ** model.BITS
     decided = (codes[:, None].astype(int) >> np.arange(model.BITS - 1, -1, -1)[None, :]) & 1
     kept = (2 * decided[:, :-1] - 1) * steps[::-1][None, :]
-    modelled_residue = vin[:, None] - np.concatenate([np.zeros((len(vin), 1)), np.cumsum(kept, axis=1)], axis=1)
+    kept_charge = (2 * decided[:, :-1] - 1) * model.plate_charge(steps[::-1], top_load)[None, :]
+    before = np.concatenate([np.zeros((len(vin), 1)), np.cumsum(kept_charge, axis=1)], axis=1)
+    modelled_residue = model.plate_difference(model.plate_charge(vin, top_load)[:, None] - before, top_load)
     level_error = (measured - modelled_residue) / lsb
     previous = np.concatenate([[0], decided[:-1, -1]])[:, None]
     threshold = offset + memory * np.concatenate([previous, decided[:, :-1]], axis=1)
@@ -93,10 +97,22 @@ def main():
         print(f"input {index}: {1e3 * value:9.3f} mV  transistors {int(transistor):4d}  model {int(modelled):4d}"
               f"  level error {np.abs(level_error[row]).max():.3f} LSB"
               f"  nearest level {distance[row].min():.3f} LSB (D{model.BITS - 1 - int(distance[row].argmin())})")
-    gain = np.polyfit(np.repeat(vin, model.BITS), level_error.ravel() * lsb, 1)[0]
+    # The error at D9 is the hold's alone. Each later change is split into a
+    # part in proportion to the kept step and a part that follows the sign
+    # of the decision just taken, which charge left on the top plates by the
+    # comparator would give.
+    hold_gain = np.polyfit(vin, level_error[:, 0] * lsb, 1)[0]
+    change = np.diff(level_error, axis=1).ravel() * lsb
+    terms = np.column_stack([kept.ravel(), (2 * decided[:, :-1] - 1).ravel()])
+    (step_gain, kick), *_ = np.linalg.lstsq(terms, change, rcond=None)
+    unexplained = change - terms @ np.array([step_gain, kick])
+
     print(f"agreement_lsb = {int(difference.max())}")
     model.print_figure("level_error_lsb", np.abs(level_error).max(), 3)
-    model.print_figure("level_gain_pct", 100 * gain, 3)
+    model.print_figure("hold_gain_pct", 100 * hold_gain, 3)
+    model.print_figure("step_gain_pct", 100 * step_gain, 3)
+    model.print_figure("kick_lsb", kick / lsb, 3)
+    model.print_figure("level_rest_lsb", np.sqrt(np.mean(unexplained ** 2)) / lsb, 3)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"model_dc: {usage.ru_utime + usage.ru_stime:.0f} s of CPU in simulations and model runs")

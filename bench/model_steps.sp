@@ -17,17 +17,30 @@ rvrefm  vrefm_src  vrefmid  10
 * ------------------------------------------------------------------------------
 * Logic inputs
 * ------------------------------------------------------------------------------
-* Bits 8 to 0 are set one at a time, each for 15 ns from 10 ns + 30 ns
-* (8 - bit), with bitp high and bitn low, as a kept 1 leaves them. Each
-* parked bit sits at vrefmid. Every line reaches its drivers through a kit
-* buffer.
+* cmp_clk runs as in a conversion, because a comparator that is clocked
+* loads the top plates otherwise than one held in reset, and the small
+* bits' steps read smaller with the clock running. Bits 8 to 0 are set one at a
+* time, each for one clock period from 0.5 ns after a fall of cmp_clk, every
+* other period, with bitp high and bitn low, as a kept 1 leaves them. Each
+* parked bit sits at vrefmid. Then bit 8 is set for three periods and bit 7
+* again in the middle one, so that bit 7 steps on plates that bit 8 holds
+* near -0.6 V, which gives the top-plate load's change with the plates'
+* difference. Every line reaches its drivers through a kit buffer.
 
-.param first = 10n
-.param slot  = 30n
-.param on    = 15n
+.param period = {1/fclk}
+.param rise   = 5n
+.param first  = {rise + period/2 + 0.5n}
+.param slot   = {2*period}
+.param on     = {period}
+.param again  = {first+9*slot}
 
-vset8   set8_in  vss  pulse(0 {vdd} {first+0*slot} 100p 100p {on} 1)
-vset7   set7_in  vss  pulse(0 {vdd} {first+1*slot} 100p 100p {on} 1)
+vclk    clk_in   vss  pulse(0 {vdd} {rise} 100p 100p {period/2-100p} {period})
+xbclk   clk_in   vss vss vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+
+vset8   set8_in  vss  pwl(0 0 {first} 0 {first+100p} {vdd} {first+on} {vdd} {first+on+100p} 0
++                          {again} 0 {again+100p} {vdd} {again+3*on} {vdd} {again+3*on+100p} 0)
+vset7   set7_in  vss  pwl(0 0 {first+slot} 0 {first+slot+100p} {vdd} {first+slot+on} {vdd} {first+slot+on+100p} 0
++                          {again+on} 0 {again+on+100p} {vdd} {again+2*on} {vdd} {again+2*on+100p} 0)
 vset6   set6_in  vss  pulse(0 {vdd} {first+2*slot} 100p 100p {on} 1)
 vset5   set5_in  vss  pulse(0 {vdd} {first+3*slot} 100p 100p {on} 1)
 vset4   set4_in  vss  pulse(0 {vdd} {first+4*slot} 100p 100p {on} 1)
@@ -70,9 +83,8 @@ xbbitn0  vss      vss vss vdd vdd bitn0  sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 * Analog top
 * ------------------------------------------------------------------------------
-* sample stays low, so the off switches hold the top plates, and cmp_clk
-* stays low, so the comparator sits in reset and loads them as in a
-* conversion. The inputs sit at the common mode through 100 ohm.
+* sample stays low, so the off switches hold the top plates. The inputs
+* sit at the common mode through 100 ohm.
 
 .include $ROOT/analog/sar_core.spice
 
@@ -80,7 +92,7 @@ vcm     cm    0     {vincm}
 rinp    cm    vinp  100
 rinn    cm    vinn  100
 
-xcore vinp vinn vref vrefmid vss vss
+xcore vinp vinn vref vrefmid vss cmp_clk
 + set8 set7 set6 set5 set4 set3 set2 set1 set0
 + bitp8 bitp7 bitp6 bitp5 bitp4 bitp3 bitp2 bitp1 bitp0
 + bitn8 bitn7 bitn6 bitn5 bitn4 bitn3 bitn2 bitn1 bitn0
@@ -95,7 +107,7 @@ xcore vinp vinn vref vrefmid vss vss
 * the settling deck.
 
 .option reltol=1e-5 method=gear
-.tran 0.5n {first+9*slot}
+.tran 0.5n {again+4*on}
 
 .control
 set num_threads=1

@@ -590,6 +590,33 @@ between the input stage and the latch. The cell is 29.86 by 29.49 um.
    now has a deck of its own, comparator_memory, run once a corner and read
    by both model benches, and comparator_offset keeps the single ramp.
 
+9.5 Bit steps read with the comparator held in reset
+   On transistors every decision of a full-scale sine was explained if the
+   comparator saw the residue plus 0.17 to 0.26 % of the held input, which
+   the measured bit steps did not give. model_dc now prints, for its eight
+   inputs, the measured top-plate difference before each decision against
+   the model's residue along the same decisions. At tt the small bits' steps
+   were 0.2 to 0.25 % smaller within a conversion than the steps deck gave.
+   Hand runs of copies of the steps deck found the cause: with cmp_clk
+   running as in a conversion, bits 4 to 0 step 0.23 % less than with the
+   comparator held in reset, while a held difference stays put over 17
+   clocked decisions. The comparator that is clocked loads the top plates
+   about 11 fF more than one in a long reset. The steps deck now runs
+   cmp_clk and reads the plates in the comparator's reset, as a conversion
+   does.
+
+9.6 Top-plate load that falls as the plates part
+   With those steps the small bits agreed within 0.005 LSB, but the large
+   bits' steps taken on plates far apart were larger than the same steps
+   taken from zero, and model_dc's worst level error grew from 0.41 to 0.69
+   LSB at tt. The load on the plates falls as they part, so a step moves a
+   fixed charge q = x + a |x| x. The steps deck now steps bit 7 a second
+   time on plates that bit 8 holds near -0.6 V, which gives a = -0.00107 per
+   volt at tt, and the model and model_dc take every step in that charge.
+   The worst level error fell to 0.40 LSB, and what remains is mostly the
+   hold (-0.046 % of the input at D9), which the model's sampler fit
+   carries and model_dc leaves out.
+
 10 Comparator on the IP's loads
 -------------------------------
 

@@ -102,6 +102,27 @@ def bit_steps(table, first, slot, on, settle=1e-9):
     return steps
 
 
+def top_load(table, rise, period, early, steps, slots=9):
+    """Coefficient a (1/V) of the plates' charge, q = x + a |x| x, from bit 7 stepped twice.
+
+    Bit 7 steps once from a difference near zero and once on plates that bit
+    8 holds near -0.6 V. The first of five readings, one a period from the
+    cmp_clk rise after the single-bit slots, comes before bit 8 is set, the
+    third with bit 7 set as well and the last after both are parked again.
+    """
+    time = column(table, "time")
+    difference = column(table, "v(xcore.topp)") - column(table, "v(xcore.topn)")
+    instants = rise + (2 * slots + np.arange(5)) * period - early
+    before, held, both, again, after = value_at(time, difference, instants)
+    base = (before + after) / 2
+    start = (held + again) / 2 - base
+    end = both - base
+    step = steps[7]
+    if not (-1.2 * steps[8] < start < -0.8 * steps[8]) or abs(start - end - step) > 0.05 * step:
+        raise MeasureError("bit 7 on the held plates does not step as the single-bit slots do")
+    return ((start - end) - step) / (start ** 2 - end ** 2 + step ** 2)
+
+
 # ------------------------------------------------------------------------------
 # Array capacitance and mismatch
 # ------------------------------------------------------------------------------

@@ -36,6 +36,7 @@ module sar_core_model (
     real    weight [0:BITS-1];       // differential step of each bit over vref
     real    offset_v;                // input that flips the decision after a 0
     real    memory_v;                // offset after a 1 less offset_v
+    real    top_load_per_v;          // a of the plates' charge x + a |x| x
     real    noise_v;                 // comparator rms noise, .noise estimate
     real    ktc_v;                   // differential kT/C rms of the arrays
     real    t0_rise_ns, tau_rise_ns; // delay = t0 + tau ln(vx / |dvin|), q rising
@@ -63,7 +64,7 @@ module sar_core_model (
     // Parameter file
     // -------------------------------------------------------------------------
 
-    localparam integer SCALARS = 12;
+    localparam integer SCALARS = 13;
     localparam integer NAMES   = BITS + 2 * (ORDER + 1) + SCALARS;
 
     function automatic string scalar_name(input integer index);
@@ -79,6 +80,7 @@ module sar_core_model (
             8:       scalar_name = "fit_amplitude_v";
             9:       scalar_name = "fit_frequency_hz";
             10:      scalar_name = "memory_v";
+            11:      scalar_name = "top_load_per_v";
             default: scalar_name = "seed";
         endcase
     endfunction
@@ -116,6 +118,7 @@ module sar_core_model (
             8:       fit_amplitude_v  = value;
             9:       fit_frequency_hz = value;
             10:      memory_v         = value;
+            11:      top_load_per_v   = value;
             default: seed             = $rtoi(value);
         endcase
     endtask
@@ -251,14 +254,31 @@ module sar_core_model (
     // the N plate to vref, so the difference falls by the bit's weight times
     // vref. set low parks both plates at vrefmid, which moves only the common
     // mode and so does not enter the difference.
+    //
+    // The load on the top plates falls off as they part, so a step moves a
+    // fixed charge q = x + a |x| x rather than a fixed difference x. Each
+    // weight was measured as a step from x = 0.
+
+    function automatic real plate_charge(input real x);
+        plate_charge = x + top_load_per_v * (x < 0.0 ? -x : x) * x;
+    endfunction
+
+    function automatic real plate_difference(input real q);
+        real magnitude;
+        magnitude = q < 0.0 ? -q : q;
+        if (top_load_per_v != 0.0)
+            magnitude = ($sqrt(1.0 + 4.0 * top_load_per_v * magnitude) - 1.0) / (2.0 * top_load_per_v);
+        plate_difference = q < 0.0 ? -magnitude : magnitude;
+    endfunction
 
     function automatic real top_plate_difference();
         integer k;
-        top_plate_difference = held_v;
+        real charge;
+        charge = plate_charge(held_v);
         for (k = 0; k < BITS; k = k + 1)
             if (set[k])
-                top_plate_difference = top_plate_difference
-                    - (real'(bitp[k]) - real'(bitn[k])) * weight[k] * vref;
+                charge = charge - (real'(bitp[k]) - real'(bitn[k])) * plate_charge(weight[k] * vref);
+        top_plate_difference = plate_difference(charge);
     endfunction
 
     // -------------------------------------------------------------------------

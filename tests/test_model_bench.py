@@ -6,6 +6,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,4 +59,11 @@ def test_kit_cells_need_the_kit_folder():
 def test_parameter_file_lists_every_name_once():
     text = bench.model_parameters([1e-3] * 9, 1.2, 0.0, 0.0, 0.0, None, None, 1)
     names = [line.split()[0] for line in text.splitlines()]
-    assert len(names) == len(set(names)) == 9 + 2 * 16 + 12
+    assert len(names) == len(set(names)) == 9 + 2 * 16 + 13
+
+
+def test_plate_difference_inverts_plate_charge():
+    difference = np.linspace(-1.3, 1.3, 27)
+    for top_load in (0.0, -1.4e-3, 2e-3):
+        charge = bench.plate_charge(difference, top_load)
+        assert np.allclose(bench.plate_difference(charge, top_load), difference, atol=1e-12)
