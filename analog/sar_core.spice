@@ -61,31 +61,4 @@ xdrvn0 set0 bitn0 bn0 vref vrefmid vdd_drv vss dac_driver units=1
 
 xcomparator topp topn cmp_clk cmp cmpb vdd_cmp vss comparator
 
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-ctopp  topp  vss 30f
-ctopn  topn  vss 30f
-
-* Bottom plates: 5 % of the bit's capacitance and 10 fF of wiring
-cbp8   bp8   vss 130f
-cbp7   bp7   vss 70f
-cbp6   bp6   vss 40f
-cbp5   bp5   vss 25f
-cbp4   bp4   vss 17f
-cbp3   bp3   vss 14f
-cbp2   bp2   vss 12f
-cbp1   bp1   vss 11f
-cbp0   bp0   vss 11f
-cbn8   bn8   vss 130f
-cbn7   bn7   vss 70f
-cbn6   bn6   vss 40f
-cbn5   bn5   vss 25f
-cbn4   bn4   vss 17f
-cbn3   bn3   vss 14f
-cbn2   bn2   vss 12f
-cbn1   bn1   vss 11f
-cbn0   bn0   vss 11f
-
 .ends sar_core
