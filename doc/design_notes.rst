@@ -615,7 +615,9 @@ between the input stage and the latch. The cell is 29.86 by 29.49 um.
    volt at tt, and the model and model_dc take every step in that charge.
    The worst level error fell to 0.40 LSB, and what remains is mostly the
    hold (-0.046 % of the input at D9), which the model's sampler fit
-   carries and model_dc leaves out.
+   carries and model_dc leaves out. The figures of 9.5 and 9.6 are from
+   ``signoff sim`` of model_dc at tt on commits 4a76d6a and a2792a1, with
+   the sampler, arrays and drivers as schematics.
 
 10 Comparator on the IP's loads
 -------------------------------
