@@ -86,7 +86,7 @@ build/analog/cdac.spice: analog/cdac_gen.py
 	@mkdir -p $(@D)
 	$(PYTHON) $< $@
 
-layout: build/layout/comparator.gds
+layout: build/layout/comparator.gds build/layout/sampler.gds
 
 # The IP top: sar_core with the routed logic's cells on its pins
 KIT_LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -105,6 +105,10 @@ build/layout/comparator.gds: layout/comparator.py
 	@mkdir -p $(@D)
 	$(LAYOUT_PYTHON) $< $@
 
+build/layout/sampler.gds: layout/sampler.py
+	@mkdir -p $(@D)
+	$(LAYOUT_PYTHON) $< $@
+
 # The plots run their benches at the worst corner of each row in RUN, or at
 # FIGURE_CORNER when it is given.
 RUN           ?= build/signoff/snecta
@@ -114,6 +118,9 @@ figures: doc/figures/comparator_layout.png all
 	$(PYTHON) bench/figures.py --run $(RUN) $(if $(FIGURE_CORNER),--corner $(FIGURE_CORNER))
 
 doc/figures/comparator_layout.png: build/layout/comparator.gds layout/plot.py
+	$(LAYOUT_PYTHON) layout/plot.py $< $@
+
+doc/figures/sampler_layout.png: build/layout/sampler.gds layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py $< $@
 
 # The datasheet's results table from the signoff run in RUN, made on COMMIT
