@@ -23,7 +23,7 @@ LABEL = {MET1: (68, 5), MET2: (69, 5)}
 G = 0.46            # routing grid, and the pitch of contacted diffusion columns
 RAIL_GAP = 0.5      # diffusion edge from the centre of its row's rail
 PLATE = 0.14        # met3 around capm
-PLATE_CLEAR = 1.2   # met3 of another net from a bottom plate
+PLATE_CLEAR = 1.2   # any other met3 from a bottom plate
 RING_IN, RING_OUT = 1.03, 0.4   # nwell ring over the deep n-well edge
 WELL_DIFF = 0.34    # n+ diffusion, or a tap, from a well edge
 
@@ -45,7 +45,6 @@ def at(index):
 
 MIRROR = {"vinp": "vinn", "topp": "topn", "gatep": "gaten", "basep": "basen", "bootp": "bootn",
           "pgp": "pgn", "qp": "qn", "pdp": "pdn", "pup": "pun", "midp": "midn"}
-HALF_NETS = set(MIRROR)
 SHARED = ["sample", "phi", "phib", "hold", "holdb", "off", "vdd", "vss"]
 INTERNAL = {"pdp", "pup"}
 PORTS = ["vinp", "vinn", "topp", "topn", "sample", "vdd", "vss"]
