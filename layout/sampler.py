@@ -307,9 +307,16 @@ strip(half, "pfet", 1, 0.15, "basep g:phib qp", -21, "down", RAIL_B, "vdd")
 # boost PMOS in their own n-well, tied to bootp
 strip(half, "pfet", 2, 0.15, "vdd g:gatep bootp g:pgp gatep g:pgp bootp", -45, "up", ISLAND, "bootp", local_rail=True)
 
-# xofp1 in its p-well, tied to midp
-hole = strip(half, "nfet_lvt", 2, 0.15, "midp g:vdd gatep g:vdd midp g:vdd gatep g:vdd midp g:vdd gatep g:vdd midp g:vdd gatep g:vdd midp",
-             -11, "down", HOLE_RAIL, "midp", local_rail=True)
+# xofp1 in its p-well, tied to midp. Its fingers are drawn in pairs around
+# a shared source, so that each drain is an outer column of its own. The
+# drains then have the area and perimeter of the schematic's single finger,
+# whose junction to midp holds gatep - midp within 1.95 V as midp falls;
+# with shared drains that junction is half as large and the drop reached
+# 1.97 V at ss.
+pairs = [strip(half, "nfet_lvt", 2, 0.15, "gatep g:vdd midp g:vdd gatep", first, "down", HOLE_RAIL, "midp")
+         for first in (-5, -9, -13, -17)]
+hole = {"xs": [pairs[-1]["xs"][0], pairs[0]["xs"][-1]], "far": pairs[0]["far"]}
+rail(half, "midp", HOLE_RAIL, hole["xs"][0] - 0.145, hole["xs"][-1] + 0.145, PSDM, well=False)
 
 # boost capacitor: plate on basep, reached from below; top plate led to the bootp tap
 left, bottom, size = BOOST
@@ -668,6 +675,8 @@ cell.shapes(wells).insert(joined)
 for layer in (NSDM, PSDM, LVTN, MET1, MET2, MET3, MET4, LI, DIFF):
     index = layout.layer(*layer)
     merged = db.Region(cell.shapes(index)).merged()
+    if layer in (NSDM, PSDM, LVTN):
+        merged = merged.sized(200).sized(-200)
     cell.shapes(index).clear()
     cell.shapes(index).insert(merged)
 
