@@ -20,9 +20,9 @@ IVERILOG    := iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
 # The benches' post scripts run as python3 and need numpy from the venv.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl synth flow ip model cdac layout figures results test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
+.PHONY: all venv rtl synth flow ip model cdac drivers layout figures results test converter bench reltol converter_reltol crossings crossings_comparator mismatch signoff pending clean
 
-all: venv rtl synth flow ip model cdac layout
+all: venv rtl synth flow ip model cdac drivers layout
 
 # ------------------------------------------------------------------------------
 # Build
@@ -86,7 +86,20 @@ build/analog/cdac.spice: analog/cdac_gen.py
 	@mkdir -p $(@D)
 	$(PYTHON) $< $@
 
-layout: build/layout/comparator.gds build/layout/cdac.gds
+# One flat driver netlist per size, each parameter a number, for netgen and
+# the layout
+DRIVER_SIZES    := 256 128 64 32 16 8 4 2 1
+DRIVER_NETLISTS := $(DRIVER_SIZES:%=build/analog/dac_driver_%.spice)
+DRIVER_LAYOUTS  := $(DRIVER_SIZES:%=build/layout/dac_driver_%.gds)
+
+drivers: $(DRIVER_NETLISTS)
+	@for size in $(DRIVER_SIZES); do cmp build/analog/dac_driver_$$size.spice analog/dac_driver_$$size.spice || exit 1; done
+
+$(DRIVER_NETLISTS) &: analog/dac_driver_gen.py analog/dac_driver.spice
+	@mkdir -p $(@D)
+	$(PYTHON) $< $(@D)
+
+layout: build/layout/comparator.gds build/layout/cdac.gds $(DRIVER_LAYOUTS)
 
 # The IP top: sar_core with the routed logic's cells on its pins
 KIT_LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -109,6 +122,10 @@ build/layout/cdac.gds: layout/cdac.py
 	@mkdir -p $(@D)
 	$(LAYOUT_PYTHON) $< $@
 
+build/layout/dac_driver_%.gds: layout/dac_driver.py analog/dac_driver_%.spice
+	@mkdir -p $(@D)
+	$(LAYOUT_PYTHON) $< $* $@
+
 # The plots run their benches at the worst corner of each row in RUN, or at
 # FIGURE_CORNER when it is given.
 RUN           ?= build/signoff/snecta
@@ -121,6 +138,9 @@ doc/figures/comparator_layout.png: build/layout/comparator.gds layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py $< $@
 
 doc/figures/cdac_layout.png: build/layout/cdac.gds layout/plot.py
+	$(LAYOUT_PYTHON) layout/plot.py $< $@
+
+doc/figures/dac_driver_layout.png: build/layout/dac_driver_256.gds layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py $< $@
 
 # The datasheet's results table from the signoff run in RUN, made on COMMIT

@@ -31,29 +31,29 @@ xcdacn   topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vrefmid cdac
 * Bottom-plate drivers, P side
 * ------------------------------------------------------------------------------
 
-xdrvp8 set8 bitp8 bp8 vref vrefmid vdd_drv vss dac_driver units=256
-xdrvp7 set7 bitp7 bp7 vref vrefmid vdd_drv vss dac_driver units=128
-xdrvp6 set6 bitp6 bp6 vref vrefmid vdd_drv vss dac_driver units=64
-xdrvp5 set5 bitp5 bp5 vref vrefmid vdd_drv vss dac_driver units=32
-xdrvp4 set4 bitp4 bp4 vref vrefmid vdd_drv vss dac_driver units=16
-xdrvp3 set3 bitp3 bp3 vref vrefmid vdd_drv vss dac_driver units=8
-xdrvp2 set2 bitp2 bp2 vref vrefmid vdd_drv vss dac_driver units=4
-xdrvp1 set1 bitp1 bp1 vref vrefmid vdd_drv vss dac_driver units=2
-xdrvp0 set0 bitp0 bp0 vref vrefmid vdd_drv vss dac_driver units=1
+xdrvp8 set8 bitp8 bp8 vref vrefmid vdd_drv vss dac_driver_256
+xdrvp7 set7 bitp7 bp7 vref vrefmid vdd_drv vss dac_driver_128
+xdrvp6 set6 bitp6 bp6 vref vrefmid vdd_drv vss dac_driver_64
+xdrvp5 set5 bitp5 bp5 vref vrefmid vdd_drv vss dac_driver_32
+xdrvp4 set4 bitp4 bp4 vref vrefmid vdd_drv vss dac_driver_16
+xdrvp3 set3 bitp3 bp3 vref vrefmid vdd_drv vss dac_driver_8
+xdrvp2 set2 bitp2 bp2 vref vrefmid vdd_drv vss dac_driver_4
+xdrvp1 set1 bitp1 bp1 vref vrefmid vdd_drv vss dac_driver_2
+xdrvp0 set0 bitp0 bp0 vref vrefmid vdd_drv vss dac_driver_1
 
 * ------------------------------------------------------------------------------
 * Bottom-plate drivers, N side
 * ------------------------------------------------------------------------------
 
-xdrvn8 set8 bitn8 bn8 vref vrefmid vdd_drv vss dac_driver units=256
-xdrvn7 set7 bitn7 bn7 vref vrefmid vdd_drv vss dac_driver units=128
-xdrvn6 set6 bitn6 bn6 vref vrefmid vdd_drv vss dac_driver units=64
-xdrvn5 set5 bitn5 bn5 vref vrefmid vdd_drv vss dac_driver units=32
-xdrvn4 set4 bitn4 bn4 vref vrefmid vdd_drv vss dac_driver units=16
-xdrvn3 set3 bitn3 bn3 vref vrefmid vdd_drv vss dac_driver units=8
-xdrvn2 set2 bitn2 bn2 vref vrefmid vdd_drv vss dac_driver units=4
-xdrvn1 set1 bitn1 bn1 vref vrefmid vdd_drv vss dac_driver units=2
-xdrvn0 set0 bitn0 bn0 vref vrefmid vdd_drv vss dac_driver units=1
+xdrvn8 set8 bitn8 bn8 vref vrefmid vdd_drv vss dac_driver_256
+xdrvn7 set7 bitn7 bn7 vref vrefmid vdd_drv vss dac_driver_128
+xdrvn6 set6 bitn6 bn6 vref vrefmid vdd_drv vss dac_driver_64
+xdrvn5 set5 bitn5 bn5 vref vrefmid vdd_drv vss dac_driver_32
+xdrvn4 set4 bitn4 bn4 vref vrefmid vdd_drv vss dac_driver_16
+xdrvn3 set3 bitn3 bn3 vref vrefmid vdd_drv vss dac_driver_8
+xdrvn2 set2 bitn2 bn2 vref vrefmid vdd_drv vss dac_driver_4
+xdrvn1 set1 bitn1 bn1 vref vrefmid vdd_drv vss dac_driver_2
+xdrvn0 set0 bitn0 bn0 vref vrefmid vdd_drv vss dac_driver_1
 
 * ------------------------------------------------------------------------------
 * Comparator
