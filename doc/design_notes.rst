@@ -705,3 +705,73 @@ attempts below.
    weakened switch's step response was no longer exponential, the fit
    stopped with no figure, and signoff counted the fault as not caught
    (``.ci/run`` of commit fe84594). The model's SNDR catches it again.
+
+11.3 A schematic fault on a drawn block
+   Once the sampler was drawn, every bench simulated its extracted netlist,
+   so the boost-capacitor fault, a change to analog/sampler.spice alone,
+   would have changed nothing that a bench runs. The fault now sizes both
+   capacitors 4 by 4 um in the schematic and in layout/sampler.py alike, so
+   the drawn sampler still matches its schematic, and the model's SNDR
+   reads 24.94 dB at ss with it (``signoff sim`` of the model on a patched
+   copy of commit 50d78dc).
+
+12 Drawn sampler, array and drivers
+-----------------------------------
+
+Each figure below is from ``signoff sim`` of the named bench at the named
+corner, or from ``signoff extract``, on the tree where that block was being
+drawn, before commit 50d78dc brought the three together.
+
+12.1 Shared drains on the turn-off device
+   The first sampler layout drew xofp1 and xofn1 as eight fingers that
+   shared their drain columns. The SFDR held at every corner, but the
+   device voltage at ss rose to 1.9665 V on xofn1 against 1.9355 V for the
+   schematic. The drain junction to the p-well is a gatep-to-midp
+   capacitance that holds gatep - midp down while off pulls midp low, and
+   shared drains gave about half of the schematic's junction. With the
+   wiring capacitance removed from the extracted netlist the figure rose to
+   2.007 V, and with only the xof drains given the schematic's junction it
+   fell to 1.933 V. The fingers are now drawn in pairs about a shared
+   source, so each drain is an outer column of its own, and ss reads
+   1.9254 V.
+
+12.2 MIM plate clearance in Magic
+   Magic's rule capm.11 flags any met3 edge within 1.34 um of a capm, even
+   met3 of the same net reached through a stub; only met3 continuous with
+   the plate is exempt. The array's bottom-plate channels therefore sit
+   1.4 um from every capm, and the gaps beside the two centre columns are
+   wider than the others.
+
+12.3 Equal coupling from the top-plate straps
+   Magic counts about 0.36 fF from each met4 strap to its own unit's plate.
+   Had some bits' units coupled 0.1 fF more than others, the DNL would have
+   lost about 0.3 LSB. The row gaps under the straps are left open and the
+   plates of one bit are joined only by 0.3 um links at their edges, so the
+   extracted coupling of every unit lies between 0.347 and 0.382 fF.
+
+12.4 Driver settling behind its own wiring
+   The first drawn dac_driver_256 missed dac_settling at ss with 0.591 mV
+   against 0.59 mV. ngate rises slowly through a 0.42 um PMOS on purpose,
+   so about 10 fF of wiring on it cost a large part of a nanosecond.
+   Removing single nets' capacitors from a copy of the extracted netlist
+   showed ngate to matter most. The nor gate moved above the pull-down,
+   each spine sits near the mean of its pins and the MIM loads jog on met4
+   to their landings, which gave 0.084 mV at ss.
+
+12.5 set_in beside bit_in
+   driver_voltage_cold read 1.9507 V on xdrvn7.xbbp: bit_in went about
+   50 mV below ground as the set_in spine, which ran beside it for about
+   7 um with 0.42 fF between them, fell. The set resistor is mirrored so
+   that the two driven ends face each other and the spines stay at least
+   2 um apart. The coupling fell to 0.11 to 0.21 fF and the figure to
+   1.9488 V.
+
+12.6 Pin loads of the drawn blocks
+   With the sampler and the drivers extracted, pin_loads read up to
+   24.3 fF on sample, 42.6 fF on set and 9.0 fF on bitp and bitn, where the
+   flow's constraints held 15, 32 and 4.2 fF, and pin_load_cover read 2.135
+   at ss_hot (``signoff sim`` at each corner on commit 50d78dc). The input
+   resistors' bodies and the drawn wiring ahead of them are now counted. The
+   constraints take the new loads with about 10 % over them, and the routed
+   logic keeps 0.341 ns of setup slack with no transition or capacitance
+   violation.

@@ -18,11 +18,11 @@ set settle_ns   4.9
 # over it. The row pin_load_cover fails if a pin outgrows its entry.
 
 set analog_load {
-    sample      0.0150
+    sample      0.0270
     cmp_clk     0.0165
-    set[*]      0.0320
-    bitp[*]     0.0042
-    bitn[*]     0.0042
+    set[*]      0.0470
+    bitp[*]     0.0100
+    bitn[*]     0.0100
 }
 
 # ------------------------------------------------------------------------------
