@@ -27,16 +27,17 @@ through one bottom-plate driver for each capacitor.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's 1.8 V
 devices. The whole converter is simulated in ngspice with each analog block as
-transistors and the logic under d_cosim. The comparator is drawn with its SR
-latch, and every bench that holds it simulates its extracted layout with
-capacitance only. A real-number SystemVerilog model takes its figures from
-block runs at each corner and carries the long records.
+transistors and the logic under d_cosim. Every analog block is drawn: the
+comparator with its SR latch, the sampler, one side of the array, placed
+twice, and the driver in nine sizes. Every bench simulates their extracted
+layouts with capacitance only. The wiring between the blocks is not drawn
+yet. A real-number SystemVerilog model takes its figures from block runs at
+each corner and carries the long records.
 
-The source of every figure in this datasheet is one of four. Model figures
+The source of every figure in this datasheet is one of three. Model figures
 come from the real-number model, logic figures from the logic's own benches
-and flow, extracted figures from benches whose netlist holds the extracted
-comparator beside the schematics of the other blocks, and schematic figures
-from benches of schematics alone.
+and flow, and extracted figures from benches whose netlist holds the
+extracted blocks.
 
 2 Pins
 ------
@@ -216,6 +217,24 @@ resistor of about 9 kohm, which filters the kick of the logic cell that
 drives the pin, and only the gates of the two boost PMOS switches sit on the
 pin itself.
 
+The sampler is drawn by a klayout.db script in a cell of 71.13 by 15.87 um.
+The P half is routed first and mirrored about the centre line into the N
+half, so the two halves see the same wiring to topp and topn. Each boost
+capacitor sits at the outer end of its half, beside its switch. topp and
+topn leave at the bottom edge toward the arrays, vinp and vinn arrive at the
+top edge, and the clock phases, the sample resistor and their loads sit on
+the centre line. One deep n-well, tied to vdd, holds the two p-wells of xofp1
+and xofn1, tied to midp and midn. The turn-off devices are drawn in finger
+pairs about a shared source, so each drain is a column of its own and keeps
+the junction that the schematic gives. The sampler's own configuration,
+signoff/sampler.toml, checks DRC in KLayout and Magic, LVS in netgen and
+sampler_sfdr on the extracted sampler with every other block extracted. A
+planted layout fault that leaves the deep n-well out under the N half fails
+its LVS.
+
+.. image:: figures/sampler_layout.png
+   :width: 640
+
 The spectrum below is of 64 held samples of a 2.42 MHz full-scale sine, taken
 on the analog top with the DAC held. The record of the datasheet figures names
 its run.
@@ -243,6 +262,35 @@ set and bit through a poly resistor in series with its input gates, 14 to
 The resistor filters the kick of the logic cell that drives the pin, and set
 is slowed twice as much as bit, so that bitb falls before the pull-up gate
 can glitch on the grounded side.
+
+One side of the array is one cell of 32 columns of 16 units at a 3.5 um
+pitch, placed twice. Bits 8 to 5 own whole columns in mirror pairs about the
+centre, and bit 4 and the small bits fill the two centre columns, the second
+being the first turned by 180 degrees, so the centroid of every bit is the
+array's centre. A ring of 100 dummy units surrounds the array. Each ring
+unit has its top plate tied to its own bottom plate, on bdum or on the bit of
+its column, so the ring adds nothing to the top plate. Each column has one
+met4 top-plate strap over its axis, and the straps join a met4 bus at the top
+edge. The met3 bottom-plate routes run down their own columns, or in
+channels beside the two centre columns, to met2 buses at the bottom edge, so
+no strap crosses a bottom-plate route. The array's configuration,
+signoff/cdac.toml, checks DRC and LVS and the row cdac_dnl, the DNL that the
+extracted array's bit steps give with nominal devices. A planted layout
+fault that wires the bit 0 unit to bit 3's channel fails its LVS.
+
+.. image:: figures/cdac_layout.png
+   :width: 640
+
+The drivers are drawn too, one cell per size, each from a flat netlist that
+a script writes from the parametric driver, with every size a number. In each
+cell the two input resistors run as serpentines at the bottom, the gate
+logic sits in one row between the vdd and vss rails, and the pull-down, the
+vrefmid switch and the pull-up in its n-well at vref are stacked above it, so
+out leaves on met3 at the top edge, toward the array. The cell of 256 units
+is shown below.
+
+.. image:: figures/dac_driver_layout.png
+   :width: 320
 
 The drivers invert, and the two sides are driven apart. A decision of 1 (topp
 above topn) takes the P-side bottom plate to ground and the N-side one to

@@ -482,13 +482,12 @@ def write(config, runs, pending, commit, output, root=ROOT):
                         [[str(index), run["date"], plain(commit), literal(run["command"]), plain(run["verdict"])]
                          for index, run in enumerate(runs, 1)], [6, 14, 12, 52, 16])
 
-    drawn = sorted(name for name, entry in config["cells"].items() if entry.get("layout"))
     lines += ["Every row of the specification and each own row of the project is given below with "
               "its worst figure over the corners that its run covered. The source is model for the "
-              "real-number model's bench, logic for the logic's benches, extracted for a bench of the "
-              f"drawn {' and '.join(drawn) or 'cells'} alone, schematic with the drawn cell named as "
-              "extracted for a bench that holds it beside the schematics of other blocks, and "
-              "schematic for one that holds schematics alone. "
+              "real-number model's bench, logic for the logic's benches, extracted for a bench whose "
+              "cells are all drawn, schematic with the drawn cells named as extracted for a bench that "
+              "holds them beside the schematics of other blocks, and schematic for one that holds "
+              "schematics alone. "
               "An open row stands in signoff/pending with the reason given.", ""]
     lines += list_table(["Row", "Limit", "Worst", "Where", "Source", "Status", "Run"],
                         table_rows(config, runs, pending, root), [18, 14, 12, 12, 10, 30, 4])

@@ -20,7 +20,8 @@ view.zoom_fit()
 # Implants, wells and markers hide the devices, so only the masks that carry
 # current are shown.
 shown = {(65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44),
-         (69, 20), (69, 44), (70, 20), (68, 5), (69, 5)}
+         (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44), (68, 5), (69, 5), (70, 5),
+         (71, 5)}
 for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in shown
 view.save_image_with_options(png, 640, 700, 1, 2)

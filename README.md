@@ -13,14 +13,15 @@ the 14-cycle conversion.
 This tree holds every block on transistors with device voltages held at
 every corner, the conversion logic synthesised on sky130_fd_sc_hd and routed
 by the OpenROAD flow, the IP top that joins them, the real-number model with
-its benches, the benches and their measurement code, and the comparator
-drawn with its SR latch. The IP top, snecta, is generated from the routed
-logic: the cells that the flow placed on sar_core's control inputs run at
-transistor level with their routed wire, and the rest of the logic runs
-under d_cosim. Every bench that uses the comparator simulates its extracted
-layout, and the other blocks are simulated from their schematics. The
-datasheet, doc/datasheet.rst, gives the pins, the timing, each block and
-every result with the run that made it.
+its benches, the benches and their measurement code, and every analog block
+drawn: the comparator with its SR latch, the sampler, one side of the array
+and the driver in nine sizes. The IP top, snecta, is generated from the
+routed logic: the cells that the flow placed on sar_core's control inputs
+run at transistor level with their routed wire, and the rest of the logic
+runs under d_cosim. Every bench simulates the drawn blocks' extracted
+layouts. The wiring between the blocks is not drawn yet. The datasheet,
+doc/datasheet.rst, gives the pins, the timing, each block and every result
+with the run that made it.
 
 ## 1 Block diagram
 
@@ -200,7 +201,8 @@ The runs outside CI are make targets whose records are committed in doc/.
 
 `make signoff` runs every check, and `.ci/run` does what CI does from a clean
 clone: it installs what it uses, builds, runs the tests, runs `signoff run` on
-each configuration in signoff/ and prints signoff/pending.
+each configuration in signoff/, the drawn blocks' beside snecta.toml, and prints
+signoff/pending.
 
 ## 5 Source tree
 
@@ -208,13 +210,13 @@ The folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| analog/ | one subcircuit a file: comparator, sampler, cdac and its generator, dac_driver, sar_core; the generator of the IP top |
-| layout/ | klayout.db script of the comparator and the script of its picture |
+| analog/ | one subcircuit a file: comparator, sampler, cdac and its generator, dac_driver and the generator of its nine flat sizes, sar_core; the generator of the IP top |
+| layout/ | klayout.db scripts of the comparator, sampler, array and drivers, and the script of their pictures |
 | rtl/ | sar_logic.sv and the Yosys script |
 | model/ | snecta_model.sv, the real-number model, and its Icarus testbench |
 | flow/ | OpenROAD flow settings and constraints of sar_logic |
-| bench/ | ngspice decks, the model and logic benches, and the scripts of the runs outside CI, the results table and the datasheet plots |
+| bench/ | ngspice decks, the model and logic benches, and the scripts of the runs outside CI |
 | measure/ | Python measurement code used by the benches' post scripts |
 | tests/ | pytest of the measurement code, planted faults |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | datasheet and its generated results table, design review table, design notes, records of the runs outside CI, figures |
+| doc/ | datasheet, its results table and the table's generator, design review table, design notes, records of the runs outside CI, figures and their generator |
