@@ -40,7 +40,7 @@ SINE_LEVEL_DB = -0.5
 RAMP_POINTS   = 16384
 RAMP_MARGIN   = 0.02       # V beyond full scale at each end
 
-# Sampler run: 32 conversions of sampler_block.sp's 2.42 MHz sine, 15.5 cycles
+# Sampler run: 32 conversions of sampler_sfdr.sp's 2.42 MHz sine, 15.5 cycles
 SAMPLER_POINTS = 32
 SAMPLER_CYCLES = 15
 SAMPLER_PERIOD = 200e-9
@@ -130,29 +130,24 @@ def mismatch_header(header_text, seed):
 
 
 def sampler_deck():
-    """bench/sampler_block.sp cut to 32 held samples, writing only the held record.
-
-    The sampler drives the arrays and the comparator with the bottom plates
-    parked, as in sampler.toml. The parked drivers moved the spurs of the
-    held record by about 0.5 dB near 90 dB and took most of the run time.
-    """
-    text = (ROOT / "bench" / "sampler_block.sp").read_text()
+    """bench/sampler_sfdr.sp cut to 32 held samples, writing only the held record."""
+    text = (ROOT / "bench" / "sampler_sfdr.sp").read_text()
     checks = [r"^\.param fin\s+= 2\.421875e6$", r"^\.param period\s+= 200n$", r"^\.param window\s+= 450n$",
               r"^vsrcp\s+srcp\s+0\s+sin\(\{vincm\} 0\.6 \{fin\} 0 0 0\)$",
               r"^vsrcn\s+srcn\s+0\s+sin\(\{vincm\} 0\.6 \{fin\} 0 0 180\)$", r"^\.options reltol=\S+$"]
     for check in checks:
         if not re.search(check, text, re.MULTILINE):
-            raise BenchError(f"sampler_block.sp no longer matches {check}")
+            raise BenchError(f"sampler_sfdr.sp no longer matches {check}")
     stop = 450e-9 + SAMPLER_POINTS * 200e-9
     text, count = re.subn(r"^\.param stop\s+= \S+$", f".param stop    = {stop * 1e6:.2f}u", text, flags=re.MULTILINE)
     if count != 1:
-        raise BenchError("sampler_block.sp has no single stop time")
+        raise BenchError("sampler_sfdr.sp has no single stop time")
     text = re.sub(r"^\.save .*$\n", "", text, flags=re.MULTILINE)
     control = re.search(r"^\.control$.*?^\.endc$", text, re.MULTILINE | re.DOTALL)
     if not control:
-        raise BenchError("sampler_block.sp has no control section")
+        raise BenchError("sampler_sfdr.sp has no control section")
     lines = text.splitlines()
-    lines.insert(1, f"* Written by bench/model.py from sampler_block.sp: {SAMPLER_POINTS} samples.")
+    lines.insert(1, f"* Written by bench/model.py from sampler_sfdr.sp: {SAMPLER_POINTS} samples.")
     text = "\n".join(lines) + "\n"
     return text.replace(control.group(0), "\n".join([
         ".save v(sample) v(xcore.topp) v(xcore.topn) v(vdd)",

@@ -1,8 +1,8 @@
 # =============================================================================
 # sampler_post.py : SFDR of the held samples and sampler device voltages
 # =============================================================================
-# Reads held.txt and nodes.txt written by bench/sampler_sfdr.sp or
-# bench/sampler_block.sp in the run folder and prints sfdr_db and device_v.
+# Reads held.txt and nodes.txt written by bench/sampler_sfdr.sp in the run
+# folder and prints sfdr_db and device_v.
 
 import os
 import sys

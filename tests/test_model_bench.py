@@ -25,7 +25,7 @@ HEADER = """* tt
 
 def test_sampler_deck_is_cut_to_32_holds():
     deck = bench.sampler_deck()
-    original = (ROOT / "bench" / "sampler_block.sp").read_text()
+    original = (ROOT / "bench" / "sampler_sfdr.sp").read_text()
     assert deck.splitlines()[0] == original.splitlines()[0]
     assert re.search(r"^\.param stop\s+= 6\.85u$", deck, re.MULTILINE)
     assert re.findall(r"^\.options reltol=\S+$", deck, re.MULTILINE) == \
