@@ -44,7 +44,7 @@ RAMP_MARGIN   = 0.02       # V beyond full scale at each end
 SAMPLER_POINTS = 32
 SAMPLER_CYCLES = 15
 SAMPLER_PERIOD = 200e-9
-SAMPLER_HOLD   = 10e-9     # after sample falls, where sampler_post.py reads the held value
+SAMPLER_HOLD   = 10e-9     # after sample falls, where sampler_sfdr.sp reads the held value
 SAMPLER_ORDER  = 11
 MODEL_ORDER    = 15        # highest power that snecta_model.sv takes
 

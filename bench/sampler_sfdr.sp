@@ -33,31 +33,27 @@ cwire  sample_out  0   1f
 vpin   sample_out  sample  0
 
 * ------------------------------------------------------------------------------
-* Sampler and its load
+* Analog top with the DAC held
 * ------------------------------------------------------------------------------
-* The sampler drives both arrays and the comparator as in sar_core, with
-* every bottom plate parked at vrefmid as set low parks it, and the
-* comparator in reset, as during tracking and hold of a conversion before
-* D9. The drivers are left out: parked, each is only a switch to vrefmid,
-* and with them drawn the run took four times as long for spurs about
-* 0.5 dB apart near 90 dB. The references come through 10 ohm, and vdd
-* reaches the sampler through its own strap as in sar_core.
+* set low parks every bottom plate at vrefmid through its driver, and
+* cmp_clk low keeps the comparator in reset, as during tracking and hold of a
+* conversion before D9. The held control lines are tied to ground: each
+* reaches its gates through a poly resistor of kilohms, so a logic cell's
+* output resistance would change nothing, and 28 kit buffers took 40 % of
+* the run time. The references come through 10 ohm.
 
-.subckt core vinp vinn vref vrefmid sample cmp vdd vss
-rvdd_smp    vdd  vdd_smp  sky130_fd_pr__res_generic_m4 w=2 l=4
-rvdd_cmp    vdd  vdd_cmp  sky130_fd_pr__res_generic_m4 w=2 l=4
-xsampler    vinp vinn topp topn sample vdd_smp vss sampler
-xcdacp      topp vrefmid vrefmid vrefmid vrefmid vrefmid vrefmid vrefmid vrefmid vrefmid vrefmid cdac
-xcdacn      topn vrefmid vrefmid vrefmid vrefmid vrefmid vrefmid vrefmid vrefmid vrefmid vrefmid cdac
-xcomparator topp topn vss cmp cmpb vdd_cmp vss comparator
-.ends core
+.include $ROOT/analog/sar_core.spice
 
 vvref  vref_src  0  {vref}
 vvrefm vrefm_src 0  {vrefmid}
 rref   vref_src  vref     10
 rrefm  vrefm_src vrefmid  10
 
-xcore vinp vinn vref vrefmid sample cmp vdd 0 core
+xcore vinp vinn vref vrefmid sample 0
++ 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0
++ cmp vdd 0 sar_core
 
 * empty boost capacitors
 .ic v(xcore.xsampler.bootp)=0 v(xcore.xsampler.basep)=0 v(xcore.xsampler.bootn)=0 v(xcore.xsampler.basen)=0
@@ -65,8 +61,9 @@ xcore vinp vinn vref vrefmid sample cmp vdd 0 core
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* A 68 dB spur is 0.24 mV, below what the default reltol resolves, so
-* reltol is 1e-5. make reltol reruns the tt run at 1e-6.
+* A 68 dB spur is 0.24 mV, below what the default reltol resolves. At tt,
+* the run again at reltol=1e-6 (make reltol) gave 89.91 dB and 1.8379 V
+* against 89.87 dB and 1.8360 V here.
 *
 * Sampler devices (analog/sampler.spice, instance xcore.xsampler) and the
 * inner nodes written for them:
