@@ -86,10 +86,10 @@ The pins of the IP are listed below.
      - high for one cycle when code is new
 
 One LSB is 2.34 mV. The parasitic capacitance of the top plates attenuates
-each bit's step by 1.45 % at tt as measured on the analog top by the model
-bench, so full scale is about +-1.183 V. A comparator offset of three times
-its sigma takes about 9 mV more, so the usable input range is +-1.17 V
-differential. A 0 dBFS sine therefore clips, and its SNDR is printed by the
+each bit's step by 1.72 % at tt and 2.08 % at ff as measured on the analog
+top by the model bench (section 14), so full scale is about +-1.179 V at tt
+and +-1.175 V at ff. A comparator offset of three times its sigma takes about
+11 mV more, so the usable input range is +-1.16 V differential. A 0 dBFS sine therefore clips, and its SNDR is printed by the
 model bench but not claimed.
 
 The IP holds no feedback amplifier, bias generator or other self-biased
@@ -219,8 +219,11 @@ pin itself.
 
 The sampler is drawn by a klayout.db script in a cell of 71.13 by 15.87 um.
 The P half is routed first and mirrored about the centre line into the N
-half, so the two halves see the same wiring to topp and topn. Each boost
-capacitor sits at the outer end of its half, beside its switch. topp and
+half, so the two halves see the same wiring to topp and topn. Extracted by
+``signoff extract signoff/sampler.toml sampler`` on commit ee0b37b, topp and
+topn carry 2.23 fF of wiring each, gatep and gaten 11.02 and 11.13 fF, and
+bootp and bootn 19.66 and 19.65 fF. Each boost capacitor sits at the outer
+end of its half, beside its switch. topp and
 topn leave at the bottom edge toward the arrays, vinp and vinn arrive at the
 top edge, and the clock phases, the sample resistor and their loads sit on
 the centre line. One deep n-well, tied to vdd, holds the two p-wells of xofp1
@@ -382,6 +385,20 @@ comparator's offset, its delay fitted to t = t0 + tau ln(Vx/dVin) from 1 to
 mismatch, and the harmonics of the sampler from a 2.42 MHz run. The model's
 SNDR, DNL and agreement with the transistor codes are rows of section 9.
 
+The bit steps are measured with cmp_clk running and read in the comparator's
+reset, as in a conversion, because a comparator held in reset loads the top
+plates about 11 fF less, and steps measured that way were 0.2 to 0.25 %
+larger than those within a conversion. The load on the top plates also falls
+as the plates part, so the model takes each step as a fixed charge
+q = x + a |x| x of the plates' difference x. The coefficient a
+(top_load_per_v) comes from bit 7 stepped once from zero and once on plates
+that bit 8 holds near -0.6 V. model_dc prints, beside its agreement, the
+largest difference between the model's decision levels and the transistors'
+over its eight inputs (level_error_lsb), taken from the top-plate difference
+before each decision, so the margin of the agreement row shows. The part of
+it at the first decision is the hold's gain (hold_gain_pct), which the model
+carries in its sampler fit and model_dc leaves out.
+
 .. include:: results.rst
    :start-after: .. model figures
    :end-before: .. open items
@@ -438,3 +455,63 @@ inner power is in the logic's figure (logic_power). That figure comes from
 the switching activity of 40 conversions of the routed netlist at the
 typical library, and leaves out the charge into the analog pins, which the
 power row already counts.
+
+14 Layout
+---------
+
+Every analog block is drawn with klayout.db and checked by DRC in KLayout and
+Magic and by LVS in netgen, in the configurations signoff/comparator.toml,
+signoff/sampler.toml and signoff/cdac.toml. The table below gives each
+cell's size as ``make layout`` reports it, and its area and extracted wiring
+capacitance (capacitance only) from the ``.ci/run`` of commit 628d05b. The
+wiring between the blocks is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 16 16
+
+   * - Cell
+     - Size
+     - Area
+     - Wiring
+   * - comparator
+     - 29.86 by 29.07 um
+     - 868 um2
+     - 153.7 fF
+   * - sampler
+     - 71.13 by 15.87 um
+     - 1129 um2
+     - 201.1 fF
+   * - cdac, one side, placed twice
+     - 128.00 by 80.55 um
+     - 10310 um2
+     - 550.7 fF
+   * - dac_driver_256
+     - 11.39 by 34.46 um
+     - 392 um2
+     - 89.3 fF
+   * - dac_driver_128
+     - 10.82 by 35.59 um
+     - 385 um2
+     - 62.9 fF
+   * - dac_driver_64
+     - 10.82 by 34.13 um
+     - 369 um2
+     - 51.1 fF
+   * - dac_driver_32
+     - 10.82 by 34.28 um
+     - 371 um2
+     - 46.3 fF
+   * - dac_driver_16 to dac_driver_1
+     - 10.82 by 27.28 to 32.84 um
+     - 295 to 355 um2
+     - 35.2 to 42.7 fF
+
+The array's own top-plate parasitic, read by cdac_steps from the extracted
+cell alone, is 41.9 fF, 0.85 % of the array at tt and 1.04 % at ff. With the
+sampler and the comparator on the top plates, the bit steps fall short of
+the ideal array by 1.72 % at tt and 2.08 % at ff (attenuation_pct of the
+model bench in the same run), against 1.43 % and 1.74 % with the estimated
+wiring of the schematics in the ``.ci/run`` of commit aba24a6. By hand, with
+the measured offset, the -0.5 dBFS test sine would clip only beyond about
+4.7 % at ff.

@@ -619,6 +619,17 @@ between the input stage and the latch. The cell is 29.86 by 29.49 um.
    ``signoff sim`` of model_dc at tt on commits 4a76d6a and a2792a1, with
    the sampler, arrays and drivers as schematics.
 
+9.7 A decision against its residue at full scale
+   In the ``.ci/run`` of commit 628d05b, model_dc at tt found the
+   transistors taking D3 against the top-plate difference read 0.2 ns
+   before cmp_clk rises, at -0.98 LSB for the +1.05 V input and +0.83 LSB
+   for the -1.05 V one, so their codes are 968 and 55 where the model gives
+   967 and 56. One more, D0 of the -605 mV input, is taken against +0.51
+   LSB, and the other 77 decisions follow their residues. The two at D3
+   follow a strong decision of the other sign at D4, and no block figure
+   that the model takes carries an error of 2 mV there. The cause is not
+   found yet (signoff/pending, converter_decision).
+
 10 Comparator on the IP's loads
 -------------------------------
 
@@ -714,6 +725,20 @@ attempts below.
    the drawn sampler still matches its schematic, and the model's SNDR
    reads 24.94 dB at ss with it (``signoff sim`` of the model on a patched
    copy of commit 50d78dc).
+
+11.4 Three drawn blocks and four configurations
+   With the sampler, the arrays and the drivers drawn, the ``.ci/run`` of
+   commit 628d05b took 40 min 55 s and 280 CPU-minutes on 8 cores. The
+   array extracts in about 2 s, not minutes, and its fault in 4 s. The cost
+   is in every deck that holds sar_core: hand runs of the sampler deck at
+   tt took 395 s with the extracted drivers, 276 s with their schematics
+   and 112 s with the parked drivers left out and each bottom plate tied to
+   vrefmid, with 92.49 against 93.04 dB. sampler.toml runs that deck again.
+   Decks that left the parked drivers out, in the sampler's benches and the
+   model's sampler run, brought the ``.ci/run`` of commit 4f5664d to
+   29 min 48 s and 190 CPU-minutes. A wire from each bottom plate to
+   vrefmid stands where the drivers' switches are, an ideal switch between
+   blocks, so those decks were dropped and the run time stays over the aim.
 
 12 Drawn sampler, array and drivers
 -----------------------------------

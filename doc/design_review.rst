@@ -382,5 +382,18 @@ open again, because its bench now carries the IP's loads (W5).
      - One array cell for both sides, extracted once, and its run timed
        before the CI budget is settled.
      - the CI time recorded in the README
-     - open: the sampler and the arrays are not drawn (signoff/pending,
-       review_P5)
+     - open: the ``.ci/run`` of commit 628d05b took 40 min 55 s and 280
+       CPU-minutes on 8 cores with every block drawn. The array extracts in
+       about 2 s and its fault takes 4 s; the cost is the decks that hold
+       sar_core with the drawn drivers (signoff/pending, ci_time).
+
+The lesser remarks of that review that bear on the drawn array are covered
+as follows. The ring dummies keep their top plates off the array's: each
+ring unit's top plate is tied to its own bottom plate (layout/cdac.py), the
+LVS of cdac.toml drops them as shorted dummies, and cdac_steps reads the
+array's own top-plate parasitic as 41.9 fF, 0.85 % of the array at tt. The
+met4 straps run over the unit columns, parallel to the met3 bottom-plate
+routes, and cross none of them, and cdac_dnl reads at most 0.172 LSB at ff
+(``.ci/run`` of commit 628d05b). The remarks on power-down (the boost
+capacitors' charge and the comparator keeper's 0.7 uA) wait for the modes
+(signoff/pending, modes).

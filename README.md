@@ -55,9 +55,10 @@ The IP's pins are listed below.
 | code[9:0] | out | | result, offset binary, 0 at negative full scale |
 | valid | out | | high for one cycle when code is new |
 
-The usable input range is +-1.17 V differential. Full scale on the top plates
-is about +-1.188 V because of their parasitic capacitance, and a 3-sigma
-comparator offset takes 18 mV more, so a 0 dBFS sine clips. No block needs a
+The usable input range is +-1.16 V differential. Full scale on the top plates
+is about +-1.179 V at tt and +-1.175 V at ff because of their parasitic
+capacitance, and a 3-sigma comparator offset takes 11 mV more, so a 0 dBFS
+sine clips. No block needs a
 stability or start-up row: there is no feedback amplifier, bias generator or
 other self-biased circuit, the references come from outside, and every analog
 block is clocked.
@@ -66,42 +67,50 @@ block is clocked.
 
 The table gives each row of the specification with its worst figure over tt,
 ss, ss_hot and ff. Every figure is from the `.ci/run` of a clean clone of
-commit aba24a6 on 2026-12-26, run with an empty HOME (`signoff run` on
-signoff/snecta.toml and signoff/comparator.toml). The datasheet,
-doc/datasheet.rst, gives every row with its source. Every bench that holds
-the comparator simulates its extracted layout (capacitance only), the
-converter runs the IP top with the routed logic's own cells on sar_core's
-pins, and the sampler, arrays and drivers are simulated from their
-schematics.
+commit 628d05b on 2026-12-26, run with an empty HOME (`signoff run` on
+signoff/snecta.toml, sampler.toml, cdac.toml and comparator.toml). The
+datasheet, doc/datasheet.rst, gives every row with its source. Every bench
+simulates the drawn comparator, sampler, arrays and drivers from their
+extracted layouts (capacitance only), and the converter runs the IP top with
+the routed logic's own cells on sar_core's pins.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| decision_time | at most 1.5 ns | 1.401 ns (1.401 ns in comparator.toml) | ss | comparator extracted |
+| decision_time | at most 1.5 ns | 1.401 ns (1.403 ns in comparator.toml) | ss | comparator extracted |
 | offset_sigma | at most 6 mV | 3.80 mV | tt, 30 samples | comparator extracted |
 | noise (stretch, .noise estimate) | at most 0.5 mV rms | 0.382 mV rms | ff | comparator extracted |
-| sampler_sfdr | at least 68 dB | 85.7 dB | ss_hot | schematic |
-| converter_dc_tt, converter_dc | at most 3 LSB | 0.417 LSB at tt, 0.575 LSB at ss | tt, ss | IP top |
-| power | at most 120 uW | 89.6 uW, every pin counted | tt | IP top |
-| sndr | at least 56 dB | 60.3 dB | ss_hot | model |
-| model_agreement | at most 1 LSB | 1 LSB | tt | model against the IP top |
-| dnl (stretch) | at most 0.5 LSB | 0.23 LSB | ss | model |
+| sampler_sfdr | at least 68 dB | 87.61 dB (87.60 dB in sampler.toml) | ss_hot | every block extracted |
+| cdac_dnl (cdac.toml) | at most 0.5 LSB | 0.172 LSB | ff | every block extracted |
+| converter_dc_tt, converter_dc | at most 3 LSB | 0.533 LSB at tt, 0.550 LSB at ss_hot | tt, ss_hot | IP top, every block extracted |
+| power | at most 120 uW | 103.05 uW, every pin counted | tt | IP top, every block extracted |
+| sndr | at least 56 dB | 60.10 dB | ff | model of the extracted blocks |
+| model_agreement | at most 1 LSB | 1 LSB | every corner | model against the IP top |
+| dnl (stretch) | at most 0.5 LSB | 0.288 LSB | ss | model of the extracted blocks |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL and synthesised netlist |
-| logic_setup_slack, logic_hold_slack | at least 0 ns | 0.373 ns setup, 0.225 ns hold | slow and fast libraries, 5 % derate, 45 to 55 % duty | routed logic |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | 0.341 ns setup, 0.231 ns hold | slow and fast libraries, 5 % derate, 45 to 55 % duty | routed logic |
 | logic_route_violations | 0 | 0 | | routed logic |
-| logic_power (stretch) | | 97.4 uW | tt library, activity of 40 conversions | routed logic |
+| logic_power (stretch) | | 98.6 uW | tt library, activity of 40 conversions | routed logic |
 
 Every own row is met but two. The comparator's device voltage reads
 1.9601 V at ff and 1.9762 V at ff, 1.9 V and -20 C with a buf_6 on its
-clock, against 1.95 V. The comparator that held 1.9469 V there did so only
-with 50 fF on q and qb in its bench. With the IP's loads (q on one cell
-input and 3 fF of wire, qb on nothing) it reads 2.084 V, and three attempts
-since have come down to 1.96 V (doc/design_notes.rst, section 10). Both rows
-stand in signoff/pending, so snecta.toml ends SIGNOFF OPEN and
-comparator.toml SIGNOFF PASS. The other device voltages hold: 1.9412 V for
-the sampler and 1.9357 V for the drivers at ff and -20 C. Each control pin's
-measured load is at most 0.907 of the load that the flow times it against
-(pin_load_cover), and the routed logic has no transition or capacitance
-violation at the slow libraries.
+clock, against 1.95 V, after three recorded attempts (doc/design_notes.rst,
+section 10). Both rows stand in signoff/pending, so snecta.toml ends SIGNOFF
+OPEN, and sampler.toml, cdac.toml and comparator.toml end SIGNOFF PASS. The
+other device voltages hold: 1.9391 V for the sampler and 1.9475 V for the
+drivers at ff and -20 C. The sampler's tracking time constant reads 1.49 ns
+at ss_hot against 1.5 ns, and each control pin's measured load is at most
+0.907 of the load that the flow times it against (pin_load_cover).
+
+The drawn blocks cost the top plates more than the estimated wiring did:
+the bit steps fall short of the ideal array by 1.72 % at tt and 2.08 % at ff
+(attenuation_pct of the model bench), against 1.43 % and 1.74 % before, so
+full scale on the top plates is about +-1.179 V at tt. model_dc prints the
+difference between the model's decision levels and the transistors', at
+most 0.494 LSB at ff (level_error_lsb). At tt the transistors take three of
+the 80 decisions of its eight inputs against their residues, and one more
+input lies 0.06 LSB from a level, so four of the eight codes differ by
+1 LSB, the limit of model_agreement (doc/design_notes.rst 9.7,
+signoff/pending).
 
 ### 3.1 Power
 
@@ -112,49 +121,52 @@ its goal, from the same run.
 
 | Part | Measured | Goal |
 |---|---|---|
-| comparator with its clk pin | 48.0 uW, 0.960 pJ a decision (3.1 uW into clk) | at most 25 uW, 0.5 pJ |
-| sampler with its sample pin | 8.8 uW (0.6 uW into sample) | at most 10 uW |
-| DAC charge from vref and vrefmid | 14.9 uW | at most 15 uW |
-| drivers with set, bitp and bitn | 17.9 uW (6.0 uW into the pins) | at most 10 uW |
-| analog in all | 89.6 uW | at most 60 uW |
-| logic, from 40 conversions' activity | 97.4 uW (clock 30.2, registers 42.1, port cells 16.2, other 17.2, less 8.2 of pin charge counted above) | at most 40 uW |
+| comparator with its clk pin | 48.0 uW, 0.961 pJ a decision (3.2 uW into clk) | at most 25 uW, 0.5 pJ |
+| sampler with its sample pin | 11.5 uW (1.0 uW into sample) | at most 10 uW |
+| DAC charge from vref and vrefmid | 16.3 uW | at most 15 uW |
+| drivers with set, bitp and bitn | 27.3 uW (10.1 uW into the pins) | at most 10 uW |
+| analog in all | 103.1 uW | at most 60 uW |
+| logic, from 40 conversions' activity | 98.6 uW (clock 30.3, registers 42.2, port cells 20.2, other 17.3, less 11.5 of pin charge counted above) | at most 40 uW |
 
-The sampler and the references meet their goals. The comparator, the
-drivers and the logic do not, and each miss stands in signoff/pending with
-its cause. Removing the 35 fF pin loads and the comparator's 60 fF clk
-capacitor took the pin charge from about 26 uW to 9.8 uW, and the clock
-gating and small clock buffers took the logic from 463 uW to 97.4 uW.
+No block meets its goal now that every block is drawn, and each miss stands
+in signoff/pending. The drivers' own wiring and the larger cells that the
+flow now places on their pins took them from 17.9 to 27.3 uW, and the
+sampler's wiring took it from 8.8 to 11.5 uW (the schematic figures of the
+`.ci/run` of commit aba24a6).
 
 ### 3.2 Run times
 
-The `.ci/run` above took 22 min 13 s and 132 CPU-minutes on 8 cores, which
-meets the 30 minute aim there. Three layout runs shared the machine with it,
-so the times below are upper bounds. The build with the flow takes 1.5
-minutes, comparator.toml 1 minute, the benches of snecta.toml 14.6 minutes
-and its three planted faults 5.1 minutes. Each bench's longest run and the
-sum of its runs in that CI run are given below, from the run folders' times.
-Every run keeps signoff's 30 minute time-out, at least three times its
-bench's longest run.
+The `.ci/run` above took 40 min 55 s and 280 CPU-minutes on 8 cores, which
+misses the 30 minute aim (signoff/pending, ci_time). The drawn blocks' configurations run beside
+snecta.toml, which takes 31.7 minutes for its benches and 7.7 for its three
+planted faults. Each bench's longest run and the sum of its runs are given
+below, from the run folders' times, with the four configurations sharing
+the cores. Every run keeps signoff's 30 minute time-out, at least three
+times its longest run on an idle machine.
 
-| Bench | Runs | Longest run | Sum of runs |
-|---|---|---|---|
-| model_dc | 4 | 6.3 min | 24 min |
-| model | 4 | 5.2 min | 20 min |
-| sampler_sfdr | 5 | 4.5 min | 20 min |
-| converter | 4 | 3.8 min | 14 min |
-| dac_drivers | 5 | 3.3 min | 16 min |
-| comparator_offset | 30 | 22 s | 9.0 min |
-| comparator_delay | 6 | 58 s | 5.2 min |
-| pin_loads | 4 | 53 s | 3.4 min |
-| sampler_tracking | 4 | 39 s | 1.9 min |
-| dac_settling | 4 | 36 s | 2.0 min |
-| comparator_noise | 4 | 2 s | 12 s |
-| logic_flow, logic_bench, logic_reset | 1 each | 5 s | under 1 min |
+| Bench | Configuration | Runs | Longest run | Sum of runs |
+|---|---|---|---|---|
+| sampler_sfdr | sampler | 4 | 16.8 min | 55.0 min |
+| sampler_sfdr | snecta | 5 | 12.8 min | 54.2 min |
+| model_dc | snecta | 4 | 14.6 min | 54.1 min |
+| model | snecta | 4 | 14.1 min | 51.9 min |
+| converter | snecta | 4 | 8.6 min | 32.1 min |
+| dac_drivers | snecta | 5 | 4.4 min | 19.8 min |
+| comparator_offset | snecta | 30 | 37 s | 14.8 min |
+| comparator_delay | snecta, comparator | 6, 4 | 1.7 min | 8.0, 6.1 min |
+| cdac_steps | cdac | 4 | 2.0 min | 6.1 min |
+| pin_loads | snecta | 4 | 1.3 min | 4.8 min |
+| sampler_tracking | snecta | 4 | 1.5 min | 4.6 min |
+| dac_settling | snecta | 4 | 41 s | 2.3 min |
+| comparator_noise | snecta | 4 | 4 s | 12 s |
+| logic_flow, logic_bench, logic_reset | snecta | 1 each | 7 s | under 1 min |
 
-The sampler deck's run fell from 13.6 to 4.5 minutes once its idle control
-lines were tied to ground, and the offset ramp's from 52 to 22 s once it
-spanned five sigma. A machine with two cores needs about 70 minutes for the
-same 132 CPU-minutes, which misses the aim (signoff/pending, ci_time).
+The array extracts in about 2 s, so the extraction that the plan feared
+costs nothing. The cost is in every deck that holds sar_core, which the
+drawn drivers made about 40 % slower, and in sampler.toml running the
+sampler's deck again (doc/design_notes.rst 11.4). A deck that tied the
+bottom plates to vrefmid in place of the parked drivers brought the run to
+29 min 48 s, but put an ideal switch between blocks and was dropped.
 
 ### 3.3 Runs outside CI
 
@@ -164,7 +176,8 @@ on this one: doc/crossings.md (every block at the six crossings, commit
 same crossings, commit 9aa0297) and doc/mismatch.md (offset sigma of the
 extracted comparator at ss and ff). Each names its commit. The comparator's
 clock input, the SR latch, the drivers' and the sampler's inputs and the
-logic have changed since.
+logic have changed since, and the sampler, the arrays and the drivers have
+been drawn.
 
 ## 4 Set-up
 
