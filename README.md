@@ -166,7 +166,10 @@ costs nothing. The cost is in every deck that holds sar_core, which the
 drawn drivers made about 40 % slower, and in sampler.toml running the
 sampler's deck again (doc/design_notes.rst 11.4). A deck that tied the
 bottom plates to vrefmid in place of the parked drivers brought the run to
-29 min 48 s, but put an ideal switch between blocks and was dropped.
+29 min 48 s, but put an ideal switch between blocks and was dropped. The
+`.ci/run` of commit ee0b37b, whose benches and configurations are those of
+628d05b, gave the same figures in every row and took 42 min 59 s and 292
+CPU-minutes.
 
 ### 3.3 Runs outside CI
 
