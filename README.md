@@ -141,8 +141,9 @@ misses the 30 minute aim (signoff/pending, ci_time). The drawn blocks' configura
 snecta.toml, which takes 31.7 minutes for its benches and 7.7 for its three
 planted faults. Each bench's longest run and the sum of its runs are given
 below, from the run folders' times, with the four configurations sharing
-the cores. Every run keeps signoff's 30 minute time-out, at least three
-times its longest run on an idle machine.
+the cores. Every run keeps signoff's 30 minute time-out, and cdac_steps 5
+minutes, at least three times its longest run on an idle machine (about 40 s
+for cdac_steps).
 
 | Bench | Configuration | Runs | Longest run | Sum of runs |
 |---|---|---|---|---|
