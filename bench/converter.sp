@@ -17,7 +17,7 @@
 .param step     = {14*period}
 .param change   = {7.6*period}
 .param ramp     = 1n
-.param stop     = {(8 + 14*8)*period + 10n}
+.param stop     = {(8 + 14*10)*period + 10n}
 
 * ------------------------------------------------------------------------------
 * DC inputs
@@ -38,6 +38,12 @@
 .param vin7     = 1.05
 .param vin8     = -1.05
 
+* Two more inputs near full scale, whose ideal codes are 1019 and 4, show
+* whether the range covers +-1.2 V. They are held against the line that
+* the eight above give, and are not part of its fit.
+.param vin9     = 1.1895
+.param vin10    = -1.1895
+
 vdiff vdiff 0 pwl(0 {vin1}
 + {change+1*step} {vin1} {change+1*step+ramp} {vin2}
 + {change+2*step} {vin2} {change+2*step+ramp} {vin3}
@@ -45,7 +51,9 @@ vdiff vdiff 0 pwl(0 {vin1}
 + {change+4*step} {vin4} {change+4*step+ramp} {vin5}
 + {change+5*step} {vin5} {change+5*step+ramp} {vin6}
 + {change+6*step} {vin6} {change+6*step+ramp} {vin7}
-+ {change+7*step} {vin7} {change+7*step+ramp} {vin8})
++ {change+7*step} {vin7} {change+7*step+ramp} {vin8}
++ {change+8*step} {vin8} {change+8*step+ramp} {vin9}
++ {change+9*step} {vin9} {change+9*step+ramp} {vin10})
 
 * Differential drive about the common mode, 100 ohm a side
 einp  inp_src  cm   vdiff 0  0.5

@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from measure import model_fit  # noqa: E402
 from measure.delay import fit_polarities, read_delay_table, slower  # noqa: E402
 from measure.harmonics import fit_error, held_harmonics, sfdr_from_harmonics  # noqa: E402
-from measure.linearity import RampRangeError, ramp_linearity, worst  # noqa: E402
+from measure.linearity import RampRangeError, ramp_ends, ramp_linearity, worst  # noqa: E402
 from measure.spectrum import analyse  # noqa: E402
 from measure.waveform import MeasureError, read_table  # noqa: E402
 
@@ -36,9 +36,9 @@ DRAWS         = [1001, 1002, 1003, 1004]
 
 SINE_POINTS   = 4096
 SINE_CYCLES   = 1983       # 2.4207 MHz at 5 MS/s, odd so that all 4096 phases differ
-SINE_LEVEL_DB = -0.5
+BACKOFF_DB    = -0.5       # the customary test level, printed beside full scale
 RAMP_POINTS   = 16384
-RAMP_MARGIN   = 0.02       # V beyond full scale at each end
+RAMP_MARGIN   = 0.06       # V beyond full scale at each end
 
 # Sampler run: 32 conversions of sampler_sfdr.sp's 2.42 MHz sine, 15.5 cycles
 SAMPLER_POINTS = 32
@@ -437,15 +437,17 @@ def main():
                                  comparator["fits"], fits, seed, comparator["memory"], top_load)
         quiet = model_parameters(weights, settings["vref"], comparator["offset"], 0.0, 0.0,
                                  comparator["fits"], fits, seed, comparator["memory"], top_load)
-        level = FULL_SCALE * 10 ** (SINE_LEVEL_DB / 20)
         codes, _ = run_model(executable, models, f"sine_{seed}", noisy, settings, SINE_POINTS,
-                             mode="sine", amplitude=level, cycles=SINE_CYCLES)
-        sine = analyse(codes)
-        codes, _ = run_model(executable, models, f"full_{seed}", noisy, settings, SINE_POINTS,
                              mode="sine", amplitude=FULL_SCALE, cycles=SINE_CYCLES)
-        full = analyse(codes)
+        sine = analyse(codes)
+        level = FULL_SCALE * 10 ** (BACKOFF_DB / 20)
+        codes, _ = run_model(executable, models, f"backoff_{seed}", noisy, settings, SINE_POINTS,
+                             mode="sine", amplitude=level, cycles=SINE_CYCLES)
+        backoff = analyse(codes)
+        low, high = -FULL_SCALE - RAMP_MARGIN, FULL_SCALE + RAMP_MARGIN
         codes, _ = run_model(executable, models, f"ramp_{seed}", quiet, settings, RAMP_POINTS,
-                             mode="ramp", **{"from": -FULL_SCALE - RAMP_MARGIN, "to": FULL_SCALE + RAMP_MARGIN})
+                             mode="ramp", **{"from": low, "to": high})
+        ends = ramp_ends(codes, low, high, BITS)
         # A converter that cannot reach an end code over the ramp, which runs
         # past full scale, has lost those codes: each has a DNL of -1, and
         # the INL, taken between the end transitions, is not defined.
@@ -455,11 +457,11 @@ def main():
         except RampRangeError as short:
             print(f"draw {seed}: {short}; the codes beyond are missing, INL not measured")
             dnl, inl = 1.0, None
-        for result in (sine, full):
+        for result in (sine, backoff):
             if result["bin"] != SINE_CYCLES:
                 raise BenchError(f"draw {seed}: the signal is in bin {result['bin']}, not {SINE_CYCLES}")
-        return {"sndr": sine["sndr_db"], "sfdr": sine["sfdr_db"], "full": full["sndr_db"],
-                "dnl": dnl, "inl": inl}
+        return {"sndr": sine["sndr_db"], "sfdr": sine["sfdr_db"], "backoff_sndr": backoff["sndr_db"],
+                "backoff_sfdr": backoff["sfdr_db"], "ends": ends, "dnl": dnl, "inl": inl}
 
     # The ramp runs without noise, so each code's width is its static one and
     # not the scatter of 16 samples a code.
@@ -467,20 +469,30 @@ def main():
     results = [draws[seed] for seed in DRAWS]
     for seed, result in draws.items():
         print(f"draw {seed}: sndr {result['sndr']:.2f} dB, sfdr {result['sfdr']:.2f} dB, "
-              f"0 dBFS sndr {result['full']:.2f} dB, dnl {result['dnl']:.3f} LSB, "
+              f"{BACKOFF_DB} dBFS sndr {result['backoff_sndr']:.2f} dB, "
+              f"end transitions {result['ends'][0]:.5f} and {result['ends'][1]:.5f} V, dnl {result['dnl']:.3f} LSB, "
               + (f"inl {result['inl']:.3f} LSB" if result["inl"] is not None else "inl not measured"))
 
     # --------------------------------------------------------------------------
     # Converter figures, worst over the draws
     # --------------------------------------------------------------------------
 
+    # A quantiser of exactly +-1.2 V has its end transitions one LSB inside
+    # full scale. The margin is how far the model's lie outside those, so a
+    # negative one clips a full-scale sine.
     sndr = min(result["sndr"] for result in results)
-    print(f"input {SINE_CYCLES * fs / SINE_POINTS / 1e6:.4f} MHz at {SINE_LEVEL_DB} dBFS, "
-          f"{SINE_POINTS} conversions, worst of {len(DRAWS)} mismatch draws")
+    print(f"input {SINE_CYCLES * fs / SINE_POINTS / 1e6:.4f} MHz at 0 dBFS (+-{FULL_SCALE} V) "
+          f"and at {BACKOFF_DB} dBFS, {SINE_POINTS} conversions, worst of {len(DRAWS)} mismatch draws")
     print_figure("sndr_db", sndr, 2)
-    print_figure("sndr_0dbfs_db", min(result["full"] for result in results), 2)
     print_figure("sfdr_db", min(result["sfdr"] for result in results), 2)
     print_figure("enob", (sndr - 1.76) / 6.02, 3)
+    print_figure("sndr_m05dbfs_db", min(result["backoff_sndr"] for result in results), 2)
+    print_figure("sfdr_m05dbfs_db", min(result["backoff_sfdr"] for result in results), 2)
+    ideal_end = FULL_SCALE - lsb
+    print_figure("range_low_v", max(result["ends"][0] for result in results), 5)
+    print_figure("range_high_v", min(result["ends"][1] for result in results), 5)
+    print_figure("range_margin_mv", 1e3 * min(min(-ideal_end - result["ends"][0], result["ends"][1] - ideal_end)
+                                             for result in results), 2)
     print_figure("dnl_lsb", max(result["dnl"] for result in results), 3)
     if all(result["inl"] is not None for result in results):
         print_figure("inl_lsb", max(result["inl"] for result in results), 3)

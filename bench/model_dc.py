@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# model_dc.py : model against transistor codes on eight DC inputs
+# model_dc.py : model against transistor codes on the converter's DC inputs
 # ==============================================================================
 
 import resource
@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import model  # noqa: E402
 from measure import model_fit  # noqa: E402
-from measure.converter_post import convert, residues  # noqa: E402
+from measure.converter_post import FITTED, convert, residues  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
 
 IP_TOP = ROOT / "build" / "ip" / "snecta.spice"
@@ -107,7 +107,10 @@ def main():
     (step_gain, kick), *_ = np.linalg.lstsq(terms, change, rcond=None)
     unexplained = change - terms @ np.array([step_gain, kick])
 
-    print(f"agreement_lsb = {int(difference.max())}")
+    # The row holds the eight inputs of the DC row; the two near full scale
+    # are printed beside them.
+    print(f"agreement_lsb = {int(difference[:FITTED].max())}")
+    print(f"end_agreement_lsb = {int(difference[FITTED:].max())}")
     model.print_figure("level_error_lsb", np.abs(level_error).max(), 3)
     model.print_figure("hold_gain_pct", 100 * hold_gain, 3)
     model.print_figure("step_gain_pct", 100 * step_gain, 3)

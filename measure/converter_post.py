@@ -12,10 +12,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.dcfit import fit_error_lsb  # noqa: E402
+from measure.dcfit import fit_error_lsb, line_distance_lsb  # noqa: E402
 from measure.waveform import MeasureError, run_post, column, crossings, read_table, value_at  # noqa: E402
 
-CONVERSIONS = 8
+CONVERSIONS = 10
+FITTED = 8          # the eight inputs of the DC row; the last two lie near full scale
 CYCLES = 14
 DECISIONS = 10
 BITS = 10
@@ -58,15 +59,15 @@ def convert(table, vdd, period):
     # ---------------------------------------------------------------------------
     # sample falls half a cycle before the D9 decision and the 256-unit step
     # follows on the next falling edge, so D8 is taken 1.5 cycles after it.
-    before_d8 = holds + 1.5 * period - 0.2e-9
+    before_d8 = holds[:FITTED] + 1.5 * period - 0.2e-9
     common = value_at(time, (column(table, "v(xip.xcore.topp)") + column(table, "v(xip.xcore.topn)")) / 2, before_d8)
     cm_error = np.max(np.abs(common - VINCM))
 
     # ---------------------------------------------------------------------------
-    # Power over the eight whole conversions, per block
+    # Power over the eight whole conversions of the DC row, per block
     # ---------------------------------------------------------------------------
     start = holds[0] - 3.5 * period
-    stop = start + CONVERSIONS * CYCLES * period
+    stop = start + FITTED * CYCLES * period
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 100:
         raise MeasureError("too few points in the power window")
@@ -124,7 +125,8 @@ def main(folder):
     vin, codes, cm_error, power, pins, cells = convert(read_table(folder / "conversions.txt"), vdd, period)
     for index, (value, code) in enumerate(zip(vin, codes), 1):
         print(f"input {index}: {1e3 * value:9.3f} mV  code {int(code):4d}")
-    print(f"dc_error_lsb = {fit_error_lsb(vin, codes):.3f}")
+    print(f"dc_error_lsb = {fit_error_lsb(vin[:FITTED], codes[:FITTED]):.3f}")
+    print(f"end_error_lsb = {line_distance_lsb(vin[:FITTED], codes[:FITTED], vin[FITTED:], codes[FITTED:]):.3f}")
     print(f"cm_error_mv = {1e3 * cm_error:.3f}")
     for block, watts in power.items():
         share = f", {1e6 * pins[block]:.2f} uW of it into its control pins" if block in pins else ""

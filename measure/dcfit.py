@@ -28,6 +28,15 @@ def fit_error_lsb(vin, codes, full_scale=FULL_SCALE, bits=BITS):
     """
     vin = np.asarray(vin, dtype=float)
     codes = np.asarray(codes, dtype=float)
+    gain, offset = fitted_line(vin, codes, full_scale, bits)
+    ideal = vin / lsb(full_scale, bits) + 2 ** (bits - 1)
+    return float(np.max(np.abs(codes - (gain * ideal + offset))))
+
+
+def fitted_line(vin, codes, full_scale=FULL_SCALE, bits=BITS):
+    """(gain, offset) of code against the inputs' ideal continuous code."""
+    vin = np.asarray(vin, dtype=float)
+    codes = np.asarray(codes, dtype=float)
     if vin.shape != codes.shape or vin.size < 3:
         raise MeasureError("a DC fit needs three or more inputs, one code each")
     if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(codes))):
@@ -38,4 +47,21 @@ def fit_error_lsb(vin, codes, full_scale=FULL_SCALE, bits=BITS):
     gain, offset = np.polyfit(ideal, codes, 1)
     if gain <= 0:
         raise MeasureError("the codes do not rise with the input")
-    return float(np.max(np.abs(codes - (gain * ideal + offset))))
+    return gain, offset
+
+
+def line_distance_lsb(vin, codes, other_vin, other_codes, full_scale=FULL_SCALE, bits=BITS):
+    """Worst distance of the other codes from the line fitted through vin and codes, in LSB.
+
+    A converter whose range falls short of full scale clips inputs near it,
+    which then lie off the line that the inner inputs give.
+    """
+    gain, offset = fitted_line(vin, codes, full_scale, bits)
+    other_vin = np.asarray(other_vin, dtype=float)
+    other_codes = np.asarray(other_codes, dtype=float)
+    if other_vin.shape != other_codes.shape or other_vin.size < 1:
+        raise MeasureError("the other inputs need one code each")
+    if not (np.all(np.isfinite(other_vin)) and np.all(np.isfinite(other_codes))):
+        raise MeasureError("an input or a code is not finite")
+    ideal = other_vin / lsb(full_scale, bits) + 2 ** (bits - 1)
+    return float(np.max(np.abs(other_codes - (gain * ideal + offset))))

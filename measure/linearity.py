@@ -55,3 +55,25 @@ def worst(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no finite values")
     return float(np.max(np.abs(values)))
+
+
+def ramp_ends(codes, start, stop, bits=10):
+    """Inputs (V) of the first and last transitions of a ramp from start to stop, one step a code.
+
+    Transition k lies half a step before the first sample that reaches code
+    k. The codes must rise from the lowest code to the highest.
+    """
+    codes = np.asarray(codes)
+    top = 2**bits - 1
+    if codes.ndim != 1 or codes.size < 2:
+        raise MeasureError("no ramp")
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start:
+        raise MeasureError("the ramp must rise")
+    if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)):
+        raise MeasureError("a code is not a whole number")
+    if codes[0] != 0 or codes[-1] != top:
+        raise RampRangeError(int(np.min(codes)), int(np.max(codes)))
+    step = (stop - start) / (codes.size - 1)
+    first = int(np.argmax(codes > 0))
+    last = int(np.argmax(codes >= top))
+    return start + (first - 0.5) * step, start + (last - 0.5) * step

@@ -7,7 +7,7 @@ import pytest
 
 from measure import model_fit
 from measure.harmonics import evaluate, fit_error, held_harmonics, sfdr_from_harmonics
-from measure.linearity import RampRangeError, ramp_linearity, worst
+from measure.linearity import RampRangeError, ramp_ends, ramp_linearity, worst
 from measure.waveform import MeasureError
 
 AMPLITUDE = 1.2
@@ -290,3 +290,45 @@ def test_ramp_short_of_the_top_names_its_range():
     with pytest.raises(RampRangeError) as raised:
         ramp_linearity(codes[codes < 1000])
     assert (raised.value.lowest, raised.value.highest) == (0, 999)
+
+
+# ------------------------------------------------------------------------------
+# End transitions of a ramp
+# ------------------------------------------------------------------------------
+
+def volt_ramp(low_end, high_end, start=-1.3, stop=1.3, points=20001):
+    """Codes of a ramp over an ideal quantiser whose end transitions lie at the given inputs."""
+    inputs = np.linspace(start, stop, points)
+    width = (high_end - low_end) / 1022
+    codes = np.clip(np.floor((inputs - low_end) / width) + 1, 0, 1023).astype(int)
+    return codes, start, stop
+
+
+@pytest.mark.parametrize("low_end, high_end", [(-1.1977, 1.1977), (-1.17, 1.19), (-1.23, 1.21)])
+def test_ramp_ends_are_found_in_volts(low_end, high_end):
+    codes, start, stop = volt_ramp(low_end, high_end)
+    step = (stop - start) / (codes.size - 1)
+    low, high = ramp_ends(codes, start, stop)
+    assert low == pytest.approx(low_end, abs=step)
+    assert high == pytest.approx(high_end, abs=step)
+
+
+def test_ramp_ends_do_not_swap():
+    codes, start, stop = volt_ramp(-1.22, 1.18)
+    low, high = ramp_ends(codes, start, stop)
+    assert low < -1.21 and 1.17 < high < 1.19
+
+
+@pytest.mark.parametrize("case", ["clipped", "falling", "garbled", "empty"])
+def test_bad_ramp_ends_fail(case):
+    codes, start, stop = volt_ramp(-1.1977, 1.1977)
+    if case == "clipped":
+        codes = np.minimum(codes, 1020)
+    elif case == "falling":
+        start, stop = stop, start
+    elif case == "garbled":
+        codes = codes + 0.5
+    else:
+        codes = codes[:0]
+    with pytest.raises(MeasureError):
+        ramp_ends(codes, start, stop)

@@ -41,8 +41,8 @@ CYCLES = 14
 DELAY_FIGURE = re.compile(r"^delay_(\d+(?:p\d+)?)mv_ns$")
 
 # Records that the model bench leaves under its run folder for each mismatch
-# draw, one conversion a line with the code first: the -0.5 dBFS sine and the
-# slow ramp.
+# draw, one conversion a line with the code first: the full-scale sine of the
+# sndr row and the slow ramp.
 MODEL_RECORDS = "model"
 MODEL_SINE    = "sine_*.codes"
 MODEL_RAMP    = "ramp_*.codes"
