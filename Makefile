@@ -86,14 +86,15 @@ build/analog/cdac.spice: analog/cdac_gen.py
 	@mkdir -p $(@D)
 	$(PYTHON) $< $@
 
-# One flat driver netlist per size, each parameter a number, for netgen and
-# the layout
-DRIVER_SIZES    := 256 128 64 32 16 8 4 2 1
-DRIVER_NETLISTS := $(DRIVER_SIZES:%=build/analog/dac_driver_%.spice)
-DRIVER_LAYOUTS  := $(DRIVER_SIZES:%=build/layout/dac_driver_%.gds)
+# One flat driver netlist per bit, each parameter a number, for netgen and
+# the layout: bits 8 to 0, those of bits 4 and 2 tracking the input and those
+# of bits 3 and 1 grounded while sample is high
+DRIVER_CELLS    := 256 128 64 32 track_16 ground_8 track_4 ground_2 1
+DRIVER_NETLISTS := $(DRIVER_CELLS:%=build/analog/dac_driver_%.spice)
+DRIVER_LAYOUTS  := $(DRIVER_CELLS:%=build/layout/dac_driver_%.gds)
 
 drivers: $(DRIVER_NETLISTS)
-	@for size in $(DRIVER_SIZES); do cmp build/analog/dac_driver_$$size.spice analog/dac_driver_$$size.spice || exit 1; done
+	@for cell in $(DRIVER_CELLS); do cmp build/analog/dac_driver_$$cell.spice analog/dac_driver_$$cell.spice || exit 1; done
 
 $(DRIVER_NETLISTS) &: analog/dac_driver_gen.py analog/dac_driver.spice
 	@mkdir -p $(@D)

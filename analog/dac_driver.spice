@@ -3,9 +3,27 @@
 * ==============================================================================
 * units is the weight of the capacitor that the driver serves: 256, 128, 64,
 * 32, 16, 8, 4, 2 and 1 for bits 8 to 0 (the same on both sides). Widths scale
-* with it and stop at the 0.42 um minimum, so bits 4 to 0 share one size.
+* with it and stop at the 0.42 um minimum, so the gate drivers of bits 4 to 0
+* share one size.
+*
+* mode sets what the plate does while the sampler's tracking output is
+* high, from the rise of sample until its switches are open. In mode 0 the
+* plate stays parked at vrefmid. Bits 4 and 2 run in mode 1: the driver
+* lets go of the plate, and the sampler's tracking switches take it to the
+* input. Bits 3 and 1 run in mode 2: the plate is grounded. A mode 1 plate
+* takes its share of the sampled charge off the top plate, so the DAC's
+* steps span more than the sampled input, and the mode 2 plates lift the
+* top plates' common mode by what the mode 1 plates take from it (twice the
+* units at 0.6 V against 0.3 V).
+*
+* Modes 1 and 2 keep the logic of mode 0 whole and open the vrefmid path
+* with a second lvt switch in series, xpark, whose gate held is tracking
+* inverted in the cell. set_in, setb, pgate and ngate then switch as in mode
+* 0 at every step, and tracking reaches no gate of that logic. The
+* generator evaluates the .if blocks for each flat cell, and leaves out the
+* tracking port where no device uses it.
 
-.subckt dac_driver set bit out vref vrefmid vdd vss units=1
+.subckt dac_driver set bit tracking out vref vrefmid vdd vss units=1 mode=0
 
 * ------------------------------------------------------------------------------
 * Widths
@@ -60,6 +78,11 @@ xsbn   setb   set_in vss      vss   sky130_fd_pr__nfet_01v8      w={wsb}    l=0.
 xbbp   bitb   bit_in vdd      vdd   sky130_fd_pr__pfet_01v8      w={2*wbb}  l=0.15  ad={0.58*wbb}   as={0.58*wbb}   pd={2*(2*wbb+0.29)}  ps={2*(2*wbb+0.29)}  $ 2x for equal edges
 xbbn   bitb   bit_in vss      vss   sky130_fd_pr__nfet_01v8      w={wbb}    l=0.15  ad={0.29*wbb}   as={0.29*wbb}   pd={2*(wbb+0.29)}    ps={2*(wbb+0.29)}    $ drives two gate inputs
 
+.if (mode > 0)
+xhp    held   tracking vdd    vdd   sky130_fd_pr__pfet_01v8      w={2*wmin} l=0.15  ad={0.58*wmin}  as={0.58*wmin}  pd={2*(2*wmin+0.29)} ps={2*(2*wmin+0.29)} $ 2x min, xpark on after the sampler's switches open, not timed
+xhn    held   tracking vss    vss   sky130_fd_pr__nfet_01v8      w={2*wmin} l=0.15  ad={0.58*wmin}  as={0.58*wmin}  pd={2*(2*wmin+0.29)} ps={2*(2*wmin+0.29)} $ 2x min, xpark off before the sampler's gates boost
+.endif
+
 * ------------------------------------------------------------------------------
 * Pull-up gate, nand(set, bitb)
 * ------------------------------------------------------------------------------
@@ -89,7 +112,15 @@ xgnn2  ngate  bitb   vss      vss   sky130_fd_pr__nfet_01v8      w={wgnn}   l=0.
 
 xpu    out    pgate  vref     vref  sky130_fd_pr__pfet_01v8      w={wpu}    l=0.15  ad={0.29*wpu}   as={0.29*wpu}   pd={2*(wpu+0.29)}    ps={2*(wpu+0.29)}    $ 200 ohm at ss for bit 8
 xpd    out    ngate  vss      vss   sky130_fd_pr__nfet_01v8      w={wpd}    l=0.15  ad={0.29*wpd}   as={0.29*wpd}   pd={2*(wpd+0.29)}    ps={2*(wpd+0.29)}    $ 25 ohm at ss for bit 8
+.if (mode == 0)
 xmid   out    setb   vrefmid  vss   sky130_fd_pr__nfet_01v8_lvt  w={wmid}   l=0.15  ad={0.29*wmid}  as={0.29*wmid}  pd={2*(wmid+0.29)}   ps={2*(wmid+0.29)}   $ 50 ohm at ss for bit 8
+.else
+xmid   mm     setb   vrefmid  vss   sky130_fd_pr__nfet_01v8_lvt  w={wmid}   l=0.15  ad={0.29*wmid}  as={0.29*wmid}  pd={2*(wmid+0.29)}   ps={2*(wmid+0.29)}   $ as in mode 0, so the plate rises at the end of a conversion as fast as there
+xpark  out    held   mm       vss   sky130_fd_pr__nfet_01v8_lvt  w={2*wmid} l=0.15  ad={0.58*wmid}  as={0.58*wmid}  pd={2*(2*wmid+0.29)} ps={2*(2*wmid+0.29)} $ 2x, open while tracking; the path is 1.5 times mode 0's, and settling has room
+.endif
+.if (mode == 2)
+xgnd   out    tracking vss vss   sky130_fd_pr__nfet_01v8      w={2*wpd}  l=0.15  ad={0.58*wpd}   as={0.58*wpd}   pd={2*(2*wpd+0.29)}  ps={2*(2*wpd+0.29)}  $ grounds the plate while tracking, 2x xpd against the top plates' kick
+.endif
 
 * ------------------------------------------------------------------------------
 * Node loads
@@ -101,5 +132,9 @@ xmid   out    setb   vrefmid  vss   sky130_fd_pr__nfet_01v8_lvt  w={wmid}   l=0.
 xldbb  bitb   vss    sky130_fd_pr__cap_mim_m3_1 w=2 l=2    $ 10 fF Miller load
 xldgn  gnm    vss    sky130_fd_pr__cap_mim_m3_1 w=3 l=3    $ 20 fF, absorbs the channel charge
 xldng  ngate  vss    sky130_fd_pr__cap_mim_m3_1 w=2 l=2    $ 10 fF, small bits' Miller load
+.if (mode > 0)
+xldhd  held   vss    sky130_fd_pr__cap_mim_m3_1 w=3 l=3    $ 20 fF, tracking's rise through xhp and xhn and the plate's rise through xpark kick held over vdd
+xldpg  pgate  vss    sky130_fd_pr__cap_mim_m3_1 w=2 l=2    $ 10 fF, bitb's rise and the plate's rise at the end of a conversion kick pgate over vdd
+.endif
 
 .ends dac_driver

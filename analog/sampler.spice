@@ -2,7 +2,7 @@
 * sampler.spice : bootstrapped top-plate sampling switches
 * ==============================================================================
 
-.subckt sampler vinp vinn topp topn sample vdd vss
+.subckt sampler vinp vinn topp topn trackp4 trackp2 trackn4 trackn2 tracking sample vdd vss
 
 * ------------------------------------------------------------------------------
 * Clock phases
@@ -47,9 +47,32 @@ xldhld hold   vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                         
 xldhlb holdb  vss    sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                                 ; 35 fF, pg edges kick holdb through xpw
 xldoff off    vss    sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                                 ; 20 fF Miller load
 
+* tracking tells the drivers of bits 4 to 1 when their plates belong to the
+* sampler: nor(sample, holdb delayed) inverted. It rises two gates after
+* sample, before the gates boost, and falls about a nanosecond after holdb,
+* once the switches are open, so no plate is parked while a switch still
+* conducts.
+
+xrtd   holdb  hdl    vss           sky130_fd_pr__res_high_po   w=0.35 l=25                                           ; about 26 kohm
+xldtd  hdl    vss    sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                                 ; 20 fF, with xrtd about 0.55 ns
+xtrp1  trm    sample_in vdd vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; series pair, minimum: trkb rises slowly, so tracking falls slowly and kicks the drivers' bit_in less
+xtrp2  trkb   hdl    trm    vdd    sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; series pair, as xtrp1
+xtrn1  trkb   sample_in vss vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; the fast edge, ahead of the boost
+xtrn2  trkb   hdl    vss    vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; as xtrn1
+xtkip  tracking trkb vdd    vdd    sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; eight inverters, four xgnd and their wire
+xtkin  tracking trkb vss    vss    sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xtkip, holds tracking low against the edges of set and bit in the drivers
+xldtkb trkb   vss    sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                                 ; 10 fF Miller load
+
 * ------------------------------------------------------------------------------
 * Positive side
 * ------------------------------------------------------------------------------
+* xtkp4 and xtkp2 share the switch's gate and take the bottom plates of bits
+* 4 and 2 to vinp while tracking, so those plates hold none of the sampled
+* charge. They open with the switch, and their drivers park the plates at
+* vrefmid when tracking falls, which takes 20 units' share of the input off
+* the top plate while the DAC still spans all 511. Their charge injection
+* lands on vinp and on plates that are driven afterwards, so it never
+* reaches topp.
 * xofp1 sits in its own p-well in deep n-well, tied to midp: with no body
 * effect and a low threshold it conducts before its Vds passes 1.95 V when
 * the gate falls from vin + boost (up to 3.2 V at 1.9 V). midp is held at vdd
@@ -64,6 +87,8 @@ xldoff off    vss    sky130_fd_pr__cap_mim_m3_1 w=3 l=3                         
 * vdd + 50 mV against the grounded gate (xchp Vgs) at ff and -20 C.
 
 xswp   topp   gatep  vinp   vss    sky130_fd_pr__nfet_01v8     w=14   l=0.15 ad=4.06   as=4.06   pd=28.58  ps=28.58  ; tracking tau 1.35 ns at ss_hot, wider injects more charge
+xtkp4  trackp4 gatep vinp   vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; bit 4 plates, 0.2 pF, follow vinp faster than topp
+xtkp2  trackp2 gatep vinp   vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; bit 2 plates, a quarter of bit 4's
 xinp   basep  gatep  vinp   vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, slows the boost edge so topp keeps up (Vgd)
 xgrp   basep  hold   vss    vss    sky130_fd_pr__nfet_01v8     w=8    l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  ; basep dip near 35 mV while the gate charges at ff
 xchp   vdd    gatep  bootp  bootp  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; recharges xcbp in hold, clamps bootp at turn-off
@@ -86,6 +111,8 @@ xcbp   bootp  basep  sky130_fd_pr__cap_mim_m3_1 w=13 l=13                       
 * ------------------------------------------------------------------------------
 
 xswn   topn   gaten  vinn   vss    sky130_fd_pr__nfet_01v8     w=14   l=0.15 ad=4.06   as=4.06   pd=28.58  ps=28.58  ; as xswp
+xtkn4  trackn4 gaten vinn   vss    sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; as xtkp4
+xtkn2  trackn2 gaten vinn   vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; as xtkp2
 xinn   basen  gaten  vinn   vss    sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; as xinp
 xgrn   basen  hold   vss    vss    sky130_fd_pr__nfet_01v8     w=8    l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  ; as xgrp
 xchn   vdd    gaten  bootn  bootn  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; as xchp

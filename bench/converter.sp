@@ -24,11 +24,12 @@
 * ------------------------------------------------------------------------------
 * Pairs lie 5 LSB either side of the actual D9 and D8 transitions, so that a
 * code off by a few LSB still shows which way each decision went. The D8
-* transition sits at the 256-unit step seen on the top plates, 0.6 V times
-* their attenuation: 593.7 mV in a one-conversion run of this deck at tt.
+* transition sits where the held difference meets the 256-unit step, the
+* step over one less the tracked bits' share: 589.9 mV over 0.9617, or
+* 613.4 mV, from the model bench's step_8_mv and tracked_share_pct at tt.
 
 .param lsb      = 2.34375m
-.param d8edge   = 0.5937
+.param d8edge   = 0.6134
 .param vin1     = {5*lsb}
 .param vin2     = {-5*lsb}
 .param vin3     = {d8edge + 5*lsb}

@@ -6,15 +6,20 @@ dac_drivers : driver device voltages over one forced conversion
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-* One conversion of a held +1.0 V input with its decisions forced: D9 to D1
+* One conversion of a +1.0 V input with its decisions forced: D9 to D1
 * are 1 1 1 0 1 0 1 0 1, so bits 8, 7 and 6 ground their P-side plates in
 * turn, each step pulling topp down past the plates grounded before it, and
-* the later bits alternate sides. Decisions are taken on falling clock
-* edges, and set and bit follow 0.3 ns later, as a flip-flop's clock to
-* output. The edge after D0 parks every plate again.
+* the later bits alternate sides. The input is tracked for 16 ns first, so
+* the plates of bits 4 and 2 follow it and those of bits 3 and 1 are
+* grounded, and sample falls one period before D9 is taken, as in a
+* conversion. Decisions are taken on falling clock edges, and set and bit
+* follow 0.3 ns later, as a flip-flop's clock to output. The edge after D0
+* parks every plate again.
 
 .param period  = {1/fclk}
-.param first   = 10n
+.param trackon = 10n
+.param trackoff = {trackon + 16n}
+.param first   = {trackoff + period}
 .param clk2q   = 0.3n
 .param release = {first + 9*period + clk2q}
 .param stop    = {release + 5n}
@@ -54,6 +59,13 @@ vstep1  step1    vss  pulse(0 {vdd} {first+7*period+clk2q} 100p 100p {release-(f
 vstep0  step0    vss  pulse(0 {vdd} {first+8*period+clk2q} 100p 100p {release-(first+8*period+clk2q)-100p} 1u)
 
 xbcclk   cclk_in  vss vss vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
+
+* sample reaches the sampler from buf_6, as in the sampler's deck, and the
+* sampler's tracking output reaches the drivers of bits 4 to 1
+vsamp    samp_in  vss  pulse(0 {vdd} {trackon} 100p 100p {trackoff-trackon-100p} 1u)
+xbsamp   samp_in  vss vss vlogic vlogic samp_out sky130_fd_sc_hd__buf_6
+cwsamp   samp_out vss 1f
+vpsamp   samp_out sample 0
 
 xbset8   step8    vss vss vlogic vlogic set8_out  sky130_fd_sc_hd__buf_6
 xbset7   step7    vss vss vlogic vlogic set7_out  sky130_fd_sc_hd__buf_6
@@ -144,22 +156,25 @@ vpbitn0  bitn0_out  bitn0  0
 * ------------------------------------------------------------------------------
 * Analog top
 * ------------------------------------------------------------------------------
-* sample stays low, so the off switches hold the top plates at the input.
-* The inputs sit at the common mode through 100 ohm.
+* The inputs are held about the common mode through 100 ohm.
 
 .include $ROOT/analog/sar_core.spice
 
-vcm     cm    0     {vincm}
-rinp    cm    vinp  100
-rinn    cm    vinn  100
+vinp    srcp  0     {vincm+vinheld/2}
+vinn    srcn  0     {vincm-vinheld/2}
+rinp    srcp  vinp  100
+rinn    srcn  vinn  100
 
-xcore vinp vinn vref vrefmid vss cmp_clk
+xcore vinp vinn vref vrefmid sample cmp_clk
 + set8 set7 set6 set5 set4 set3 set2 set1 set0
 + bitp8 bitp7 bitp6 bitp5 bitp4 bitp3 bitp2 bitp1 bitp0
 + bitn8 bitn7 bitn6 bitn5 bitn4 bitn3 bitn2 bitn1 bitn0
 + cmp vdd vss sar_core
 
-.ic v(xcore.topp)={vincm+vinheld/2} v(xcore.topn)={vincm-vinheld/2}
+* The top plates start at the common mode, where a conversion leaves them,
+* so the first tracking step is the 0.5 V of a real one and not a step from
+* the operating point's floating plates.
+.ic v(xcore.topp)={vincm} v(xcore.topn)={vincm}
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -178,13 +193,22 @@ set wr_vecnames
 set wr_singlescale
 run
 foreach side p n
-  foreach k 8 7 6 5 4 3 2 1 0
+  foreach k 8 7 6 5 0
     wrdata driver_{$side}{$k}.txt v(set{$k}) v(bit{$side}{$k}) v(xcore.b{$side}{$k})
     + v(vref) v(vrefmid) v(vdd)
     + v(xcore.xdrv{$side}{$k}.set_in) v(xcore.xdrv{$side}{$k}.bit_in)
     + v(xcore.xdrv{$side}{$k}.setb) v(xcore.xdrv{$side}{$k}.bitb)
     + v(xcore.xdrv{$side}{$k}.pgate) v(xcore.xdrv{$side}{$k}.gpm)
     + v(xcore.xdrv{$side}{$k}.ngate) v(xcore.xdrv{$side}{$k}.gnm)
+  end
+  foreach k 4 3 2 1
+    wrdata driver_{$side}{$k}.txt v(set{$k}) v(bit{$side}{$k}) v(xcore.b{$side}{$k})
+    + v(vref) v(vrefmid) v(vdd) v(xcore.tracking)
+    + v(xcore.xdrv{$side}{$k}.set_in) v(xcore.xdrv{$side}{$k}.bit_in)
+    + v(xcore.xdrv{$side}{$k}.setb) v(xcore.xdrv{$side}{$k}.bitb)
+    + v(xcore.xdrv{$side}{$k}.pgate) v(xcore.xdrv{$side}{$k}.gpm)
+    + v(xcore.xdrv{$side}{$k}.ngate) v(xcore.xdrv{$side}{$k}.gnm)
+    + v(xcore.xdrv{$side}{$k}.held) v(xcore.xdrv{$side}{$k}.mm)
   end
 end
 wrdata plates.txt v(xcore.topp) v(xcore.topn) v(cmp_clk)

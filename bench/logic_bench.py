@@ -25,8 +25,13 @@ LINES = ["sample", "cmp_clk", "set", "bitp", "bitn", "valid", "code"]
 
 
 def ideal_parameters(folder):
-    """The model's parameter file with ideal bit steps and nothing else."""
-    steps = [LSB * 2 ** bit for bit in range(9)]
+    """The model's parameter file with ideal bit steps and nothing else.
+
+    The plates of bits 4 and 2 hold none of the input, so the model holds
+    the input times one less their 20 units' share. Steps of 512/532 LSB
+    make that exactly the ideal code.
+    """
+    steps = [LSB * 2 ** bit * 512 / 532 for bit in range(9)]
     path = folder / "ideal.parameters"
     path.write_text(model_parameters(steps, VREF, 0.0, 0.0, 0.0, None, None, SEED))
     return path

@@ -55,6 +55,10 @@ STEP_RISE  = 5e-9
 STEP_LAG   = 0.5e-9
 STEP_EARLY = 0.3e-9
 
+# Bits whose bottom plates follow the input while sample is high, as in
+# sar_core and snecta_model.sv
+TRACKED_BITS = (4, 2)
+
 # comparator_delay.sp alternates the input's sign, and its 1 mV fit decision
 # drives q up, so q rises at 1, 5, 20 and 100 mV and falls at the others.
 DELAY_INPUTS_MV = [1, 2, 5, 10, 20, 50, 100, 200]
@@ -334,6 +338,16 @@ def plate_difference(charge, top_load):
     return np.sign(charge) * magnitude
 
 
+def tracked_share(steps, vref, top_load):
+    """Share of the input that the tracked bits' plates take off the held difference, as snecta_model.sv takes it."""
+    return sum(plate_charge(steps[bit], top_load) for bit in TRACKED_BITS) / vref
+
+
+def held_difference(value, share, top_load):
+    """Top-plate difference after the hold, in the model, for an input held with no error."""
+    return plate_difference(plate_charge(value, top_load) - share * value, top_load)
+
+
 def print_figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}f}")
 
@@ -342,15 +356,20 @@ def print_figure(name, value, digits=4):
 # Sampler fit
 # ------------------------------------------------------------------------------
 
-def sampler_fit(folder, settings):
-    """Held record of the 32-point run and its error against input and slope."""
+def sampler_fit(folder, settings, share, top_load):
+    """Held record of the 32-point run and its error against input and slope.
+
+    The error is taken against the held difference that the tracked bits'
+    share leaves, so it holds the sampler's own distortion alone.
+    """
     instants, held = model_fit.held_record(read_table(folder / "sampler" / "held.txt"), settings["vdd"],
                                            SAMPLER_POINTS, SAMPLER_HOLD, SAMPLER_PERIOD)
     frequency = 2.421875e6
     omega = 2 * np.pi * frequency
     value = FULL_SCALE * np.sin(omega * instants)
     slope = FULL_SCALE * omega * np.cos(omega * instants)
-    static, moving, residual = fit_error(value, slope, held - value, FULL_SCALE, frequency, SAMPLER_ORDER)
+    error = held - held_difference(value, share, top_load)
+    static, moving, residual = fit_error(value, slope, error, FULL_SCALE, frequency, SAMPLER_ORDER)
     return {"held": held, "frequency": frequency, "static": static, "moving": moving, "residual": residual,
             "sfdr": model_fit.sampler_sfdr(held, SAMPLER_CYCLES)}
 
@@ -392,6 +411,8 @@ def main():
         print_figure(f"step_{bit}_mv", steps[bit] * 1e3, 5)
     print_figure("attenuation_pct", 100 * (1 - steps.sum() / (lsb * (2 ** (BITS - 1) - 1))), 3)
     print_figure("top_load_per_v", top_load, 6)
+    share = tracked_share(steps, settings["vref"], top_load)
+    print_figure("tracked_share_pct", 100 * share, 3)
 
     nominal = model_fit.capacitances(logs["cdac"])
     drawn = {seed: model_fit.capacitances(logs[f"cdac_{seed}"]) for seed in DRAWS}
@@ -403,7 +424,7 @@ def main():
         print(f"mismatch_seed_{index} = {seed}")
     print_figure("mismatch_sigma_pct", 100 * model_fit.unit_sigma(nominal, list(drawn.values())), 4)
 
-    sampler = sampler_fit(folder, settings)
+    sampler = sampler_fit(folder, settings, share, top_load)
     amplitudes, phases = held_harmonics(sampler["static"], sampler["moving"], FULL_SCALE,
                                         sampler["frequency"], SAMPLER_ORDER)
     for harmonic in range(3, SAMPLER_ORDER + 1, 2):

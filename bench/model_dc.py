@@ -58,6 +58,8 @@ def main():
     for bit in range(model.BITS - 2, -1, -1):
         model.print_figure(f"step_{bit}_mv", steps[bit] * 1e3, 5)
     model.print_figure("top_load_per_v", top_load, 6)
+    share = model.tracked_share(steps, settings["vref"], top_load)
+    model.print_figure("tracked_share_pct", 100 * share, 3)
 
     # --------------------------------------------------------------------------
     # Model on the same inputs
@@ -75,7 +77,7 @@ def main():
     # Decision levels
     # --------------------------------------------------------------------------
     # Along the transistors' own decisions the model's residue is the held
-    # input less the kept steps, taken in the plates' charge. Its difference
+    # difference less the kept steps, taken in the plates' charge. Its difference
     # from the measured top plates moves the model's decision levels, so an
     # input closer to a level than that difference may take the neighbouring
     # code.
@@ -85,7 +87,8 @@ def main():
     kept = (2 * decided[:, :-1] - 1) * steps[::-1][None, :]
     kept_charge = (2 * decided[:, :-1] - 1) * model.plate_charge(steps[::-1], top_load)[None, :]
     before = np.concatenate([np.zeros((len(vin), 1)), np.cumsum(kept_charge, axis=1)], axis=1)
-    modelled_residue = model.plate_difference(model.plate_charge(vin, top_load)[:, None] - before, top_load)
+    held = model.held_difference(vin, share, top_load)
+    modelled_residue = model.plate_difference(model.plate_charge(held, top_load)[:, None] - before, top_load)
     level_error = (measured - modelled_residue) / lsb
     previous = np.concatenate([[0], decided[:-1, -1]])[:, None]
     threshold = offset + memory * np.concatenate([previous, decided[:, :-1]], axis=1)

@@ -70,6 +70,8 @@ xcore vinp vinn vref vrefmid sample 0
 *   clock    xck* xdl* xhd* xhb*     phib phi dly phid hold holdb off offm
 *            xnr*
 *   switch   xswp xswn               gatep gaten
+*   tracking xtkp4 xtkp2 xtkn4 xtkn2 bottom plates of bits 4 and 2 (sar_core's bp4 bp2 bn4 bn2)
+*            xrtd xtr* xtki*         hdl trm trkb tracking
 *   boost    xchp xbop xinp xgrp     bootp basep pgp qp pdp pup, and the same on n
 *            xpgp xpqp xpdp xpep
 *            xpup xpwp xpfp
@@ -79,7 +81,9 @@ xcore vinp vinn vref vrefmid sample 0
 .tran 0.5n {stop} {window}
 
 .save v(vdd) v(sample) v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) i(vsup)
+.save v(xcore.bp4) v(xcore.bp2) v(xcore.bn4) v(xcore.bn2) v(xcore.tracking)
 .save v(xcore.xsampler.sample_in) @r.xcore.rvdd_smp[i] i(vpin) i(vlogic)
+.save v(xcore.xsampler.hdl) v(xcore.xsampler.trm) v(xcore.xsampler.trkb)
 .save v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.holdb) v(xcore.xsampler.off) v(xcore.xsampler.offm)
 .save v(xcore.xsampler.gatep) v(xcore.xsampler.bootp) v(xcore.xsampler.basep) v(xcore.xsampler.pgp) v(xcore.xsampler.midp) v(xcore.xsampler.qp) v(xcore.xsampler.pdp) v(xcore.xsampler.pup)
 .save v(xcore.xsampler.gaten) v(xcore.xsampler.bootn) v(xcore.xsampler.basen) v(xcore.xsampler.pgn) v(xcore.xsampler.midn) v(xcore.xsampler.qn) v(xcore.xsampler.pdn) v(xcore.xsampler.pun)
@@ -106,7 +110,7 @@ let sample_pin_uw = pin_a * v(vdd)[0] * 1e6
 let sample_cell_uw = -cell_a * v(vdd)[0] * 1e6
 let sampler_total_uw = sampler_uw + sample_pin_uw
 print sampler_uw sample_pin_uw sampler_total_uw sample_cell_uw
-wrdata nodes.txt v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(sample) v(vdd) v(xcore.xsampler.sample_in) v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.holdb) v(xcore.xsampler.off) v(xcore.xsampler.offm) v(xcore.xsampler.gatep) v(xcore.xsampler.bootp) v(xcore.xsampler.basep) v(xcore.xsampler.pgp) v(xcore.xsampler.midp) v(xcore.xsampler.qp) v(xcore.xsampler.pdp) v(xcore.xsampler.pup) v(xcore.xsampler.gaten) v(xcore.xsampler.bootn) v(xcore.xsampler.basen) v(xcore.xsampler.pgn) v(xcore.xsampler.midn) v(xcore.xsampler.qn) v(xcore.xsampler.pdn) v(xcore.xsampler.pun)
+wrdata nodes.txt v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) v(xcore.bp4) v(xcore.bp2) v(xcore.bn4) v(xcore.bn2) v(xcore.tracking) v(sample) v(vdd) v(xcore.xsampler.sample_in) v(xcore.xsampler.phib) v(xcore.xsampler.phi) v(xcore.xsampler.dly) v(xcore.xsampler.phid) v(xcore.xsampler.hold) v(xcore.xsampler.holdb) v(xcore.xsampler.off) v(xcore.xsampler.offm) v(xcore.xsampler.gatep) v(xcore.xsampler.bootp) v(xcore.xsampler.basep) v(xcore.xsampler.pgp) v(xcore.xsampler.midp) v(xcore.xsampler.qp) v(xcore.xsampler.pdp) v(xcore.xsampler.pup) v(xcore.xsampler.gaten) v(xcore.xsampler.bootn) v(xcore.xsampler.basen) v(xcore.xsampler.pgn) v(xcore.xsampler.midn) v(xcore.xsampler.qn) v(xcore.xsampler.pdn) v(xcore.xsampler.pun) v(xcore.xsampler.hdl) v(xcore.xsampler.trm) v(xcore.xsampler.trkb)
 .endc
 
 .end

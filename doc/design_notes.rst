@@ -800,3 +800,141 @@ drawn, before commit 50d78dc brought the three together.
    constraints take the new loads with about 10 % over them, and the routed
    logic keeps 0.341 ns of setup slack with no transition or capacitance
    violation.
+
+13 Input range
+--------------
+
+13.1 Full scale short of +-1.2 V
+   With top-plate sampling every capacitance on a top plate holds the
+   sampled input, but the DAC moves the plate only through its 511 switched
+   units, by 0.6 V a side. Full scale was therefore 1.2 V times 511 over 512
+   plus the plate's unswitched parasitic, about 9 units at tt and 11 at ff:
+   +-1.179 V at tt and +-1.175 V at ff. A 0 dBFS sine clipped by about 9 LSB,
+   and the sndr row, held at -0.5 dBFS, could not see it. At tt the model's
+   end transitions lay at -1.17871 and +1.17886 V, 19 mV inside those of an
+   ideal quantiser, its sndr read 45.29 dB at 0 dBFS against 60.44 dB at
+   -0.5 dBFS, and the converter gave codes 1023 and 0 for +-1.1895 V, 5.49
+   LSB from the line of its eight inputs (``signoff sim`` of model and
+   converter at tt on commit 8ca6211).
+
+   No change to the parasitic can mend this while every bottom plate sits
+   at a fixed level during tracking: the switched capacitance is always
+   less than the capacitance that holds the input, and even with no
+   parasitic the dummy unit leaves 0.2 % against a three-sigma comparator
+   offset of 0.9 %. A wider swing would need references beyond vref and
+   ground.
+
+13.2 Bottom plates that track the input
+   The plates of bits 4 and 2, 20 units a side, now follow the input while
+   the sampler tracks, through two small NMOS on the sampler's boosted gate
+   (xtkp4 and xtkp2), and their drivers park them at vrefmid after the
+   hold. They hold none of the sampled charge, so the held difference is
+   the input times one less their share (3.835 % at tt) while the DAC still
+   spans all 511 units, and full scale becomes about +-1.226 V at tt. Whole
+   bits were taken, so the array, its layout and its binary weights are
+   unchanged, and a mismatch of those bits moves only the gain. The tracked
+   plates fall from the 0.9 V common mode to 0.6 V at the hold and would
+   pull the top plates' common mode down by 11.5 mV, so the plates of bits
+   3 and 1, 10 units a side, are grounded while tracking and rise by 0.6 V
+   at the hold, which lifts it back by as much. The model carries the share
+   as its equation gives it, from the measured steps of bits 4 and 2.
+
+13.3 Release against the boosted gate
+   The drivers of bits 4 to 1 must let go of their plates before the
+   sampler's gate boosts, or a tracking switch would see the boosted gate
+   against a plate held at vrefmid, up to 2.6 V. They must park the plates
+   only once the sampler's switches are open, or part of the share would be
+   lost as an error that follows the input. The sampler therefore makes one
+   signal, tracking, high from two gates after sample rises until holdb,
+   delayed by about 26 kohm and 20 fF, falls. Each of those drivers opens
+   its vrefmid path while tracking is high, and the grounded plates get an
+   NMOS of their own on tracking (13.7 gives the form that stands).
+
+13.4 A delay in every driver
+   The first release gave each of the eight drivers its own delay from
+   sample. A minimum inverter into 80 fF raised the drivers' power from
+   27.1 to 37.5 uW in the converter at tt, all of it in charging those
+   capacitors. Three PMOS and three NMOS in series into 20 fF cost less, but
+   with the drivers drawn they read 2.23 V across xdlp3 at ff, 1.9 V and
+   -20 C: the stacks' inner nodes float between edges, and sample's edges,
+   filtered by only 3 to 5 kohm so that setb could fall before the boost,
+   kicked them past the rails. A nand whose bitb toggled with set low left
+   its inner node floating as well (xgpn1, 2.11 V). The converter read
+   117.85 uW at tt against 120 uW, and the eight drivers' inputs put 137 fF
+   on sample, where the flow placed a clkbuf_16. The sampler's one tracking
+   output replaced the eight delays, and the drivers no longer touch
+   sample.
+
+13.5 tracking's edges beside set_in
+   With the nor on set_in and tracking, setb moved with tracking while set
+   was steady, and xsbn1's overlap coupled that edge into the filtered
+   set_in, which fell 55 mV below ground at ff, 1.9 V and -20 C (xsbp1,
+   1.955 V, dac_drivers with those drivers as schematics). tracking's rise
+   also lifted setb above vdd through xsbp2. Those drivers now buffer set
+   twice and feed the nand and the nor from the buffered copy, so set_in
+   reaches one inverter alone, setd carries 10 fF of MIM, and the sampler
+   lets tracking fall through a minimum NMOS, slowly, since its fall is not
+   timed. A MIM capacitor on setb as well slowed its rise through the two series
+   PMOS so much that, with the drivers drawn, the grounded plates floated
+   between tracking's fall and the vrefmid switch's turn-on and were kicked
+   to 2.13 V across a driver device at ff, 1.9 V and -20 C; that capacitor
+   went, and the series PMOS are twice the minimum.
+
+13.6 Drivers' bench from floating plates
+   The drivers' bench now tracks its input before the forced conversion.
+   Its operating point left the floating top plates near 0 V, so the first
+   tracking step was 1.4 V in about a nanosecond, which kicked the parked
+   plate of bit 8 to 0.73 V and setb of its driver to 1.965 V. A
+   conversion leaves the top plates near the common mode, so the bench
+   starts them at 0.9 V and the first step is the 0.5 V of a real one.
+
+13.7 The nor's chain at ff, 1.9 V and -20 C
+   With every driver drawn, the drivers of bits 4 to 1 read 1.9722 V
+   across xgnp2 and 1.9704 V across xgpn1 in dac_drivers at ff, 1.9 V and
+   -20 C against 1.95 V, where the parked drivers read at most 1.946 V
+   (``signoff sim`` of the extracted blocks). setb came three gates after
+   set_in while the nand's pgate came one gate after it, so the pull-up
+   turned on while the vrefmid switch still conducted and the plate
+   snapped to vref once it let go, kicking gnm to 1.961 V; at the end of
+   a conversion the plate floated between xpd's turn-off and the late
+   setb and snapped to vrefmid, kicking pgate to 1.966 V. The buffered
+   set's sharp edges lifted setd over vdd by Miller coupling (1.9585 V),
+   and tracking, held low through a minimum NMOS, dipped to -60 mV as
+   every set and bit fell, giving xsbp2 1.9603 V. Those drivers now keep
+   the logic of the parked drivers whole: setb is the inverter of set_in
+   again, and a second lvt switch, xpark, in series with the vrefmid
+   switch opens the vrefmid path while tracking is high. Its gate, held,
+   is tracking inverted by a pair of twice the minimum in the cell. The
+   sampler holds tracking low through 1 um, and later 2 um (below).
+
+   The first cut gave xmid and xpark twice xmid's width, which read
+   1.9599 V (``signoff sim`` at ff, 1.9 V and -20 C): the wider xmid
+   lifted the plate faster at the end of a conversion and kicked pgate,
+   and tracking's rise kicked held over vdd through xhp and xhn. xmid
+   went back to its width in the parked drivers, so the path to vrefmid
+   is 1.5 times theirs, and held got 10 fF (1.9548 V), then 20 fF
+   (1.9559 V, now on xhn as the plate's rise lifted held through xpark
+   while setb's rise beside it on both channels lifted it first). held's
+   tracks moved away from setb's and beside ngate's, which falls then,
+   and pgate got 10 fF, which bitb's and the plate's rise kicked: 1.9496
+   V at ff, 1.9 V and -20 C, on xbbp and xbbn of bit 2 and xhn of bit 4.
+   The slower path leaves the plate of bit 4 2.4 mV from vrefmid when D9
+   is taken at ss for a +1.0 V input, 0.26 mV on the held difference
+   (a hand run of a timing deck at ss, not kept). Near mid-scale, where D9
+   is decided, the tracked plates of the two sides fall alike and that
+   difference is near zero.
+
+   At ff, 1.9 V and 105 C the same drivers read 1.9518 V on xhp: tracking,
+   held low through the 1 um NMOS, still dipped 52 mV below ground as every
+   set and bit fell at the end of the conversion, through the drivers'
+   wiring beside the driven ends of their resistors. The sampler's xtkin
+   is now 2 um, as wide as xtkip, drawn as two fingers. That held the dip
+   (xhp 1.9399 V) but let tracking fall in 0.2 ns at the hold, which
+   pulled bit_in of bits 4 and 2 43 mV below ground through 0.32 fF of
+   wiring while held's rise lifted bitb to 1.916 V through the parallel
+   met4 of their loads: 1.9586 V across xbbp and xbbn at ff, 1.9 V and
+   -20 C. bitb's load now lands two lanes or more from held's, as setd's
+   once did from bitb's, and the nor's PMOS in the sampler were narrowed
+   so that trkb rises and tracking falls more slowly: at 1 um they read
+   1.9515 V at ff, 1.9 V and -20 C and 1.9502 V at 105 C, on the same
+   devices, and they are now the minimum, 0.42 um.

@@ -18,7 +18,7 @@ set settle_ns   4.9
 # over it. The row pin_load_cover fails if a pin outgrows its entry.
 
 set analog_load {
-    sample      0.0270
+    sample      0.0315
     cmp_clk     0.0165
     set[*]      0.0470
     bitp[*]     0.0100

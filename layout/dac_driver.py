@@ -14,37 +14,62 @@ ROOT = Path(__file__).resolve().parent.parent
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# From the bottom: the two input resistors, snaked, with the three node
-# loads above them in met3 and capm; the logic as one row of shared-gate
-# pairs between the vdd and vss rails; the output stage, xpd and xmid up
-# from vss and xpu down from vref in its own well. out leaves on met3 at
-# the top edge, towards the array, and set and bit on met2 at the bottom.
-# Pins rise on met1 stubs to met2 tracks in the channel beside their row,
-# and nets that reach two channels are joined by met3 spines.
+# From the bottom: the input resistors, snaked, with the node loads above
+# them in met3 and capm; the logic as one row of shared-gate islands between
+# the vdd and vss rails; the output stage, xpd and xmid (with xpark and
+# xgnd where tracking drives the cell) up from vss and xpu down from vref in
+# its own well. out leaves on met3 at the top edge, towards
+# the array, and set, bit and tracking on met2 at the bottom. Pins rise on met1
+# stubs to met2 tracks in the channel beside their row, and nets that reach
+# two channels are joined by met3 spines.
 
 # Logic islands from the left. Each column lists the P and the N net of a
 # source or drain, a gate sits between two columns, and a shared net on one
 # column is a met1 strap across the channel. None is a node that needs no
-# contact. The gate contact of each gate goes on a column with no stub, or
-# on a free slot beyond the island's end.
+# contact, and CUT a column that the side's diffusion does not reach, so a
+# gate beside it is drawn on the other side alone. A side names its device
+# once for each finger. Neighbouring gates of one net share a contact. The
+# gate contact of an outer gate goes on the island's end column if that has
+# no stub, or else on a free slot beyond the end.
 
 # The nor sits on the left, above xpd, so that ngate, whose slow rise sets
 # when the largest step starts, is the shortest net.
 
-ISLANDS = [
-    # name      devices (P, N)     columns (P net, N net)                        gates
-    ("nor", ("xgnp1", "xgnn1"), [("vdd", "ngate"), ("gnm", "vss"), ("ngate", "ngate")], ["setb", "bitb"]),
-    ("invset", ("xsbp", "xsbn"), [("setb", "setb"), ("vdd", "vss")], ["set_in"]),
-    ("nand", ("xgpp1", "xgpn1"), [("vdd", "pgate"), ("pgate", None), ("vdd", "vss")], ["set_in", "bitb"]),
-    ("invbit", ("xbbp", "xbbn"), [("vdd", "vss"), ("bitb", "bitb")], ["bit_in"]),
-]
+# The input resistors' inner ends are filter outputs of tens of kohm, so
+# either of them coupled to the other takes its edge. They may not be
+# neighbouring gates, and their spines and tracking's keep QUIET apart.
+FILTERED = ["set_in", "bit_in"]
+APART = FILTERED + ["tracking"]
 
-# Schematic nets that the islands stand for: (drain, gate, source, body)
-TOPOLOGY = {
-    "xsbp": ("setb", "set_in", "vdd", "vdd"), "xsbn": ("setb", "set_in", "vss", "vss"),
-    "xbbp": ("bitb", "bit_in", "vdd", "vdd"), "xbbn": ("bitb", "bit_in", "vss", "vss"),
-    "xgpp1": ("pgate", "set_in", "vdd", "vdd"), "xgpp2": ("pgate", "bitb", "vdd", "vdd"),
-    "xgpn1": ("pgate", "set_in", "gpm", "vss"), "xgpn2": ("gpm", "bitb", "vss", "vss"),
+# Where tracking drives the cell, its inverter sits between the nand and the
+# bit inverter, so that the contacts of set_in, tracking and bit_in follow
+# one another from the left and no track of the three passes the contacts
+# of another.
+
+CUT = "cut"
+
+# name, P devices, N devices, columns (P net, N net), gates
+NOR = ("nor", ("xgnp1", "xgnp2"), ("xgnn1", "xgnn2"),
+       [("vdd", "ngate"), ("gnm", "vss"), ("ngate", "ngate")], ["setb", "bitb"])
+NAND = ("nand", ("xgpp1", "xgpp2"), ("xgpn1", "xgpn2"),
+        [("vdd", "pgate"), ("pgate", None), ("vdd", "vss")], ["set_in", "bitb"])
+INVSET = ("invset", ("xsbp",), ("xsbn",), [("setb", "setb"), ("vdd", "vss")], ["set_in"])
+INVBIT = ("invbit", ("xbbp",), ("xbbn",), [("vdd", "vss"), ("bitb", "bitb")], ["bit_in"])
+INVHELD = ("invheld", ("xhp",), ("xhn",), [("vdd", "vss"), ("held", "held")], ["tracking"])
+
+# Cells by what the plate does while tracking is high: parked (mode 0),
+# released to track the input (1) or grounded (2)
+MODES = {"": 0, "track": 1, "ground": 2}
+ISLANDS = {
+    0: [NOR, INVSET, NAND, INVBIT],
+    1: [NOR, INVSET, NAND, INVHELD, INVBIT],
+    2: [NOR, INVSET, NAND, INVHELD, INVBIT],
+}
+
+# Schematic nets that the layout draws: (drain, gate, source, body) of each
+# transistor, and the terminals of each resistor and capacitor
+COMMON = {
+    "xgpp2": ("pgate", "bitb", "vdd", "vdd"), "xgpn2": ("gpm", "bitb", "vss", "vss"),
     "xgnp1": ("gnm", "setb", "vdd", "vdd"), "xgnp2": ("ngate", "bitb", "gnm", "vdd"),
     "xgnn1": ("ngate", "setb", "vss", "vss"), "xgnn2": ("ngate", "bitb", "vss", "vss"),
     "xpu": ("out", "pgate", "vref", "vref"), "xpd": ("out", "ngate", "vss", "vss"),
@@ -52,11 +77,41 @@ TOPOLOGY = {
     "xrset": ("set", "set_in", "vss"), "xrbit": ("bit", "bit_in", "vss"),
     "xldbb": ("bitb", "vss"), "xldgn": ("gnm", "vss"), "xldng": ("ngate", "vss"),
 }
+SET_DIRECT = {
+    "xsbp": ("setb", "set_in", "vdd", "vdd"), "xsbn": ("setb", "set_in", "vss", "vss"),
+    "xgpp1": ("pgate", "set_in", "vdd", "vdd"), "xgpn1": ("pgate", "set_in", "gpm", "vss"),
+}
+BITB_INVERTER = {"xbbp": ("bitb", "bit_in", "vdd", "vdd"), "xbbn": ("bitb", "bit_in", "vss", "vss")}
+SERIES_PARK = {
+    "xhp": ("held", "tracking", "vdd", "vdd"), "xhn": ("held", "tracking", "vss", "vss"),
+    "xmid": ("mm", "setb", "vrefmid", "vss"), "xpark": ("out", "held", "mm", "vss"),
+    "xldhd": ("held", "vss"), "xldpg": ("pgate", "vss"),
+}
+GROUND = {"xgnd": ("out", "tracking", "vss", "vss")}
+TOPOLOGY = {
+    0: COMMON | SET_DIRECT | BITB_INVERTER,
+    1: COMMON | SET_DIRECT | BITB_INVERTER | SERIES_PARK,
+    2: COMMON | SET_DIRECT | BITB_INVERTER | SERIES_PARK | GROUND,
+}
+
+# Tracks of the logic channel from the vdd side. The tracks of set_in,
+# tracking and bit_in do not overlap along x, so they may be neighbours.
+# held keeps away from setb, which rises at the end of a conversion as the
+# plate lifts held through xpark, and lies beside ngate, which falls then.
+LOGIC_TRACKS = {
+    0: ["set_in", "bit_in", "setb", "bitb", "pgate", "gnm", "ngate"],
+    1: ["set_in", "bit_in", "tracking", "setb", "bitb", "pgate", "gnm", "ngate", "held"],
+}
+LOGIC_TRACKS[2] = LOGIC_TRACKS[1]
 
 # Tracks of the output channel from the vss side. The D row reaches no
 # higher than out and the U row no lower, so stubs of the two rows at one x
 # never meet.
-OUTPUT_TRACKS = ["ngate", "setb", "vrefmid", "out", "pgate"]
+OUTPUT_TRACKS = {
+    0: ["ngate", "setb", "vrefmid", "out", "pgate"],
+    1: ["held", "ngate", "setb", "mm", "vrefmid", "out", "pgate"],
+    2: ["held", "ngate", "setb", "tracking", "mm", "vrefmid", "out", "pgate"],
+}
 
 LOADS = ["xldbb", "xldgn", "xldng"]
 
@@ -76,7 +131,7 @@ TRACK = 0.42        # met2 track pitch
 MIDDLE = 0.72       # between the facing tracks of the output rows
 REACH = 0.85        # from a diffusion edge to the first track, past a gate bar
 LANE = 0.7          # met3 spine and met4 strap pitch
-QUIET = 2.0         # between the set_in and bit_in spines
+QUIET = 2.0         # between the spines of the filter outputs
 VIA_END = 0.185     # half length of a via pad along its track
 FINGER = 4.0        # widest finger of an output device
 MARGIN = 0.6        # from the cell's left edge to the first column
@@ -108,18 +163,22 @@ class Device:
         self.w, self.l = float(values["w"]), float(values["l"])
 
 
-def read(units):
-    path = ROOT / "analog" / f"dac_driver_{units}.spice"
+def read(cell_name, mode):
+    path = ROOT / "analog" / f"{cell_name}.spice"
+    if not path.exists():
+        sys.exit(f"dac_driver.py: no netlist {path.name}")
     devices = {}
     for line in path.read_text().splitlines():
         words = line.split()
         if words and words[0][0] in "xX":
             devices[words[0]] = Device(words)
-    if {name: device.nets for name, device in devices.items()} != TOPOLOGY:
-        sys.exit(f"dac_driver.py: {path.name} is not wired as the layout draws it")
+    if {name: device.nets for name, device in devices.items()} != TOPOLOGY[mode]:
+        sys.exit(f"dac_driver.py: {path.name} is not wired as the layout draws a mode {mode} cell")
     for name, device in devices.items():
         if "fet" in device.model and device.l != 0.15:
             sys.exit(f"dac_driver.py: {name} has l = {device.l}, the layout draws 0.15")
+        if "cap" in device.model and device.w != device.l:
+            sys.exit(f"dac_driver.py: {name} is {device.w} x {device.l} um, the layout draws a square")
     return devices
 
 
@@ -131,14 +190,30 @@ def fingers(width, widest):
     return count, grid(width / count)
 
 
-units = int(sys.argv[1]) if len(sys.argv) > 1 else 256
-DEVICES = read(units)
+suffix = sys.argv[1] if len(sys.argv) > 1 else "256"
+cell_name = f"dac_driver_{suffix}"
+kind = suffix.rpartition("_")[0]
+if kind not in MODES:
+    sys.exit(f"dac_driver.py: no driver kind {kind!r}")
+mode = MODES[kind]
+DEVICES = read(cell_name, mode)
+islands = ISLANDS[mode]
+logic_tracks = LOGIC_TRACKS[mode]
+output_tracks = OUTPUT_TRACKS[mode]
 
-# An island draws one width a side, so the second pair of the nand and of
-# the nor must match the first.
-for first, second in (("xgpp1", "xgpp2"), ("xgpn1", "xgpn2"), ("xgnp1", "xgnp2"), ("xgnn1", "xgnn2")):
-    if DEVICES[first].w != DEVICES[second].w:
-        sys.exit(f"dac_driver.py: {first} and {second} share an island and must be one width")
+
+
+def finger_width(side):
+    return DEVICES[side[0]].w / side.count(side[0])
+
+
+# An island draws one finger width a side, so every device on a side must
+# be a whole number of those fingers.
+for _, p_devices, n_devices, _, _ in islands:
+    for side in (p_devices, n_devices):
+        for device in side:
+            if abs(DEVICES[device].w - finger_width(side) * side.count(device)) > 1e-9:
+                sys.exit(f"dac_driver.py: {device} is not {side.count(device)} finger(s) of {side[0]}'s width")
 
 # ------------------------------------------------------------------------------
 # Drawing
@@ -146,7 +221,7 @@ for first, second in (("xgpp1", "xgpp2"), ("xgpn1", "xgpn2"), ("xgnp1", "xgnp2")
 
 layout = db.Layout()
 layout.dbu = 0.001
-cell = layout.create_cell(f"dac_driver_{units}")
+cell = layout.create_cell(cell_name)
 
 
 def draw(layer, x1, y1, x2, y2):
@@ -217,17 +292,28 @@ pins = defaultdict(list)     # channel: [(net, x, y span that its met1 must cove
 # Slots along x are columns of the 0.43 um pitch. An island keeps two slots
 # from the last, and one more for each gate contact between them.
 
+rail_nets = ("vdd", "vss", None, CUT)
 logic_slots, slot, previous_pad = {}, 0, False
-for name, (p_device, n_device), columns, gates in ISLANDS:
-    rail_nets = ("vdd", "vss")
-    free = [k for k, (p_net, n_net) in enumerate(columns) if p_net in rail_nets + (None,) and n_net in rail_nets + (None,)]
+for name, _, _, columns, gates in islands:
+    if len(set(gates) & set(FILTERED)) > 1:
+        sys.exit(f"dac_driver.py: island {name} has two filter outputs side by side")
+    free = [k for k, (p_net, n_net) in enumerate(columns) if p_net in rail_nets and n_net in rail_nets]
+    ends = (0, len(columns) - 1)
     pads = []
     for index, net in enumerate(gates):
-        beside = [k for k in (index, index + 1) if k in free and k not in [pad for pad, _ in pads]]
-        if beside:
-            pads.append((beside[0], net))
-        else:
+        if index and gates[index - 1] == net:
+            pads.append(pads[-1])
+            continue
+        group_end = index
+        while group_end + 1 < len(gates) and gates[group_end + 1] == net:
+            group_end += 1
+        at_end = [k for k in (index, group_end + 1) if k in free and k in ends]
+        if at_end:
+            pads.append((at_end[0], net))
+        elif index == 0 or group_end == len(gates) - 1:
             pads.append((-1 if index == 0 else len(columns), net))
+        else:
+            sys.exit(f"dac_driver.py: inner gate {net} of island {name} has no free end column")
     left = any(pad < 0 for pad, _ in pads)
     start = slot + (1 if left else 0)
     if slot:
@@ -238,9 +324,8 @@ for name, (p_device, n_device), columns, gates in ISLANDS:
     slot = last + (2 if previous_pad else 1)
 logic_right = slot_x(slot - 1) + 0.145
 
-wide_p = max(DEVICES[p].w for _, (p, _), _, _ in ISLANDS)
-wide_n = max(DEVICES[n].w for _, (_, n), _, _ in ISLANDS)
-logic_tracks = ["set_in", "bit_in", "setb", "bitb", "pgate", "gnm", "ngate"]
+wide_p = max(finger_width(p_devices) for _, p_devices, _, _, _ in islands)
+wide_n = max(finger_width(n_devices) for _, _, n_devices, _, _ in islands)
 
 # ------------------------------------------------------------------------------
 # Output stage
@@ -248,15 +333,33 @@ logic_tracks = ["set_in", "bit_in", "setb", "bitb", "pgate", "gnm", "ngate"]
 # xpd's and xpu's gate contacts sit on their gate bars over the source
 # columns, which run to the rails. xmid's sources are vrefmid, so its gate
 # bar is contacted beyond both ends.
+#
+# In a mode 2 cell xgnd continues xpd's diffusion as fingers of xpd's width
+# on its own gate bar, sharing xpd's last column where that is out. Its
+# contacts sit over the vss columns like xpd's.
+#
+# Where tracking drives the cell, xmid runs from vrefmid to mm and xpark
+# from mm to out beside it, each with its gate bar contacted beyond both
+# ends, four slots apart so that the facing contacts keep their spacing.
 
 output = {}
-for name in ("xpd", "xmid", "xpu"):
+for name in ("xpd", "xmid", "xpu") + (("xpark",) if mode else ()):
     output[name] = fingers(DEVICES[name].w, FINGER)
 pd_count, pd_width = output["xpd"]
 mid_count, mid_width = output["xmid"]
 pu_count, pu_width = output["xpu"]
-mid_start = pd_count + 3 + (pd_count + 3) % 2
-row_d_slots = mid_start + mid_count + 1
+gnd_start, gnd_count = pd_count, 0
+if mode == 2:
+    gnd_count = max(1, round(DEVICES["xgnd"].w / pd_width))
+    if abs(gnd_count * pd_width / DEVICES["xgnd"].w - 1) > 0.005:
+        sys.exit("dac_driver.py: xgnd is not a whole number of xpd's fingers")
+    gnd_start = pd_count if pd_count % 2 else pd_count + 2
+d_end = gnd_start + gnd_count
+mid_start = d_end + 3 + (d_end + 3) % 2
+park_start, park_count, park_width = mid_start + mid_count + 4, 0, 0
+if mode:
+    park_count, park_width = output["xpark"]
+row_d_slots = (park_start + park_count if mode else mid_start + mid_count) + 1
 pu_start = 0
 output_right = max(slot_x(row_d_slots) + 0.3, slot_x(pu_start + pu_count) + 0.145)
 
@@ -271,56 +374,74 @@ output_right = max(slot_x(row_d_slots) + 0.3, slot_x(pu_start + pu_count) + 0.14
 def channel_pins():
     """{net: [x]} of the stubs that the logic raises into its channel and the output rows into theirs."""
     found = defaultdict(list)
-    for name, _, columns, gates in ISLANDS:
+    for name, _, _, columns, gates in islands:
         start, pads = logic_slots[name]
         for k, nets in enumerate(columns):
-            for net in set(nets) - {None, "vdd", "vss"}:
+            for net in set(nets) - {None, CUT, "vdd", "vss"}:
                 found[net].append(slot_x(start + k))
-        for pad, net in pads:
+        for pad, net in dict.fromkeys(pads):
             found[net].append(slot_x(start + pad))
     found["ngate"] += [slot_x(k) for k in range(0, pd_count + 1, 2)]
     found["pgate"] += [slot_x(pu_start + k) for k in range(0, pu_count + 1, 2)]
     found["setb"] += [slot_x(mid_start - 1), slot_x(mid_start + mid_count + 1)]
+    if mode:
+        found["held"] += [slot_x(park_start - 1), slot_x(park_start + park_count + 1)]
     return found
 
 
-def nearest_free(ideal, taken, apart=()):
+def nearest_free(ideal, taken, apart=(), distance=QUIET):
     for k in range(400):
         x = grid(ideal + 0.05 * ((k + 1) // 2) * (1 if k % 2 else -1))
-        if x >= 0.4 and all(abs(x - other) >= LANE - 1e-6 for other in taken) \
-                and all(abs(x - other) >= QUIET - 1e-6 for other in apart):
+        if x >= 0.4 - 1e-6 and all(abs(x - other) >= LANE - 1e-6 for other in taken) \
+                and all(abs(x - other) >= distance - 1e-6 for other in apart):
             return x
     sys.exit("dac_driver.py: no free lane")
 
 
-# set_in and bit_in are filter outputs of some 50 kohm, so their spines keep
-# apart. A falling set_in coupled into bit_in pulls it below ground, and
-# xbbp's Vgs past 1.95 V at ff.
+# The filter outputs' spines keep apart. A falling set_in coupled into
+# bit_in pulls it below ground, and xbbp's Vgs past 1.95 V at ff.
+#
+# tracking's spine rises at its logic contact, between the set_in and
+# bit_in contacts, and is placed before bit_in's so that neither logic track
+# passes the other's contact. The spine runs on to xgnd's track in mode 2.
+# xgnd's contacts are left out of its mean, which would pull the spine left
+# of set_in's and stretch its logic track along set_in's.
 pin_xs = channel_pins()
 lanes = {}
-for net in ["ngate", "set_in", "bit_in", "pgate", "setb", "gnm", "bitb"]:
-    apart = [lanes["set_in"]] if net == "bit_in" else []
-    lanes[net] = nearest_free(sum(pin_xs[net]) / len(pin_xs[net]), lanes.values(), apart)
+filter_order = ["set_in", "tracking", "bit_in"] if mode else ["set_in", "bit_in"]
+for net in ["ngate"] + filter_order + ["pgate", "setb"] + (["held"] if mode else []) + ["gnm", "bitb"]:
+    apart = [lanes[other] for other in APART if other in lanes] if net in APART else []
+    distance = QUIET
+    # bitb's load lands two lanes or more from held's: held rises as
+    # tracking falls, and parallel met4 of the two loads kicks bitb over vdd
+    # while bit_in, a filter output, takes tracking's edge.
+    if net == "bitb" and mode:
+        apart, distance = [lanes["held"]], 2 * LANE
+    lanes[net] = nearest_free(sum(pin_xs[net]) / len(pin_xs[net]), lanes.values(), apart, distance)
 
 # The loads sit in a row in the order of their landings, each as near its
 # landing as the capm spacing allows. A top plate that lands elsewhere jogs
 # on met4 above the resistors, at a level that keeps the jogs from crossing.
-sizes = {name: DEVICES[name].w for name in LOADS}
-landing_of = {name: lanes[DEVICES[name].nets[0]] for name in LOADS}
-loads = sorted(LOADS, key=lambda name: landing_of[name])
+loads = LOADS + (["xldhd", "xldpg"] if mode else [])
+sizes = {name: DEVICES[name].w for name in loads}
+landing_of = {name: lanes[DEVICES[name].nets[0]] for name in loads}
+row = sorted(loads, key=lambda name: landing_of[name])
 load_x, edge = {}, 0.8 - CAP_SPACE
-for name in loads:
+for name in row:
     load_x[name] = grid(max(landing_of[name], edge + CAP_SPACE + sizes[name] / 2))
     edge = load_x[name] + sizes[name] / 2
-movers = [name for name in loads if load_x[name] != landing_of[name]]
+movers = [name for name in row if load_x[name] != landing_of[name]]
 jog_level = {}
 for direction in (-1, 1):
     group = [name for name in movers if (landing_of[name] - load_x[name]) * direction > 0]
     for k, name in enumerate(group if direction < 0 else reversed(group)):
         jog_level[name] = k
-plate_left = min(load_x[name] - sizes[name] / 2 for name in LOADS) - CAP_METAL
+
+plate_left = min(load_x[name] - sizes[name] / 2 for name in row) - CAP_METAL
 lanes["vss"] = grid(max(edge + CAP_METAL + 0.3, max(lanes.values()) + LANE))
 plate_right = grid(lanes["vss"] + 0.5)
+row_height = max(sizes[name] for name in row)
+plate_height = row_height + 2 * CAP_METAL
 
 # out leaves from the drain column farthest from the pgate spine, the one
 # spine that passes its track
@@ -336,13 +457,22 @@ width = grid(max(logic_right + 0.4, output_right + 0.3, plate_right, max(lanes.v
 # ------------------------------------------------------------------------------
 # Each resistor is a snake of vertical stripes 0.83 um apart, its first end
 # at the bottom and an odd count of stripes, so its last end is near the
-# top. Magic measures the centre line and counts each corner square as half
-# a square, and reports l with the 0.16 um of contact overlap added back,
-# so l is the centre line from contact edge to contact edge. The last stripe
-# is cut where that equals the schematic's l.
+# top. A short one is a single stripe and ends lower. Magic measures the
+# centre line and counts each corner square as half a square, and reports
+# l with the 0.16 um of contact overlap added back, so l is the centre line
+# from contact edge to contact edge. The last stripe is cut where that
+# equals the schematic's l.
 #
 # The set resistor is drawn mirrored, so the two driven ends lie side by
-# side and set_in and bit_in start at the far ends.
+# side and set_in and bit_in start at the far ends. Where the cell has a
+# tracking pin, the bit resistor stands one stripe pitch further off and
+# tracking rises on met2 in the gap, beside the driven ends and far from the
+# filter outputs. The block then moves as far as the cell allows towards
+# putting the gap under tracking's lane, which keeps tracking's jog short
+# and clear of the inner ends' risers.
+
+# device, driven end, inner end, mirrored, empty stripe pitches before it
+RESISTORS = [("xrset", "set", "set_in", True, 0), ("xrbit", "bit", "bit_in", False, 1 if mode else 0)]
 
 
 def snake_length(count, height, end):
@@ -366,17 +496,30 @@ def snake(target, height):
     return None
 
 
+def fitted(target, height):
+    """(stripes, end, stripe height) of the tallest snake that fits under height."""
+    lower = int(round((height - plate_height - 1.0) / 0.1)) if mode else 0
+    for step in range(lower + 1):
+        found = snake(target, grid(height - 0.1 * step))
+        if found:
+            return found + (grid(height - 0.1 * step),)
+    return None
+
+
 # The block takes the least height that keeps it within the width of the
-# rest, or else the least area.
-targets = [DEVICES["xrset"].l, DEVICES["xrbit"].l]
-plate_height = max(sizes.values()) + 2 * CAP_METAL
+# rest, or else the least area. In a cell with a tracking pin, a snake that
+# cannot fill the block's height takes the tallest stripes below it that
+# work. The mode 0 cells keep full-height snakes, which leaves their
+# verified layouts unchanged.
+targets = [DEVICES[device].l for device, _, _, _, _ in RESISTORS]
+spacers = sum(gap for _, _, _, _, gap in RESISTORS)
 best = None
 for step in range(400):
     height = grid(plate_height + 1.0 + 0.1 * step)
-    snakes = [snake(target, height) for target in targets]
+    snakes = [fitted(target, height) for target in targets]
     if None in snakes:
         continue
-    resistor_width = sum(count for count, _ in snakes) * STRIPE_PITCH - 0.48
+    resistor_width = (sum(count for count, _, _ in snakes) + spacers) * STRIPE_PITCH - 0.48
     area = max(width, resistor_width + 0.9) * height
     if resistor_width + 0.9 <= width:
         best = (0, height, snakes, resistor_width)
@@ -394,16 +537,18 @@ width = grid(max(width, resistor_width + 0.9))
 
 block_bottom = 1.0
 block_top = block_bottom + height
-jog_y = [block_top + 0.7, block_top + 1.3]
-vdd_y = grid(jog_y[1] + 1.2)
+jog_nets = (["tracking"] if mode else []) + [inner for _, _, inner, _, _ in RESISTORS]
+jog_y = [block_top + 0.7, block_top + 1.3, block_top + 1.9][:len(jog_nets)]
+jog_of = dict(zip(jog_nets, jog_y))
+vdd_y = grid(jog_y[-1] + 1.2)
 p_top = vdd_y + DIFF_Y + wide_p
 logic_track_y = {net: grid(p_top + REACH + TRACK * k) for k, net in enumerate(logic_tracks)}
 gate_row = grid(p_top + REACH + TRACK * (len(logic_tracks) / 2 - 0.5) - 0.085)
 n_bottom = logic_track_y[logic_tracks[-1]] + REACH
 vss_y = grid(n_bottom + wide_n + DIFF_Y)
-d_top = vss_y + DIFF_Y + max(pd_width, mid_width)
-output_track_y = {net: grid(d_top + REACH + TRACK * k) for k, net in enumerate(OUTPUT_TRACKS[:-1])}
-output_track_y[OUTPUT_TRACKS[-1]] = grid(output_track_y[OUTPUT_TRACKS[-2]] + MIDDLE)
+d_top = vss_y + DIFF_Y + max(pd_width, mid_width, park_width)
+output_track_y = {net: grid(d_top + REACH + TRACK * k) for k, net in enumerate(output_tracks[:-1])}
+output_track_y[output_tracks[-1]] = grid(output_track_y[output_tracks[-2]] + MIDDLE)
 u_bottom = output_track_y["pgate"] + REACH
 vref_y = grid(u_bottom + pu_width + DIFF_Y)
 top_edge = vref_y + 1.0
@@ -417,25 +562,31 @@ row_u = Frame(vref_y, -1)
 # Logic islands
 # ------------------------------------------------------------------------------
 
-for name, (p_device, n_device), columns, gates in ISLANDS:
+for name, p_devices, n_devices, columns, gates in islands:
     start, pads = logic_slots[name]
     xs = [slot_x(start + k) for k in range(len(columns))]
-    p_width = grid(DEVICES[p_device].w)
-    n_width = grid(DEVICES[n_device].w)
+    p_width = grid(finger_width(p_devices))
+    n_width = grid(finger_width(n_devices))
     for frame, side, size, rail_net in ((logic_p, 0, p_width, "vdd"), (logic_n, 1, n_width, "vss")):
-        frame.draw(DIFF, xs[0] - 0.145, DIFF_Y, xs[-1] + 0.145, DIFF_Y + size)
+        reach = [k for k, nets in enumerate(columns) if nets[side] != CUT]
+        frame.draw(DIFF, xs[reach[0]] - 0.145, DIFF_Y, xs[reach[-1]] + 0.145, DIFF_Y + size)
         for x, nets in zip(xs, columns):
-            if nets[side] is None:
+            if nets[side] in (None, CUT):
                 continue
             near = column(frame, x, size, rail_net, nets[side])
             if near is not None:
                 pins["logic"].append((nets[side], x, frame.y(near), frame.y(near)))
     for index, net in enumerate(gates):
         x = xs[index] + 0.14
-        draw(POLY, x, logic_p.y(DIFF_Y - 0.13), x + 0.15, logic_n.y(DIFF_Y - 0.13))
         pad, _ = pads[index]
         pad_x = xs[0] - PITCH if pad < 0 else slot_x(start + pad)
+        present = [CUT not in (columns[index][side], columns[index + 1][side]) for side in (0, 1)]
+        low = logic_p.y(DIFF_Y - 0.13) if present[0] else gate_row - 0.08
+        high = logic_n.y(DIFF_Y - 0.13) if present[1] else gate_row + 0.25
+        draw(POLY, x, low, x + 0.15, high)
         draw(POLY, min(x, pad_x - 0.135), gate_row - 0.08, max(x + 0.15, pad_x + 0.135), gate_row + 0.25)
+        if index and pads[index] == pads[index - 1]:
+            continue
         gate_contact(pad_x, gate_row)
         pins["logic"].append((net, pad_x, gate_row - 0.06, gate_row + 0.23))
 
@@ -444,21 +595,24 @@ for name, (p_device, n_device), columns, gates in ISLANDS:
 # ------------------------------------------------------------------------------
 
 
-def output_device(frame, start, count, size, source, drain, gate, rail_net, end_pads, lvt=False):
+def output_device(frame, start, count, size, source, drain, gate, rail_net, end_pads, lvt=False, shared=False):
+    """Fingers from slot start; a shared first column is another device's and is not drawn again."""
     xs = [slot_x(start + k) for k in range(count + 1)]
     frame.draw(DIFF, xs[0] - 0.145, DIFF_Y, xs[-1] + 0.145, DIFF_Y + size)
     top = DIFF_Y + size
-    sources = []
+    on_rail = []
     for k, x in enumerate(xs):
         net = source if k % 2 == 0 else drain
+        if net == rail_net:
+            on_rail.append(x)
+        if shared and k == 0:
+            continue
         near = column(frame, x, size, rail_net, net)
         if near is not None:
             pins["output"].append((net, x, frame.y(near), frame.y(near)))
-        if k % 2 == 0:
-            sources.append(x)
     for k in range(count):
         frame.draw(POLY, xs[k] + 0.14, DIFF_Y - 0.13, xs[k] + 0.29, top + 0.16)
-    pads = [xs[0] - PITCH, xs[-1] + PITCH] if end_pads else sources
+    pads = [xs[0] - PITCH, xs[-1] + PITCH] if end_pads else on_rail
     frame.draw(POLY, min(xs[0] + 0.14, min(pads) - 0.135), top + 0.16, max(xs[-1] - 0.14, max(pads) + 0.135), top + 0.49)
     for x in pads:
         low, high = sorted((frame.y(top + 0.24), frame.y(top + 0.41)))
@@ -469,7 +623,13 @@ def output_device(frame, start, count, size, source, drain, gate, rail_net, end_
 
 
 output_device(row_d, 0, pd_count, pd_width, "vss", "out", "ngate", "vss", False)
-output_device(row_d, mid_start, mid_count, mid_width, "vrefmid", "out", "setb", "vss", True, lvt=True)
+if gnd_count:
+    first, second = ("vss", "out") if gnd_start % 2 == 0 else ("out", "vss")
+    output_device(row_d, gnd_start, gnd_count, pd_width, first, second, "tracking", "vss", False,
+                  shared=gnd_start == pd_count)
+output_device(row_d, mid_start, mid_count, mid_width, "vrefmid", "mm" if mode else "out", "setb", "vss", True, lvt=True)
+if mode:
+    output_device(row_d, park_start, park_count, park_width, "mm", "out", "held", "vss", True, lvt=True)
 output_device(row_u, pu_start, pu_count, pu_width, "vref", "out", "pgate", "vref", False)
 
 # ------------------------------------------------------------------------------
@@ -499,7 +659,7 @@ def land(x, y):
     draw(MET2, x - VIA_END, y - 0.14, x + VIA_END, y + 0.14)
 
 
-for net in ("setb", "pgate", "ngate"):
+for net in ("setb", "pgate", "ngate") + (("held",) if mode else ()):
     x = lanes[net]
     spans["logic", net].append(x)
     spans["output", net].append(x)
@@ -556,12 +716,16 @@ def resistor_head(x, low):
 
 
 resistor_left = grid((width - resistor_width) / 2)
+if mode:
+    gap_offset = STRIPE_PITCH * snakes[0][0] + STRIPE / 2
+    resistor_left = grid(min(max(lanes["tracking"] - gap_offset, 0.45), width - 0.45 - resistor_width))
 ends = {}
 index = 0
-for (count, end), net, inner in zip(snakes, ("set", "bit"), ("set_in", "bit_in")):
-    bottom, top = block_bottom, block_top
+for (count, end, stripe_height), (_, net, inner, mirrored, gap) in zip(snakes, RESISTORS):
+    bottom, top = block_bottom, block_bottom + stripe_height
+    index += gap
     xs = [resistor_left + STRIPE_PITCH * (index + k) for k in range(count)]
-    xs = xs[::-1] if net == "set" else xs
+    xs = xs[::-1] if mirrored else xs
     index += count
     for k, x in enumerate(xs):
         high = top if k < count - 1 else bottom + end
@@ -585,7 +749,7 @@ draw(NPC, poly_box.left - 0.095, poly_box.bottom - 0.095, poly_box.right + 0.095
 draw(RPM, poly_box.left - 0.2, poly_box.bottom - 0.2, poly_box.right + 0.2, poly_box.top + 0.2)
 
 # outer ends down to the bottom edge on met2
-for net in ("set", "bit"):
+for _, net, _, _, _ in RESISTORS:
     x, y = ends[net]
     for k in range(3):
         via(VIA1, x, y + 0.4 + 0.5 * k, 0.15)
@@ -593,37 +757,66 @@ for net in ("set", "bit"):
     draw(MET2, x - 0.2, 0, x + 0.2, y + 1.6)
     label(MET2, net, x, 0.3)
 
-# inner ends up on met1, across on met2 and up their spines on met3
-for net, jog in zip(("set_in", "bit_in"), jog_y):
-    x, y = ends[net]
+
+def climb(net, x, jog):
+    """Across on met2 from x to the net's lane and up its spine on met3."""
     lane = lanes[net]
-    draw(MET1, x - 0.13, y - 1.0, x + 0.13, jog + 0.16)
-    via(VIA1, x, jog, 0.15)
     draw(MET2, min(x, lane) - VIA_END, jog - 0.14, max(x, lane) + VIA_END, jog + 0.14)
     land(lane, jog)
     spans["logic", net].append(lane)
     land(lane, logic_track_y[net])
-    spine(net, lane, jog, logic_track_y[net])
+    end = logic_track_y[net]
+    if net in output_track_y:
+        spans["output", net].append(lane)
+        land(lane, output_track_y[net])
+        end = output_track_y[net]
+    spine(net, lane, jog, end)
+
+
+# tracking up the gap from the bottom edge on met2
+if mode:
+    x = grid(resistor_left + gap_offset)
+    jog = jog_of["tracking"]
+    if not ends["set_in"][0] < min(x, lanes["tracking"]) <= max(x, lanes["tracking"]) < ends["bit_in"][0]:
+        sys.exit("dac_driver.py: tracking's jog would cross an inner end's riser")
+    draw(MET2, x - 0.2, 0, x + 0.2, jog + 0.14)
+    label(MET2, "tracking", x, 0.3)
+    climb("tracking", x, jog)
+
+# inner ends up on met1
+for _, _, net, _, _ in RESISTORS:
+    x, y = ends[net]
+    jog = jog_of[net]
+    draw(MET1, x - 0.13, y - 1.0, x + 0.13, jog + 0.16)
+    via(VIA1, x, jog, 0.15)
+    climb(net, x, jog)
 
 # ------------------------------------------------------------------------------
 # Node loads
 # ------------------------------------------------------------------------------
-# One met3 plate at vss under the three capacitors, below the spines' start
-# by the capm clearance. Each top plate rises on met4 to its net's lane.
+# One met3 plate at vss under the capacitors, below the spines' start by
+# the capm clearance. Each top plate rises on met4 to its net's lane.
 
-plate_top = grid(min(jog_y[0] - 0.18 - CAP_CLEAR + CAP_METAL, block_top))
-plate_bottom = plate_top - plate_height
-middle = (plate_top + plate_bottom) / 2
-draw(MET3, plate_left, plate_bottom, plate_right, plate_top)
-for name in LOADS:
-    size, net, x = sizes[name], DEVICES[name].nets[0], load_x[name]
-    draw(CAPM, x - size / 2, middle - size / 2, x + size / 2, middle + size / 2)
+
+def capacitor(name, x, y):
+    """capm with its via3 array and the met4 over it."""
+    size = sizes[name]
+    draw(CAPM, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
     count = int((size - 0.48) / 0.4) + 1
     offset = (count - 1) * 0.4 / 2
     for i in range(count):
         for j in range(count):
-            via(VIA3, x - offset + 0.4 * i, middle - offset + 0.4 * j, 0.2)
-    draw(MET4, x - offset - 0.2, middle - offset - 0.2, x + offset + 0.2, middle + offset + 0.2)
+            via(VIA3, x - offset + 0.4 * i, y - offset + 0.4 * j, 0.2)
+    draw(MET4, x - offset - 0.2, y - offset - 0.2, x + offset + 0.2, y + offset + 0.2)
+
+
+plate_top = grid(min(jog_y[0] - 0.18 - CAP_CLEAR + CAP_METAL, block_top))
+plate_bottom = plate_top - plate_height
+middle = plate_top - CAP_METAL - row_height / 2
+draw(MET3, plate_left, plate_bottom, plate_right, plate_top)
+for name in loads:
+    net, x = DEVICES[name].nets[0], load_x[name]
+    capacitor(name, x, middle)
     lane, landing = landing_of[name], logic_track_y[net]
     turn = block_top + 0.3 + LANE * jog_level.get(name, 0)
     draw(MET4, x - 0.2, middle, x + 0.2, turn + 0.2)
@@ -631,7 +824,7 @@ for name in LOADS:
     draw(MET4, lane - 0.2, turn - 0.2, lane + 0.2, landing + 0.2)
     via(VIA3, lane, landing, 0.2)
     draw(MET3, lane - 0.2, landing - 0.35, lane + 0.2, landing + 0.35)
-    if net != "ngate":
+    if net not in ("ngate", "held", "pgate"):
         land(lane, landing)
         spans["logic", net].append(lane)
 
@@ -664,9 +857,10 @@ cell.shapes(npc).insert(shapes.sized(135).merged().sized(-135))
 # Output
 # ------------------------------------------------------------------------------
 
-out = Path(sys.argv[2] if len(sys.argv) > 2 else f"build/layout/dac_driver_{units}.gds")
+out = Path(sys.argv[2] if len(sys.argv) > 2 else f"build/layout/{cell_name}.gds")
 out.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(out))
 box = cell.dbbox()
-print(f"dac_driver_{units}: {box.width():.2f} x {box.height():.2f} um, xpu {pu_count} x {pu_width}, "
-      f"xpd {pd_count} x {pd_width}, xmid {mid_count} x {mid_width}, resistor stripes {[count for count, _ in snakes]}")
+print(f"{cell_name}: {box.width():.2f} x {box.height():.2f} um, xpu {pu_count} x {pu_width}, "
+      f"xpd {pd_count} x {pd_width}, " + (f"xgnd {gnd_count} x {pd_width}, " if gnd_count else "") +
+      f"xmid {mid_count} x {mid_width}, resistor stripes {[count for count, _, _ in snakes]}")

@@ -40,14 +40,14 @@ def at(index):
 # Nets
 # ------------------------------------------------------------------------------
 # The P half is drawn left of the centre line and mirrored into the N half
-# with its nets renamed. The clock-phase logic on the centre line is drawn
-# once.
+# with its nets renamed. The clock-phase and tracking logic on the centre
+# line is drawn once.
 
-MIRROR = {"vinp": "vinn", "topp": "topn", "gatep": "gaten", "basep": "basen", "bootp": "bootn",
-          "pgp": "pgn", "qp": "qn", "pdp": "pdn", "pup": "pun", "midp": "midn"}
+MIRROR = {"vinp": "vinn", "topp": "topn", "trackp4": "trackn4", "trackp2": "trackn2", "gatep": "gaten",
+          "basep": "basen", "bootp": "bootn", "pgp": "pgn", "qp": "qn", "pdp": "pdn", "pup": "pun", "midp": "midn"}
 SHARED = ["sample", "phi", "phib", "hold", "holdb", "off", "vdd", "vss"]
-INTERNAL = {"pdp", "pup"}
-PORTS = ["vinp", "vinn", "topp", "topn", "sample", "vdd", "vss"]
+INTERNAL = {"pdp", "pup", "trm"}
+PORTS = ["vinp", "vinn", "topp", "topn", "trackp4", "trackp2", "trackn4", "trackn2", "tracking", "sample", "vdd", "vss"]
 
 
 def mirrored(net):
@@ -96,6 +96,19 @@ class Artwork:
             self.pins[net] += pins
         for net, pins in other.landings.items():
             self.landings[net] += pins
+
+    def moved(self, columns):
+        """The same artwork moved along x by whole grid columns."""
+        dx = at(columns)
+        twin = Artwork()
+        twin.boxes = [(layer, x1 + dx, y1, x2 + dx, y2) for layer, x1, y1, x2, y2 in self.boxes]
+        for net, shapes in self.metal.items():
+            twin.metal[net] = [(layer, x1 + dx, y1, x2 + dx, y2) for layer, x1, y1, x2, y2 in shapes]
+        for net, groups in self.pins.items():
+            twin.pins[net] = [[(layer, ix + columns, iy) for layer, ix, iy in group] for group in groups]
+        for net, groups in self.landings.items():
+            twin.landings[net] = [[(layer, ix + columns, iy) for layer, ix, iy in group] for group in groups]
+        return twin
 
 
 # ------------------------------------------------------------------------------
@@ -213,7 +226,11 @@ def rail(art, net, y, x1, x2, implant, well):
 # ------------------------------------------------------------------------------
 
 def resistor(art, x0, y, length, end_a, end_b):
-    """sky130_fd_pr__res_high_po, 0.35 um wide, laid along x with a contact head at each end."""
+    """sky130_fd_pr__res_high_po, 0.35 um wide, laid along x with a contact head at each end.
+
+    A resistor off the grid has each head led down in li to a pad on the
+    grid row below.
+    """
     head = 2.08
     total = 2 * head + length
     art.box(POLY, x0, y - 0.175, x0 + total, y + 0.175)
@@ -224,8 +241,11 @@ def resistor(art, x0, y, length, end_a, end_b):
     for start, net in ((x0, end_a), (x0 + total - head, end_b)):
         art.box(LICON, start + 0.08, y - 0.095, start + head, y + 0.095)
         art.box(LI, start, y - 0.175, start + head + 0.08, y + 0.175)
-        middle = round((start + head / 2 + 0.04) / G)
-        art.pad(net, at(middle), y)
+        middle = at(round((start + head / 2 + 0.04) / G))
+        row = at(math.floor(y / G + 1e-6))
+        if row < y - 1e-6:
+            art.box(LI, middle - 0.17, row - 0.17, middle + 0.17, y)
+        art.pad(net, middle, row)
 
 
 def capacitors(art, caps, y0, plate_net, landing_row):
@@ -252,6 +272,7 @@ def capacitors(art, caps, y0, plate_net, landing_row):
                 vx, vy = x + 0.4 + 0.4 * i, y0 + 0.4 + 0.4 * j
                 art.box(VIA3, vx, vy, vx + 0.2, vy + 0.2)
         tab(art, net, at(column), at(tab_row), at(column), y0 + 0.2)
+    return x1, bottom, x2, top
 
 
 def tab(art, net, x, y, from_x, from_y):
@@ -268,17 +289,23 @@ def tab(art, net, x, y, from_x, from_y):
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# Rows from the bottom: the vss rail, NMOS, a channel with the clock resistor
-# on the centre line, PMOS, and the vdd rail. Above the vdd rail sit the deep
-# n-well of xofp1 and xofn1, each in its own p-well, and the clock and midp
-# load capacitors. The switch, its boost PMOS in their own n-well on bootp,
-# and the boost capacitor sit at the outer end of each half, so that topp
-# and topn leave at the bottom edge toward the arrays, and vinp and vinn
-# arrive at the top edge.
+# Rows from the bottom: the vss rail, NMOS, a channel with the clock and
+# tracking delay resistors, PMOS, and the vdd rail. Above the vdd rail sit the
+# deep n-well of xofp1 and xofn1, each in its own p-well, and the clock, midp
+# and tracking load capacitors. The switch, its boost PMOS in their own n-well
+# on bootp, and the boost capacitor sit at the outer end of each half, so that
+# topp and topn leave at the bottom edge toward the arrays, and vinp and vinn
+# arrive at the top edge. The tracking switches of bits 4 and 2 sit just
+# above the switch, on a short gate net, and their drains leave at the
+# bottom edge beside topp.
+# The half is drawn in its own coordinates below and then moved out by
+# HALF_SHIFT columns, which leaves room on the centre line for the tracking
+# logic.
 
 RAIL_A = 0.0                  # vss
 RAIL_B = at(19)               # vdd
 ISLAND = at(9)                # bootp tap
+HALF_SHIFT = 4                # columns, half and bank moved out from the centre
 HOLE_RAIL = at(29)            # midp tap in the p-well
 CAP_Y = 10.84                 # bottom of the load capacitors
 CAP_LANDING = 23              # via2 row under their plates
@@ -298,6 +325,12 @@ strip(half, "nfet", 0.42, 0.5, "vinp g:gatep basep", -36, "up", RAIL_A, "vss")
 # switch: topp columns reach down, toward the array
 strip(half, "nfet", 2, 0.15, "vinp g:gatep topp g:gatep vinp g:gatep topp g:gatep vinp g:gatep topp g:gatep vinp g:gatep topp",
       -45, "up", RAIL_A, "vss", near=("topp",))
+
+# tracking switches, in the channel over the switch
+# Their body is the substrate, tied at the vss rail below. The rail rows
+# passed here only place the strips and draw no tap.
+strip(half, "nfet", 1, 0.15, "trackp4 g:gatep vinp", -37, "down", at(12), "vss")
+strip(half, "nfet", 0.42, 0.15, "vinp g:gatep trackp2", -34, "down", at(11), "vss")
 
 # PMOS row
 strip(half, "pfet", 2, 0.15, "vdd g:off midp", -13, "down", RAIL_B, "vdd")
@@ -332,8 +365,12 @@ tab(half, "bootp", at(-44), RAIL_B, left + size - 0.3, RAIL_B)
 
 # ports at the edges
 half.pins["topp"].append([(MET2, -41, -1)])
+half.pins["trackp4"].append([(MET2, -39, -1)])
+half.pins["trackp2"].append([(MET2, -37, -1)])
 half.pins["vinp"].append([(MET2, -46, 33)])
 
+half = half.moved(-HALF_SHIFT)
+hole["xs"] = [x - at(HALF_SHIFT) for x in hole["xs"]]
 other = half.mirror(mirrored)
 
 # clock-phase logic on the centre line
@@ -346,15 +383,38 @@ strip(centre, "pfet", 2, 0.15, "phib g:sample_in vdd g:phib phi", -10, "down", R
 strip(centre, "pfet", 0.84, 0.15, "vdd g:phi dly", -6, "down", RAIL_B, "vdd")
 strip(centre, "pfet", 2, 0.15, "vdd g:dly phid g:dly vdd g:phid hold g:phid vdd g:hold holdb g:hold vdd", -3, "down", RAIL_B, "vdd")
 strip(centre, "pfet", 2, 0.15, "vdd g:sample_in offm g:phi off g:phi offm g:sample_in vdd", 5, "down", RAIL_B, "vdd")
-resistor(centre, -5.83, at(9), 7.5, "sample", "sample_in")
-capacitors(centre, [("phid", 4, -5.34, -7), ("off", 3, -0.5, 2), ("phib", 2, 3.34, 9)], CAP_Y, "vss", CAP_LANDING)
-centre.pins["sample"].append([(MET2, 0, -1)])
+resistor(centre, -5.83, at(7), 7.5, "sample", "sample_in")
 
-# load capacitors beside the deep n-well, mirrored
+# tracking logic: nor(sample_in, hdl) beside the sample_in end of the clock
+# resistor, and its inverter on the other side
+strip(centre, "nfet", 1, 0.15, "trkb g:sample_in vss g:hdl trkb", 12, "up", RAIL_A, "vss")
+strip(centre, "pfet", 0.42, 0.15, "vdd g:sample_in trm g:hdl trkb", 12, "down", RAIL_B, "vdd")
+strip(centre, "nfet", 1, 0.15, "tracking g:trkb vss g:trkb tracking", -14, "up", RAIL_A, "vss")
+strip(centre, "pfet", 2, 0.15, "vdd g:trkb tracking", -14, "down", RAIL_B, "vdd")
+
+# The holdb delay resistor runs along the channel above the clock resistor,
+# with its hdl end near the nor, and stops short of the tracking switches.
+# It sits between grid rows: Magic widens its resistor mask to 1.27 um and
+# wants 0.4 um from there to other poly, which leaves only this height
+# between the gates of the NMOS and PMOS rows of the halves.
+resistor(centre, -16.2, 4.37, 25, "holdb", "hdl")
+
+plate = capacitors(centre, [("trkb", 2, -8.68, -16), ("phid", 4, -5.84, -7), ("off", 3, -1.0, 2),
+                            ("phib", 2, 2.84, 9), ("hdl", 3, 5.68, 14)], CAP_Y, "vss", CAP_LANDING)
+centre.pins["sample"].append([(MET2, 0, -1)])
+centre.pins["tracking"].append([(MET2, -2, -1)])
+
+# load capacitors beside the deep n-well, moved out with the half and mirrored
 bank = Artwork()
-capacitors(bank, [("phi", 4, -20.52, -40), ("dly", 4, -15.68, -30), ("midp", 3, -10.84, -20)], CAP_Y, "vss", CAP_LANDING)
+bank_plate = capacitors(bank, [("phi", 4, -20.52, -40), ("dly", 4, -15.68, -30), ("midp", 3, -10.84, -20)], CAP_Y, "vss", CAP_LANDING)
+bank = bank.moved(-HALF_SHIFT)
 centre.add(bank)
 centre.add(bank.mirror(lambda net: {"phi": "hold", "dly": "holdb", "midp": "midn"}.get(net, net)))
+
+# Bottom plates closer than 1.2 um must be one, so the bank plates are
+# joined to the centre plate.
+inner = bank_plate[2] - at(HALF_SHIFT)
+centre.box(MET3, inner, plate[1], -inner, plate[3], "vss")
 
 # deep n-well under both p-wells, its ring merged with the vdd rail's n-well
 hole_x1, hole_x2 = hole["xs"][0] - 0.145 - WELL_DIFF, hole["xs"][-1] + 0.145 + WELL_DIFF
@@ -368,10 +428,10 @@ for sign in (1, -1):
     ring -= db.Region(db.Box(db.DBox(x1, hole_y1, x2, hole_y2).to_itype(0.001)))
 
 # rails across the cell
-span = BOOST[0] - PLATE - 0.3
+span = BOOST[0] - at(HALF_SHIFT) - PLATE - 0.3
 rails = Artwork()
 rail(rails, "vss", RAIL_A, span, -span, PSDM, well=False)
-rail(rails, "vdd", RAIL_B, at(-22) - 0.3, at(22) + 0.3, NSDM, well=True)
+rail(rails, "vdd", RAIL_B, at(-22 - HALF_SHIFT) - 0.3, at(22 + HALF_SHIFT) + 0.3, NSDM, well=True)
 centre.add(rails)
 
 art = Artwork()
@@ -396,7 +456,7 @@ PAD = {MET1: (0.13, 0.16), MET2: (0.16, 0.13), MET3: (0.165, 0.165)}
 VIA2_PAD = (0.14, 0.185)
 STEP = {MET1: (1.5, 1.0), MET2: (1.0, 1.5), MET3: (0.8, 0.8)}
 VIA_COST = 2.0
-EXTENT = (-80, 80, -2, 34)
+EXTENT = (-80 - HALF_SHIFT, 80 + HALF_SHIFT, -2, 34)
 
 blocked = {}
 via2_blocked = {}
@@ -640,20 +700,23 @@ def route_all(orders):
 
 # A net that finds no way moves to the front of its list, and all is routed
 # again.
-orders = {"local": ["topp", "vinp", "gatep", "bootp", "basep", "pgp", "qp", "midp"],
-          "centre": ["sample_in", "dly", "phid", "offm", "phib", "phi", "hold", "holdb", "off", "sample"],
+orders = {"local": ["topp", "trackp4", "trackp2", "vinp", "gatep", "bootp", "basep", "pgp", "qp", "midp"],
+          "centre": ["sample_in", "dly", "phid", "offm", "phib", "phi", "hold", "holdb", "off", "sample",
+                     "hdl", "trkb", "tracking"],
           "clock": ["phi", "phib", "hold", "holdb", "off", "sample"]}
+failed = None
 for attempt in range(40):
     try:
         route_all(orders)
         break
     except Unroutable as failure:
+        failed = failure.net
         for order in orders.values():
-            if failure.net in order:
-                order.remove(failure.net)
-                order.insert(0, failure.net)
+            if failed in order:
+                order.remove(failed)
+                order.insert(0, failed)
 else:
-    sys.exit(f"sampler.py: no routing found, last failed on {failure.net}")
+    sys.exit(f"sampler.py: no routing found, last failed on {failed}")
 
 
 # ------------------------------------------------------------------------------

@@ -6,6 +6,7 @@
 # 5 MS/s.
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -27,9 +28,9 @@ SAMPLE_RATE = 5e6  # conversions a second of the power figures
 
 
 def column_name(side, bit):
-    """Column of each dac_driver node of instance xcore.xdrv<side><bit>."""
+    """Column of each driver node of instance xcore.xdrv<side><bit>."""
     ports = {"set": f"v(set{bit})", "bit": f"v(bit{side}{bit})", "out": f"v(xcore.b{side}{bit})",
-             "vref": "v(vref)", "vrefmid": "v(vrefmid)", "vdd": "v(vdd)", "vss": None}
+             "tracking": "v(xcore.tracking)", "vref": "v(vref)", "vrefmid": "v(vrefmid)", "vdd": "v(vdd)", "vss": None}
 
     def name(node):
         if node in ports:
@@ -63,11 +64,32 @@ def check_levels(tables, vdd):
                 raise MeasureError(f"b{side}{bit} is at {level:.3f} V {when} the release, not {expected:.3f} V")
 
 
+def driver_cells(text):
+    """Cell of each driver instance of sar_core, keyed by (side, bit)."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^xdrv([pn])(\d)\s.*\s(dac_driver\w*)\s*$", line)
+        if match:
+            found[match[1], int(match[2])] = match[3]
+    wanted = {(side, bit) for side in SIDES for bit in BITS}
+    if set(found) != wanted:
+        raise MeasureError(f"sar_core has drivers {sorted(found)}, {len(wanted)} expected")
+    return found
+
+
+def cell_devices(cells):
+    """MOSFETs of each driver cell, from its own netlist."""
+    return {cell: mosfets((ROOT / "analog" / f"{cell}.spice").read_text(), cell)[1] for cell in set(cells.values())}
+
+
 def worst_driver(tables, devices):
-    """Worst (voltage, where) over every driver table, keyed by (side, bit)."""
+    """Worst (voltage, where) over every driver table, keyed by (side, bit).
+
+    devices maps (side, bit) to that driver's MOSFETs.
+    """
     worst = (-1.0, None)
     for (side, bit), table in sorted(tables.items()):
-        voltage, where = worst_terminal_voltage(table, devices, column_name(side, bit))
+        voltage, where = worst_terminal_voltage(table, devices[side, bit], column_name(side, bit))
         if voltage > worst[0]:
             worst = (voltage, f"xdrv{side}{bit}.{where}")
     return worst
@@ -103,7 +125,9 @@ def conversion_power(table, sample_rate):
 
 def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
-    _, devices = mosfets((ROOT / "analog" / "dac_driver.spice").read_text(), "dac_driver")
+    cells = driver_cells((ROOT / "analog" / "sar_core.spice").read_text())
+    by_cell = cell_devices(cells)
+    devices = {key: by_cell[cell] for key, cell in cells.items()}
     tables = {(side, bit): read_table(folder / f"driver_{side}{bit}.txt") for side in SIDES for bit in BITS}
     check_levels(tables, vdd)
     worst, where = worst_driver(tables, devices)

@@ -22,7 +22,9 @@ SIGNAL_BIN = 31
 # Sampler ports as the bench's nets; inner nodes are under the instance path.
 INSTANCE = "xcore.xsampler"
 PORTS = {"vinp": "v(vinp)", "vinn": "v(vinn)", "topp": "v(xcore.topp)", "topn": "v(xcore.topn)",
-         "sample": "v(sample)", "vdd": "v(vdd)", "vss": None}
+         "trackp4": "v(xcore.bp4)", "trackp2": "v(xcore.bp2)", "trackn4": "v(xcore.bn4)",
+         "trackn2": "v(xcore.bn2)", "tracking": "v(xcore.tracking)", "sample": "v(sample)", "vdd": "v(vdd)",
+         "vss": None}
 
 
 def held_samples(table, vdd):

@@ -29,6 +29,10 @@ module sar_core_model (
     localparam real    PI         = 3.14159265358979;
     localparam real    SAMPLED_NS = 2.0;
 
+    // Bits whose bottom plates follow the input while sample is high, as in
+    // sar_core: bits 4 and 2
+    localparam logic [BITS-1:0] TRACKED = 9'b0_0001_0100;
+
     // -------------------------------------------------------------------------
     // Block figures
     // -------------------------------------------------------------------------
@@ -244,12 +248,17 @@ module sar_core_model (
     always @(negedge sample) begin : hold
         real value, slope;
         tracked($realtime, value, slope);
-        held_v = value + sampler_error(value, slope) + ktc_v * gaussian();
+        held_v = plate_difference(plate_charge(value) - tracked_share() * value)
+               + sampler_error(value, slope) + ktc_v * gaussian();
     end
 
     // -------------------------------------------------------------------------
     // Arrays and drivers
     // -------------------------------------------------------------------------
+    // The tracked bits' plates hold none of the sampled charge: they sit at
+    // the input while the top plates do, and move to vrefmid after the hold.
+    // That takes their own share of the input off the difference, so the
+    // held difference is the input times one less the share, in charge.
     // A kept 1 on a bit (bitp high, bitn low) grounds the P plate and takes
     // the N plate to vref, so the difference falls by the bit's weight times
     // vref. set low parks both plates at vrefmid, which moves only the common
@@ -269,6 +278,13 @@ module sar_core_model (
         if (top_load_per_v != 0.0)
             magnitude = ($sqrt(1.0 + 4.0 * top_load_per_v * magnitude) - 1.0) / (2.0 * top_load_per_v);
         plate_difference = q < 0.0 ? -magnitude : magnitude;
+    endfunction
+
+    function automatic real tracked_share();
+        integer k;
+        tracked_share = 0.0;
+        for (k = 0; k < BITS; k = k + 1)
+            if (TRACKED[k]) tracked_share = tracked_share + plate_charge(weight[k] * vref) / vref;
     endfunction
 
     function automatic real top_plate_difference();

@@ -8,7 +8,6 @@ import numpy as np
 import pytest
 
 from measure import drivers_post
-from measure.devices import mosfets
 from measure.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,11 +16,17 @@ VREF = 1.2
 VREFMID = 0.6
 TIME = np.linspace(0, 20e-9, 2001)
 RELEASE = 15e-9
-INNER = ("set_in", "bit_in", "setb", "bitb", "pgate", "gpm", "ngate", "gnm")
+PORTS = {"set", "bit", "tracking", "out", "vref", "vrefmid", "vdd", "vss"}
 
 
 def driver_devices():
-    return mosfets((ROOT / "analog" / "dac_driver.spice").read_text(), "dac_driver")[1]
+    """MOSFETs of each driver of sar_core, keyed by (side, bit)."""
+    cells = drivers_post.driver_cells((ROOT / "analog" / "sar_core.spice").read_text())
+    by_cell = drivers_post.cell_devices(cells)
+    return {key: by_cell[cell] for key, cell in cells.items()}
+
+
+DEVICES = driver_devices()
 
 
 def driver_table(side, bit, high, plate=None):
@@ -33,10 +38,28 @@ def driver_table(side, bit, high, plate=None):
              f"v(bit{side}{bit})": np.where(on & high, VDD, 0.0),
              f"v(xcore.b{side}{bit})": np.where(on, level, VREFMID) if plate is None else plate,
              "v(vref)": np.full(TIME.size, VREF), "v(vrefmid)": np.full(TIME.size, VREFMID),
-             "v(vdd)": np.full(TIME.size, VDD)}
-    for node in INNER:
+             "v(vdd)": np.full(TIME.size, VDD), "v(xcore.tracking)": np.zeros(TIME.size)}
+    inner = {node for _, nodes in DEVICES[side, bit] for node in nodes.values()} - PORTS
+    for node in inner:
         table[f"v(xcore.xdrv{side}{bit}.{node})"] = np.zeros(TIME.size)
     return table
+
+
+def test_tracking_and_grounded_drivers_are_read_from_their_own_cells():
+    cells = drivers_post.driver_cells((ROOT / "analog" / "sar_core.spice").read_text())
+    assert cells["p", 4] == cells["n", 4] == "dac_driver_track_16"
+    assert cells["p", 1] == cells["n", 1] == "dac_driver_ground_2"
+    names = {name for name, _ in DEVICES["p", 3]}
+    assert {"xgnd", "xpark", "xhn", "xsbp", "xpd"} <= names
+    assert "xpark" not in {name for name, _ in DEVICES["n", 8]}
+    assert "xsbp" in {name for name, _ in DEVICES["n", 8]}
+
+
+def test_sar_core_missing_a_driver_fails():
+    text = (ROOT / "analog" / "sar_core.spice").read_text()
+    short = "\n".join(line for line in text.splitlines() if not line.startswith("xdrvn3 "))
+    with pytest.raises(MeasureError):
+        drivers_post.driver_cells(short)
 
 
 def all_tables():

@@ -18,7 +18,13 @@ from measure.spectrum import analyse  # noqa: E402
 LSB = 2.4 / 1024
 VREF = 1.2
 SETTINGS = {"fclk": 70e6, "vref": VREF, "vrefmid": 0.6, "vincm": 0.9}
-IDEAL_STEPS = LSB * 2.0 ** np.arange(9)
+
+# The plates of bits 4 and 2 follow the input while tracking and so hold
+# none of it: with 20 of 532 units' worth of steps on them, a converter whose
+# steps are 512/532 of binary LSBs holds 512/532 of the input and spans
+# exactly +-1.2 V.
+IDEAL_STEPS = LSB * 2.0 ** np.arange(9) * 512 / 532
+HELD_GAIN = 512 / 532
 
 
 @pytest.fixture(scope="module")
@@ -49,13 +55,27 @@ def test_ideal_sine_gives_quantiser_sndr(executable, tmp_path):
     assert result["bin"] == 1983
     # 6.02 N + 1.76 dB at full scale, less the 0.5 dB of the level
     assert result["sndr_db"] == pytest.approx(6.02 * 10 + 1.76 - 0.5, abs=0.15)
-    assert np.all(codes == np.clip(np.floor(held / LSB) + 512, 0, 1023))
+    assert np.all(codes == np.clip(np.floor(held / IDEAL_STEPS[0]) + 512, 0, 1023))
 
 
 def test_ideal_codes_of_dc_inputs(executable, tmp_path):
     inputs = [-1.25, -0.6005, -1e-4, 1e-4, 0.5998, 1.08, 1.25]
     codes, _ = convert(executable, tmp_path, inputs)
     assert list(codes) == [0, 255, 511, 512, 767, 972, 1023]
+
+
+def test_tracked_bits_take_their_share_of_the_input(executable, tmp_path):
+    _, held = convert(executable, tmp_path, [1.0, -0.5])
+    assert held == pytest.approx([HELD_GAIN, -0.5 * HELD_GAIN], abs=1e-9)
+
+
+@pytest.mark.parametrize("bit, tracked", [(4, True), (2, True), (5, False), (3, False)])
+def test_only_the_tracked_bits_set_the_share(executable, tmp_path, bit, tracked):
+    steps = IDEAL_STEPS.copy()
+    steps[bit] *= 1.5
+    _, held = convert(executable, tmp_path, [1.0], parameters(steps=steps))
+    expected = HELD_GAIN - (0.5 * IDEAL_STEPS[bit] / VREF if tracked else 0.0)
+    assert held[0] == pytest.approx(expected, abs=1e-9)
 
 
 def test_attenuation_moves_the_top_code(executable, tmp_path):
@@ -92,7 +112,7 @@ def test_slope_term_changes_sign_with_the_slope(executable, tmp_path):
     conversion = 200e-9
     instants = 24 * 0.5 / 70e6 + conversion * np.arange(64)
     phase = 2 * np.pi * 2.421875e6 * instants
-    error = held - 1.2 * np.sin(phase)
+    error = held - HELD_GAIN * 1.2 * np.sin(phase)
     assert np.sign(error) == pytest.approx(np.sign(np.cos(phase)))
     assert error == pytest.approx(1e-3 * np.cos(phase), abs=2e-5)
 
