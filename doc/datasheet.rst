@@ -19,7 +19,10 @@ first decision is taken on the held input itself. Each of the nine decisions
 after it moves the bottom plates of one capacitor from the 0.6 V
 mid-reference to the 1.2 V reference on one side and to ground on the other.
 This Vcm-based switching brings both top plates back towards the 0.9 V input
-common mode, so the comparator always decides at that common mode. The
+common mode, so the comparator always decides at that common mode. While the
+input is sampled, the bottom plates of bits 4 and 2 follow it and those of
+bits 3 and 1 are grounded, which lets the DAC span a little more than the
+held input, so the range covers the full +-1.2 V. The
 comparator is a double-tail dynamic latch whose outputs are shorted in reset
 and settle near mid-supply by charge sharing, followed by a NAND SR latch.
 Synchronous SystemVerilog logic runs the conversion and drives the arrays
@@ -29,7 +32,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's 1.8 V
 devices. The whole converter is simulated in ngspice with each analog block as
 transistors and the logic under d_cosim. Every analog block is drawn: the
 comparator with its SR latch, the sampler, one side of the array, placed
-twice, and the driver in nine sizes. Every bench simulates their extracted
+twice, and the driver in nine cells. Every bench simulates their extracted
 layouts with capacitance only. The wiring between the blocks is not drawn
 yet. A real-number SystemVerilog model takes its figures from block runs at
 each corner and carries the long records.
@@ -85,12 +88,15 @@ The pins of the IP are listed below.
      -
      - high for one cycle when code is new
 
-One LSB is 2.34 mV. The parasitic capacitance of the top plates attenuates
-each bit's step by 1.72 % at tt and 2.08 % at ff as measured on the analog
-top by the model bench (section 14), so full scale is about +-1.179 V at tt
-and +-1.175 V at ff. A comparator offset of three times its sigma takes about
-11 mV more, so the usable input range is +-1.16 V differential. A 0 dBFS sine therefore clips, and its SNDR is printed by the
-model bench but not claimed.
+Full scale is +-1.2 V differential, so one LSB is 2.34 mV. The converter's
+end transitions lie at -1.22147 and +1.22178 V at ff (range_low_v and
+range_high_v of the model bench, ``.ci/run`` of commit 04671f3), so a
+full-scale sine converts without clipping even with a comparator offset of
+three times its sigma (section 9). The results
+hold with a source of 100 ohm on each of vinp and vinn and of 10 ohm on each
+of vref and vrefmid, the impedances of the converter bench. Each input charges
+the sampled capacitance of its array, 4.93 pF at tt (array_pf of the
+model bench, ``.ci/run`` of commit 04671f3), within the 50 ns of tracking.
 
 The IP holds no feedback amplifier, bias generator or other self-biased
 circuit. The references come from outside and every analog block is clocked,
@@ -113,15 +119,17 @@ period of 14.29 ns.
      - Clock high
      - Clock low
    * - 0
-     - sample rises, every bottom plate at vrefmid, D0 read from cmp, code
-       and valid updated
+     - sample rises, the bottom plates of bits 4 and 2 follow the input and
+       those of bits 3 and 1 are grounded, the rest stay at vrefmid, D0 read
+       from cmp, code and valid updated
      - tracking
    * - 1, 2
      - tracking
      - tracking
    * - 3
      - tracking
-     - sample falls and the top plates hold
+     - sample falls and the top plates hold, and the plates of bits 4 to 1
+       return to vrefmid once the switches are open
    * - 4
      - decision D9 on the held input
      - D9 taken, capacitor of 256 units switched, comparator reset
@@ -217,16 +225,27 @@ resistor of about 9 kohm, which filters the kick of the logic cell that
 drives the pin, and only the gates of the two boost PMOS switches sit on the
 pin itself.
 
-The sampler is drawn by a klayout.db script in a cell of 71.13 by 15.87 um.
+Two small NMOS a side (1 and 0.42 um) share the switch's boosted gate and
+take the bottom plates of bits 4 and 2 to the input while the sampler
+tracks. They open with the switch, and their injected charge lands on the
+input and on plates that are driven afterwards, never on the top plate. The
+sampler also drives one line, tracking, to the drivers of bits 4 to 1. It
+rises two gates after sample, before the gates boost, and falls after holdb
+delayed by about 26 kohm and 20 fF, once the switches are open. A 2 um
+NMOS holds it low through a conversion against the edges of set and bit,
+which the drivers' wiring couples into it.
+
+The sampler is drawn by a klayout.db script in a cell of 74.81 by 15.87 um.
 The P half is routed first and mirrored about the centre line into the N
 half, so the two halves see the same wiring to topp and topn. Extracted by
-``signoff extract signoff/sampler.toml sampler`` on commit ee0b37b, topp and
-topn carry 2.23 fF of wiring each, gatep and gaten 11.02 and 11.13 fF, and
-bootp and bootn 19.66 and 19.65 fF. Each boost capacitor sits at the outer
-end of its half, beside its switch. topp and
-topn leave at the bottom edge toward the arrays, vinp and vinn arrive at the
-top edge, and the clock phases, the sample resistor and their loads sit on
-the centre line. One deep n-well, tied to vdd, holds the two p-wells of xofp1
+``signoff extract signoff/sampler.toml sampler`` on commit 04671f3, topp and
+topn carry 2.29 and 2.28 fF of wiring, gatep and gaten 12.18 and 12.41 fF,
+and bootp and bootn 19.67 fF each. Each boost capacitor sits at the outer
+end of its half, beside its switch, and the tracking switches sit just above
+the switch. topp, topn and the four tracked plates leave at the bottom edge
+toward the arrays, vinp and vinn arrive at the top edge, and the clock
+phases, the tracking logic, the sample resistor and their loads sit on the
+centre line. One deep n-well, tied to vdd, holds the two p-wells of xofp1
 and xofn1, tied to midp and midn. The turn-off devices are drawn in finger
 pairs about a shared source, so each drain is a column of its own and keeps
 the junction that the schematic gives. The sampler's own configuration,
@@ -284,7 +303,7 @@ fault that wires the bit 0 unit to bit 3's channel fails its LVS.
 .. image:: figures/cdac_layout.png
    :width: 640
 
-The drivers are drawn too, one cell per size, each from a flat netlist that
+The drivers are drawn too, one cell per bit, each from a flat netlist that
 a script writes from the parametric driver, with every size a number. In each
 cell the two input resistors run as serpentines at the bottom, the gate
 logic sits in one row between the vdd and vss rails, and the pull-down, the
@@ -294,6 +313,20 @@ is shown below.
 
 .. image:: figures/dac_driver_layout.png
    :width: 320
+
+While tracking is high, the drivers of bits 4 and 2 let go of their plates,
+which the sampler takes to the input, and those of bits 3 and 1 ground theirs
+through an NMOS of their own. Those four drivers keep the logic of the
+others whole and open the vrefmid path with a second lvt switch in series,
+xpark, whose gate is tracking inverted in the cell, so tracking reaches no
+gate of the logic that switches at each step. The plates of bits 4 and 2 hold none of the sampled charge,
+so the held difference is the input times one less their share of the
+capacitance on the top plate (tracked_share_pct, 3.835 % at tt), while the
+DAC still spans all 511 units. Full scale on the top plates is therefore the
+bits' span over one less that share, and it exceeds the top plates' parasitic
+loss (attenuation_pct) by about 2 %. The grounded plates of bits 3 and 1 rise
+by 0.6 V at the hold, half as many units as the tracked plates at twice their
+0.3 V fall, so the top plates' common mode does not move.
 
 The drivers invert, and the two sides are driven apart. A decision of 1 (topp
 above topn) takes the P-side bottom plate to ground and the N-side one to
@@ -361,16 +394,28 @@ their control inputs through poly resistors, so the fast edges of the
 flow's cells do not kick any device past 1.95 V.
 
 The converter bench runs the IP top from empty bootstrap capacitors, holds
-rst_n low for 100 ns and converts eight DC inputs. The inputs lie within
-+-1.1 V and sit on either side of the first two decisions' transitions. Its
-error after offset and gain are removed (converter_dc_tt and converter_dc)
-and its power (power, section 13) are given in section 9. The pin_loads
+rst_n low for 100 ns and converts ten DC inputs. Eight lie within +-1.05 V
+and sit on either side of the first two decisions' transitions. Their error
+after offset and gain are removed (converter_dc_tt and converter_dc) and the
+power over their conversions (power, section 13) are given in section 9. The
+last two, +-1.1895 V, have the ideal codes 1019 and 4, and the row
+converter_ends holds their distance from the line of the eight, which a range
+short of full scale would clip. The pin_loads
 bench drives each control input of sar_core from its own source and prints
 the charge of each edge over vdd, which the flow's constraints take as the
 pin's load.
 
 9 Results
 ---------
+
+The table below is of the last completed ``.ci/run``, that of commit 628d05b,
+before the input range was mended: its sndr figure is of a -0.5 dBFS sine,
+and a 0 dBFS sine then clipped (45.29 dB at tt in ``signoff sim`` on
+commit 8ca6211). The runs of this design,
+of commits 04671f3 and 6e2786a, did not complete; the README's results give
+every row that they reached, among them sndr at 0 dBFS, 60.21 dB at ff and
+60.30 dB at ss_hot, converter_dc 0.493 LSB, converter_ends 0.704 LSB and
+power 111.81 uW.
 
 .. include:: results.rst
    :end-before: .. model figures
@@ -383,7 +428,12 @@ comparator's offset, its delay fitted to t = t0 + tau ln(Vx/dVin) from 1 to
 200 mV, its .noise estimate, the step of each bit measured on the analog top
 (so the top-plate attenuation is carried), a fixed-seed draw of the capacitor
 mismatch, and the harmonics of the sampler from a 2.42 MHz run. The model's
-SNDR, DNL and agreement with the transistor codes are rows of section 9.
+SNDR, DNL and agreement with the transistor codes are rows of section 9. The
+sndr row is taken from a 0 dBFS sine, +-1.2 V differential, near 2.4 MHz.
+Beside it the bench prints the SNDR of a -0.5 dBFS sine (sndr_m05dbfs_db)
+and, from a ramp past both ends, the model's end transitions (range_low_v
+and range_high_v) and how far they lie outside those of an ideal +-1.2 V
+quantiser (range_margin_mv).
 
 The bit steps are measured with cmp_clk running and read in the comparator's
 reset, as in a conversion, because a comparator held in reset loads the top
@@ -394,10 +444,13 @@ q = x + a |x| x of the plates' difference x. The coefficient a
 (top_load_per_v) comes from bit 7 stepped once from zero and once on plates
 that bit 8 holds near -0.6 V. model_dc prints, beside its agreement, the
 largest difference between the model's decision levels and the transistors'
-over its eight inputs (level_error_lsb), taken from the top-plate difference
+over its inputs (level_error_lsb), taken from the top-plate difference
 before each decision, so the margin of the agreement row shows. The part of
 it at the first decision is the hold's gain (hold_gain_pct), which the model
-carries in its sampler fit and model_dc leaves out.
+carries in its sampler fit and model_dc leaves out. The model holds the input
+times one less the tracked bits' share, which it takes from the measured
+steps of bits 4 and 2 as the charge equation gives it (tracked_share_pct),
+so its sampler fit carries only the sampler's own error.
 
 .. include:: results.rst
    :start-after: .. model figures
@@ -463,8 +516,9 @@ Every analog block is drawn with klayout.db and checked by DRC in KLayout and
 Magic and by LVS in netgen, in the configurations signoff/comparator.toml,
 signoff/sampler.toml and signoff/cdac.toml. The table below gives each
 cell's size as ``make layout`` reports it, and its area and extracted wiring
-capacitance (capacitance only) from the ``.ci/run`` of commit 628d05b. The
-wiring between the blocks is not drawn yet.
+capacitance (capacitance only) from signoff/cdac.toml in the ``.ci/run`` of
+commit 04671f3, whose layouts are those of this tree. The wiring between the
+blocks is not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -479,9 +533,9 @@ wiring between the blocks is not drawn yet.
      - 868 um2
      - 153.7 fF
    * - sampler
-     - 71.13 by 15.87 um
-     - 1129 um2
-     - 201.1 fF
+     - 74.81 by 15.87 um
+     - 1187 um2
+     - 224.0 fF
    * - cdac, one side, placed twice
      - 128.00 by 80.55 um
      - 10310 um2
@@ -502,16 +556,34 @@ wiring between the blocks is not drawn yet.
      - 10.82 by 34.28 um
      - 371 um2
      - 46.3 fF
-   * - dac_driver_16 to dac_driver_1
-     - 10.82 by 27.28 to 32.84 um
-     - 295 to 355 um2
-     - 35.2 to 42.7 fF
+   * - dac_driver_track_16
+     - 17.50 by 32.14 um
+     - 562 um2
+     - 66.9 fF
+   * - dac_driver_ground_8
+     - 17.50 by 30.56 um
+     - 535 um2
+     - 65.1 fF
+   * - dac_driver_track_4
+     - 17.50 by 27.94 um
+     - 489 um2
+     - 57.3 fF
+   * - dac_driver_ground_2
+     - 17.50 by 27.50 um
+     - 481 um2
+     - 59.1 fF
+   * - dac_driver_1
+     - 10.82 by 27.28 um
+     - 295 um2
+     - 35.2 fF
 
 The array's own top-plate parasitic, read by cdac_steps from the extracted
 cell alone, is 41.9 fF, 0.85 % of the array at tt and 1.04 % at ff. With the
 sampler and the comparator on the top plates, the bit steps fall short of
-the ideal array by 1.72 % at tt and 2.08 % at ff (attenuation_pct of the
-model bench in the same run), against 1.43 % and 1.74 % with the estimated
-wiring of the schematics in the ``.ci/run`` of commit aba24a6. By hand, with
-the measured offset, the -0.5 dBFS test sine would clip only beyond about
-4.7 % at ff.
+the ideal array by 1.715 % at tt and 2.077 % at ff (attenuation_pct of
+the model bench in the same run). The tracked plates of bits 4 and 2 take
+3.835 % of the input off the held difference at tt (tracked_share_pct),
+which more than makes up for that loss: the model's end transitions lie
+23.81 mV or more outside those of an ideal +-1.2 V quantiser at ff and
+ss_hot (range_margin_mv, ``.ci/run`` of commit 04671f3, whose model runs at
+tt and ss ran past signoff's time-out).

@@ -918,11 +918,6 @@ drawn, before commit 50d78dc brought the three together.
    tracks moved away from setb's and beside ngate's, which falls then,
    and pgate got 10 fF, which bitb's and the plate's rise kicked: 1.9496
    V at ff, 1.9 V and -20 C, on xbbp and xbbn of bit 2 and xhn of bit 4.
-   The slower path leaves the plate of bit 4 2.4 mV from vrefmid when D9
-   is taken at ss for a +1.0 V input, 0.26 mV on the held difference
-   (a hand run of a timing deck at ss, not kept). Near mid-scale, where D9
-   is decided, the tracked plates of the two sides fall alike and that
-   difference is near zero.
 
    At ff, 1.9 V and 105 C the same drivers read 1.9518 V on xhp: tracking,
    held low through the 1 um NMOS, still dipped 52 mV below ground as every
@@ -938,3 +933,12 @@ drawn, before commit 50d78dc brought the three together.
    so that trkb rises and tracking falls more slowly: at 1 um they read
    1.9515 V at ff, 1.9 V and -20 C and 1.9502 V at 105 C, on the same
    devices, and they are now the minimum, 0.42 um.
+
+   The slow trkb and the 1.5 times slower path to vrefmid delay the
+   parking: at ss held rises 5.9 ns after sample falls (3.9 ns at tt), and
+   about 7 ns after it, when D9 is taken, the plate of bit 4 is still
+   0.47 V above vrefmid for a +1.0 V input, 15.6 mV on the held difference
+   (hand runs of a timing deck at tt, ss and ff, not kept). That error
+   follows the input, so it cannot turn D9's sign, and the plates have
+   settled for D8 a period later; the converter's DC error at ss reads
+   0.382 LSB in the .ci/run of commit 04671f3.

@@ -16,7 +16,9 @@ with a failing case was fixed in the plan, and no requirement was eased.
 The faults are listed below with their fix and the test or run that covers
 each. Status gives the state of the cover in this tree, from the ``.ci/run``
 of commit 511ef97 and the runs of ``signoff sim signoff/snecta.toml BENCH
---corner CORNER``, all made on 2026-12-25.
+--corner CORNER``, all made on 2026-12-25; R8's is from the ``.ci/run`` of
+commit 04671f3 on 2026-12-27, whose model runs at tt and ss ran past
+signoff's time-out.
 
 .. list-table::
    :header-rows: 1
@@ -98,15 +100,12 @@ of commit 511ef97 and the runs of ``signoff sim signoff/snecta.toml BENCH
      - covered; converter at every corner, and logic_reset and logic_bench
        on the RTL and the synthesised netlist (0 unknown outputs, 0 failures)
    * - R8
-     - Full scale is about ±1.188 V, so a ±1.2 V sine or DC input clips by
-       about 5 LSB and the -0.5 dBFS row cannot see it.
-     - medium
-     - Usable range ±1.17 V stated. The model prints SNDR at 0 dBFS without
-       claiming it. DC inputs lie within ±1.1 V.
-     - model sndr_0dbfs_db; converter inputs
-     - covered; range in the datasheet, DC inputs within ±1.05 V, and
-       sndr_0dbfs_db printed by the model bench at every corner (46.7 dB at
-       tt, clipped by the 1.45 % attenuation measured on the analog top)
+     - Unswitched top-plate capacitance cut full scale below ±1.2 V; 0 dBFS
+       sines clipped.
+     - high
+     - Bits 4 and 2 track the input, bits 3 and 1 ground, while sampling.
+     - model sndr at 0 dBFS; converter_ends
+     - met at ff, ss_hot
    * - R9
      - The delay bench loaded q with one flip-flop and held the input sign,
        so the slow case after an opposite decision never ran and the cmp
