@@ -49,9 +49,9 @@ xldoff off    vss    sky130_fd_pr__cap_mim_m3_1 w=3 l=3                         
 
 * tracking tells the drivers of bits 4 to 1 when their plates belong to the
 * sampler: nor(sample, holdb delayed) inverted. It rises two gates after
-* sample, before the gates boost, and falls about a nanosecond after holdb,
-* once the switches are open, so no plate is parked while a switch still
-* conducts.
+* sample, before the gates boost, and falls slowly after holdb: in hand
+* runs the drivers park the plates 3.9 ns after sample falls at tt and 5.9
+* ns at ss, so no plate is parked while a switch still conducts.
 
 xrtd   holdb  hdl    vss           sky130_fd_pr__res_high_po   w=0.35 l=25                                           ; about 26 kohm
 xldtd  hdl    vss    sky130_fd_pr__cap_mim_m3_1 w=3 l=3                                                                 ; 20 fF, with xrtd about 0.55 ns
