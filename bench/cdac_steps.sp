@@ -87,6 +87,7 @@ vpdum   pdum   0    0
 * of two such steps, so reltol is 1e-5 as in dac_settling.
 
 .option reltol=1e-5 method=gear
+.options klu
 .tran 0.1n 920n 0 1n
 
 .save v(xcore.topp) v(sample)

@@ -96,7 +96,11 @@ xip vinp vinn vref vrefmid clk rst_n
 * Run
 * ------------------------------------------------------------------------------
 * Bootstrap capacitors start empty, as at power-up: no operating point.
-.tran 100p {stop} uic
+* KLU and a 0.5 ns largest step: at tt, hand runs gave the same ten codes
+* and 111.99 uW against 111.81 uW with Sparse and 100 ps steps, in 9.7
+* minutes instead of 12.9 (KLU alone) and 24.7 (Sparse, on a loaded machine).
+.options klu
+.tran 100p {stop} 0 0.5n uic
 
 .control
 set num_threads=1

@@ -182,8 +182,11 @@ xcore vinp vinn vref vrefmid sample cmp_clk
 * Plate dips and Miller kicks last a few hundred ps, so the step is held to
 * 10 ps. Each driver gets its own table of its ports and inner nodes, and
 * power.txt holds the drivers' supply strap, the cells' supply and the
-* current into each pin.
+* current into each pin. A 50 ps step, tried by hand at tt, missed edges:
+* 1.8598 V and 20.1 uW into the pins against 1.8436 V and 5.3 uW. KLU
+* solves the same steps as Sparse in about 60 % of the time.
 
+.options klu
 .tran 10p {stop} 0 10p
 .save all @r.xcore.rvdd_drv[i]
 

@@ -87,6 +87,7 @@ xcore vinp vinn vref vrefmid vss vss
 * onto sar_core, a run at 1e-6 gave the same settle_mv at ss_hot.
 
 .option reltol=1e-5 method=gear
+.options klu
 .tran 5p 103n 0 20p
 .save v(set8_in) v(xcore.topp) v(xcore.topn) v(vdd)
 

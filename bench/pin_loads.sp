@@ -129,6 +129,8 @@ xcmpin cmp vss vss vdd vdd cmp_logic sky130_fd_sc_hd__buf_2
 * Run
 * ------------------------------------------------------------------------------
 
+* KLU, as in every deck that holds sar_core: faster than Sparse, same solution
+.options klu
 .tran 20p {clear + 5n}
 
 .control

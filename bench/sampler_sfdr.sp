@@ -62,8 +62,13 @@ xcore vinp vinn vref vrefmid sample 0
 * Run
 * ------------------------------------------------------------------------------
 * A 68 dB spur is 0.24 mV, below what the default reltol resolves. At tt,
-* the run again at reltol=1e-6 (make reltol) gave 89.91 dB and 1.8379 V
-* against 89.87 dB and 1.8360 V here.
+* on the sampler of commit b1a89f1, the run again at reltol=1e-6 (make
+* reltol) gave 89.91 dB and 1.8379 V against 89.87 dB and 1.8360 V at 1e-5.
+*
+* KLU and a 2 ns largest step: at tt, hand runs of this deck gave 91.64 dB,
+* 1.8393 V and 18.2008 uW against 91.62 dB, 1.8393 V and 18.2003 uW with
+* Sparse and 0.5 ns steps, in 13.5 minutes instead of 30. The edges still
+* get the small steps that the truncation error asks for.
 *
 * Sampler devices (analog/sampler.spice, instance xcore.xsampler) and the
 * inner nodes written for them:
@@ -78,7 +83,8 @@ xcore vinp vinn vref vrefmid sample 0
 *   turn-off xofp1 xofp2 xmdp        midp, and the same on n
 
 .options reltol=1e-5
-.tran 0.5n {stop} {window}
+.options klu
+.tran 0.5n {stop} {window} 2n
 
 .save v(vdd) v(sample) v(vinp) v(vinn) v(xcore.topp) v(xcore.topn) i(vsup)
 .save v(xcore.bp4) v(xcore.bp2) v(xcore.bn4) v(xcore.bn2) v(xcore.tracking)

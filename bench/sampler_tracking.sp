@@ -88,6 +88,7 @@ xcore vinp vinn vref vrefmid sample cmp_clk
 * The fit ends at 2 % of the step, 1 mV, so reltol is set as in the SFDR deck.
 
 .options reltol=1e-5
+.options klu
 .tran 10p {stop} 0 20p
 
 .save v(sample) v(srcp) v(srcn) v(xcore.topp) v(xcore.topn)
