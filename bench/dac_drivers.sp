@@ -14,7 +14,10 @@ dac_drivers : driver device voltages over one forced conversion
 * grounded, and sample falls one period before D9 is taken, as in a
 * conversion. Decisions are taken on falling clock edges, and set and bit
 * follow 0.3 ns later, as a flip-flop's clock to output. The edge after D0
-* parks every plate again.
+* parks every plate again, and sample rises half a period later, on the
+* rising edge that starts the next conversion, as the logic raises it: the
+* plates of bits 4 to 1 are let go again while their drivers may still be
+* parking them.
 
 .param period  = {1/fclk}
 .param trackon = 10n
@@ -22,7 +25,8 @@ dac_drivers : driver device voltages over one forced conversion
 .param first   = {trackoff + period}
 .param clk2q   = 0.3n
 .param release = {first + 9*period + clk2q}
-.param stop    = {release + 5n}
+.param restart = {release + period/2}
+.param stop    = {restart + 10n}
 .param vinheld = 1.0
 
 * ------------------------------------------------------------------------------
@@ -40,14 +44,15 @@ rvrefm  vrefm_src  vrefmid  10
 * ------------------------------------------------------------------------------
 * Logic inputs
 * ------------------------------------------------------------------------------
-* cmp_clk is high in the first half of each of the ten decision cycles. stepK
+* cmp_clk is high in the first half of each of the ten decision cycles and
+* low after them, as the logic gates it with hold. stepK
 * is high from the edge that switches bit K to the release. The logic drives
 * set and bit with buf_6, the strongest cell the flow places on them, whose
 * kick on a light pin is the largest, through 1 fF of wire. A zero-volt
 * source at each pin reads the charge into it. The cells have a supply of
 * their own.
 
-vcclk   cclk_in  vss  pulse(0 {vdd} {first-period/2} 100p 100p {period/2-100p} {period})
+vcclk   cclk_in  vss  pulse(0 {vdd} {first-period/2} 100p 100p {period/2-100p} {period} 10)
 vstep8  step8    vss  pulse(0 {vdd} {first+0*period+clk2q} 100p 100p {release-(first+0*period+clk2q)-100p} 1u)
 vstep7  step7    vss  pulse(0 {vdd} {first+1*period+clk2q} 100p 100p {release-(first+1*period+clk2q)-100p} 1u)
 vstep6  step6    vss  pulse(0 {vdd} {first+2*period+clk2q} 100p 100p {release-(first+2*period+clk2q)-100p} 1u)
@@ -62,7 +67,8 @@ xbcclk   cclk_in  vss vss vdd vdd cmp_clk sky130_fd_sc_hd__buf_2
 
 * sample reaches the sampler from buf_6, as in the sampler's deck, and the
 * sampler's tracking output reaches the drivers of bits 4 to 1
-vsamp    samp_in  vss  pulse(0 {vdd} {trackon} 100p 100p {trackoff-trackon-100p} 1u)
+vsamp    samp_in  vss  pwl(0 0 {trackon} 0 {trackon+100p} {vdd} {trackoff} {vdd} {trackoff+100p} 0
++                          {restart} 0 {restart+100p} {vdd})
 xbsamp   samp_in  vss vss vlogic vlogic samp_out sky130_fd_sc_hd__buf_6
 cwsamp   samp_out vss 1f
 vpsamp   samp_out sample 0
@@ -180,9 +186,10 @@ xcore vinp vinn vref vrefmid sample cmp_clk
 * Analysis
 * ------------------------------------------------------------------------------
 * Plate dips and Miller kicks last a few hundred ps, so the step is held to
-* 10 ps. Each driver gets its own table of its ports and inner nodes, and
-* power.txt holds the drivers' supply strap, the cells' supply and the
-* current into each pin. A 50 ps step, tried by hand at tt, missed edges:
+* 10 ps. Each driver gets its own table of its ports and inner nodes,
+* tracking.txt holds the nodes of the sampler's tracking inverter, whose
+* output the drivers' edges kick, and power.txt holds the drivers' supply
+* strap, the cells' supply and the current into each pin. A 50 ps step, tried by hand at tt, missed edges:
 * 1.8598 V and 20.1 uW into the pins against 1.8436 V and 5.3 uW. KLU
 * solves the same steps as Sparse in about 60 % of the time.
 
@@ -215,6 +222,8 @@ foreach side p n
   end
 end
 wrdata plates.txt v(xcore.topp) v(xcore.topn) v(cmp_clk)
+wrdata tracking.txt v(sample) v(xcore.tracking) v(xcore.xsampler.trkb) v(xcore.vdd_smp) v(vss)
++ v(vinp) v(vinn)
 wrdata power.txt v(vdd) @r.xcore.rvdd_drv[i] i(vlogic) i(vpset8) i(vpset7)
 + i(vpset6) i(vpset5) i(vpset4) i(vpset3) i(vpset2) i(vpset1) i(vpset0)
 + i(vpbitp8) i(vpbitp7) i(vpbitp6) i(vpbitp5) i(vpbitp4) i(vpbitp3) i(vpbitp2)

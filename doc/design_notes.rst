@@ -740,6 +740,31 @@ attempts below.
    vrefmid stands where the drivers' switches are, an ideal switch between
    blocks, so those decks were dropped and the run time stays over the aim.
 
+11.5 Sparse, and steps no larger than 100 ps
+   With the tracking drivers, every deck that holds sar_core ran several
+   times slower, and the ``.ci/run`` of commit b3b479d did not end within
+   CI's two hours: sampler.toml alone spent 5070 s on its four sampler runs.
+   At tt with Sparse, beside four other benches on 8 cores, sampler_sfdr
+   took 30 minutes (395 s before the tracking drivers, 11.4), converter and
+   model_dc 25, model 18 and dac_drivers 17 (``signoff sim``). Each held
+   sample of the sampler deck now takes about 430 timepoints within 10 ns
+   of its two edges, with one step in six rejected, and every timepoint
+   loads some 420 BSIM4 devices about three times.
+
+   ngspice solved every deck with Sparse. KLU gives the same solution: in
+   hand runs at tt, dac_drivers printed the same figures in 6.5 minutes
+   against 12.5, converter the same figures in 12.9 minutes, and
+   model_steps every step within 0.1 uV in 3.2 minutes against 8.5.
+   Outside the edges, the decks' largest step was their print step:
+   100 ps in converter and 0.5 ns in sampler_sfdr. At 0.5 ns, converter gave
+   the same ten codes and 111.99 against 111.81 uW in 9.7 minutes, and
+   sampler_sfdr at 2 ns gave 91.64 against 91.62 dB, the same device
+   voltage and 18.2008 against 18.2003 uW in 13.5 minutes. dac_drivers at a
+   50 ps step missed edges (1.8598 V and 20.1 uW into the pins against
+   1.8436 V and 5.3 uW) and keeps 10 ps. Every deck that holds sar_core
+   now solves with KLU; comparator_noise keeps Sparse, which its noise
+   analysis needs.
+
 12 Drawn sampler, array and drivers
 -----------------------------------
 
