@@ -468,10 +468,15 @@ def main():
         low, high = -FULL_SCALE - RAMP_MARGIN, FULL_SCALE + RAMP_MARGIN
         codes, _ = run_model(executable, models, f"ramp_{seed}", quiet, settings, RAMP_POINTS,
                              mode="ramp", **{"from": low, "to": high})
-        ends = ramp_ends(codes, low, high, BITS)
         # A converter that cannot reach an end code over the ramp, which runs
         # past full scale, has lost those codes: each has a DNL of -1, and
-        # the INL, taken between the end transitions, is not defined.
+        # the INL, taken between the end transitions, is not defined, nor
+        # are the end transitions, which lie beyond the ramp. The sine's
+        # figures stand.
+        try:
+            ends = ramp_ends(codes, low, high, BITS)
+        except RampRangeError:
+            ends = None
         try:
             dnl, inl = ramp_linearity(codes, BITS)
             dnl, inl = worst(dnl), worst(inl)
@@ -491,7 +496,10 @@ def main():
     for seed, result in draws.items():
         print(f"draw {seed}: sndr {result['sndr']:.2f} dB, sfdr {result['sfdr']:.2f} dB, "
               f"{BACKOFF_DB} dBFS sndr {result['backoff_sndr']:.2f} dB, "
-              f"end transitions {result['ends'][0]:.5f} and {result['ends'][1]:.5f} V, dnl {result['dnl']:.3f} LSB, "
+              + (f"end transitions {result['ends'][0]:.5f} and {result['ends'][1]:.5f} V, "
+                 if result["ends"] is not None
+                 else f"end transitions beyond the ramp's +-{FULL_SCALE + RAMP_MARGIN:.2f} V, ")
+              + f"dnl {result['dnl']:.3f} LSB, "
               + (f"inl {result['inl']:.3f} LSB" if result["inl"] is not None else "inl not measured"))
 
     # --------------------------------------------------------------------------
@@ -510,10 +518,13 @@ def main():
     print_figure("sndr_m05dbfs_db", min(result["backoff_sndr"] for result in results), 2)
     print_figure("sfdr_m05dbfs_db", min(result["backoff_sfdr"] for result in results), 2)
     ideal_end = FULL_SCALE - lsb
-    print_figure("range_low_v", max(result["ends"][0] for result in results), 5)
-    print_figure("range_high_v", min(result["ends"][1] for result in results), 5)
-    print_figure("range_margin_mv", 1e3 * min(min(-ideal_end - result["ends"][0], result["ends"][1] - ideal_end)
-                                             for result in results), 2)
+    if all(result["ends"] is not None for result in results):
+        print_figure("range_low_v", max(result["ends"][0] for result in results), 5)
+        print_figure("range_high_v", min(result["ends"][1] for result in results), 5)
+        print_figure("range_margin_mv", 1e3 * min(min(-ideal_end - result["ends"][0], result["ends"][1] - ideal_end)
+                                                 for result in results), 2)
+    else:
+        print("range_low_v, range_high_v and range_margin_mv not printed: a draw's ramp did not reach both end codes")
     print_figure("dnl_lsb", max(result["dnl"] for result in results), 3)
     if all(result["inl"] is not None for result in results):
         print_figure("inl_lsb", max(result["inl"] for result in results), 3)
