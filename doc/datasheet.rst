@@ -90,13 +90,13 @@ The pins of the IP are listed below.
 
 Full scale is +-1.2 V differential, so one LSB is 2.34 mV. The converter's
 end transitions lie at -1.22147 and +1.22178 V at ff (range_low_v and
-range_high_v of the model bench, ``.ci/run`` of commit 04671f3), so a
+range_high_v of the model bench, ``.ci/run`` of commit 509e46b), so a
 full-scale sine converts without clipping even with a comparator offset of
 three times its sigma (section 9). The results
 hold with a source of 100 ohm on each of vinp and vinn and of 10 ohm on each
 of vref and vrefmid, the impedances of the converter bench. Each input charges
 the sampled capacitance of its array, 4.93 pF at tt (array_pf of the
-model bench, ``.ci/run`` of commit 04671f3), within the 50 ns of tracking.
+model bench, ``.ci/run`` of commit 509e46b), within the 50 ns of tracking.
 
 The IP holds no feedback amplifier, bias generator or other self-biased
 circuit. The references come from outside and every analog block is clocked,
@@ -408,15 +408,6 @@ pin's load.
 9 Results
 ---------
 
-The table below is of the last completed ``.ci/run``, that of commit 628d05b,
-before the input range was mended: its sndr figure is of a -0.5 dBFS sine,
-and a 0 dBFS sine then clipped (45.29 dB at tt in ``signoff sim`` on
-commit 8ca6211). The runs of this design,
-of commits 04671f3 and 6e2786a, did not complete; the README's results give
-every row that they reached, among them sndr at 0 dBFS, 60.21 dB at ff and
-60.30 dB at ss_hot, converter_dc 0.493 LSB, converter_ends 0.704 LSB and
-power 111.81 uW.
-
 .. include:: results.rst
    :end-before: .. model figures
 
@@ -517,7 +508,7 @@ Magic and by LVS in netgen, in the configurations signoff/comparator.toml,
 signoff/sampler.toml and signoff/cdac.toml. The table below gives each
 cell's size as ``make layout`` reports it, and its area and extracted wiring
 capacitance (capacitance only) from signoff/cdac.toml in the ``.ci/run`` of
-commit 04671f3, whose layouts are those of this tree. The wiring between the
+commit 509e46b, whose layouts are those of this tree. The wiring between the
 blocks is not drawn yet.
 
 .. list-table::
@@ -585,5 +576,4 @@ the model bench in the same run). The tracked plates of bits 4 and 2 take
 3.835 % of the input off the held difference at tt (tracked_share_pct),
 which more than makes up for that loss: the model's end transitions lie
 23.81 mV or more outside those of an ideal +-1.2 V quantiser at ff and
-ss_hot (range_margin_mv, ``.ci/run`` of commit 04671f3, whose model runs at
-tt and ss ran past signoff's time-out).
+ss_hot (range_margin_mv, ``.ci/run`` of commit 509e46b).

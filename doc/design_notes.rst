@@ -765,6 +765,18 @@ attempts below.
    now solves with KLU; comparator_noise keeps Sparse, which its noise
    analysis needs.
 
+11.6 A fault that stopped the model bench
+   The ``.ci/run`` of commit f5da7b3 ran every row in 51 minutes and then
+   failed on the planted boost-capacitor fault. With the mended range the
+   ramp runs to +-1.26 V, and with the boost capacitors a tenth of their
+   size the input reached the top plates so attenuated that the ramp ran
+   from code 61 to 962 at tt. Finding the end transitions then raised an
+   error that ended the bench before it printed sndr, so signoff saw no
+   value at tt, ss and ss_hot (50.62 dB at ff) and counted the fault as
+   not caught. The model bench now leaves the range figures out, with
+   their reason, when a ramp misses an end code, and the sine's figures
+   stand: 26.92 dB at tt with the fault (``signoff sim`` on a patched copy).
+
 12 Drawn sampler, array and drivers
 -----------------------------------
 

@@ -16,9 +16,8 @@ with a failing case was fixed in the plan, and no requirement was eased.
 The faults are listed below with their fix and the test or run that covers
 each. Status gives the state of the cover in this tree, from the ``.ci/run``
 of commit 511ef97 and the runs of ``signoff sim signoff/snecta.toml BENCH
---corner CORNER``, all made on 2026-12-25; R8's is from the ``.ci/run`` of
-commit 04671f3 on 2026-12-27, whose model runs at tt and ss ran past
-signoff's time-out.
+--corner CORNER``, all made on 2026-12-25; R8's and P5's are from the
+``.ci/run`` of commit 509e46b on 2026-12-27.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +104,7 @@ signoff's time-out.
      - high
      - Bits 4 and 2 track the input, bits 3 and 1 ground, while sampling.
      - model sndr at 0 dBFS; converter_ends
-     - met at ff, ss_hot
+     - met at all four corners, worst 60.21 dB and 0.704 LSB at ff
    * - R9
      - The delay bench loaded q with one flip-flop and held the input sign,
        so the slow case after an opposite decision never ran and the cmp
@@ -392,7 +391,7 @@ ring unit's top plate is tied to its own bottom plate (layout/cdac.py), the
 LVS of cdac.toml drops them as shorted dummies, and cdac_steps reads the
 array's own top-plate parasitic as 41.9 fF, 0.85 % of the array at tt. The
 met4 straps run over the unit columns, parallel to the met3 bottom-plate
-routes, and cross none of them, and cdac_dnl reads at most 0.172 LSB at ff
-(``.ci/run`` of commit 628d05b). The remarks on power-down (the boost
+routes, and cross none of them, and cdac_dnl reads at most 0.198 LSB at ff
+(``.ci/run`` of commit 509e46b). The remarks on power-down (the boost
 capacitors' charge and the comparator keeper's 0.7 uA) wait for the modes
 (signoff/pending, modes).

@@ -57,12 +57,12 @@ The IP's pins are listed below.
 
 Full scale is +-1.2 V differential, and the converter's end transitions lie at
 -1.22147 and +1.22178 V at ff (range_low_v and range_high_v of the model
-bench, .ci/run of commit 04671f3), so a full-scale sine converts without
+bench, .ci/run of commit 509e46b), so a full-scale sine converts without
 clipping with a 3-sigma comparator offset. The results hold with a source of
 100 ohm on each of vinp and vinn and of 10 ohm on each of vref and vrefmid,
 the impedances of the converter bench; each input charges the sampled
 capacitance of its array, 4.93 pF at tt (array_pf of the model bench, .ci/run
-of commit 04671f3), within the 50 ns of tracking. No block needs a
+of commit 509e46b), within the 50 ns of tracking. No block needs a
 stability or start-up row: there is no feedback amplifier, bias generator or
 other self-biased circuit, the references come from outside, and every analog
 block is clocked.
@@ -70,67 +70,60 @@ block is clocked.
 ## 3 Results
 
 The table gives each row of the specification with its worst figure over tt,
-ss, ss_hot and ff, from `.ci/run`s of clean clones run with an empty HOME
-(`signoff run` on signoff/snecta.toml, sampler.toml, cdac.toml and
-comparator.toml). The rows that the mended input range touches come from
-the runs of commits 04671f3 (2026-12-27) and 6e2786a, which hold this
-design and gave the same figure wherever both reached a run. Neither run
-completed: 04671f3 stopped sampler_sfdr, model at tt and ss, and model_dc
-at signoff's 30 minute time-out, and 6e2786a, which raised those time-outs,
-stopped cdac_steps at its 5 minute one (now 15 minutes, commit 8d4ab66) and
-had not reported its other long benches when this was written. The rows
-marked 628d05b come from the run of that commit on 2026-12-26, before the
-range was mended, for blocks that this change left as they were. The
-datasheet, doc/datasheet.rst, gives the rows of the last completed run with
-their source. Every bench simulates the drawn comparator, sampler, arrays
-and drivers from their extracted layouts (capacitance only), and the
-converter runs the IP top with the routed logic's own cells on sar_core's
-pins.
+ss, ss_hot and ff, from the `.ci/run` of a clean clone of commit 509e46b
+(2026-12-27) run with an empty HOME (`signoff run` on signoff/snecta.toml,
+sampler.toml, cdac.toml and comparator.toml). The datasheet,
+doc/datasheet.rst, gives the same rows with their source. Every bench
+simulates the drawn comparator, sampler, arrays and drivers from their
+extracted layouts (capacitance only), and the converter runs the IP top with
+the routed logic's own cells on sar_core's pins.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| decision_time | at most 1.5 ns | 1.401 ns (1.403 ns in comparator.toml) | ss | comparator extracted, 628d05b |
-| offset_sigma | at most 6 mV | 3.80 mV | tt, 30 samples | comparator extracted, 628d05b |
-| noise (stretch, .noise estimate) | at most 0.5 mV rms | 0.382 mV rms | ff | comparator extracted, 628d05b |
-| sampler_sfdr | at least 68 dB | not reported by CI for this design; 86.72 dB at ff, 1.9 V, -20 C in `signoff sim` before the last change to the tracking line's drive | | every block extracted |
-| cdac_dnl (cdac.toml) | at most 0.5 LSB | 0.198 LSB at ff, 0.129 LSB at ss_hot; tt and ss timed out | ff | array extracted, 6e2786a |
-| converter_dc_tt, converter_dc | at most 3 LSB | 0.478 LSB at tt, 0.493 LSB at ss_hot | tt, ss_hot | IP top, every block extracted, 04671f3 and 6e2786a |
-| converter_ends (own) | at most 3 LSB | 0.704 LSB; codes 1008 and 14 for +-1.1895 V at tt | ff | IP top, every block extracted, 04671f3 and 6e2786a |
-| power | at most 120 uW | 111.81 uW, every pin counted | tt | IP top, every block extracted, 04671f3 |
-| sndr | at least 56 dB | 60.21 dB at 0 dBFS (59.71 dB at -0.5 dBFS); 60.30 dB at ss_hot; tt and ss timed out | ff | model of the extracted blocks, 04671f3 |
-| model_agreement | at most 1 LSB | not reported by CI for this design | | model against the IP top |
-| dnl (stretch) | at most 0.5 LSB | 0.094 LSB at ff, 0.087 LSB at ss_hot | ff | model of the extracted blocks, 04671f3 |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL and synthesised netlist, 04671f3 |
-| logic_setup_slack, logic_hold_slack | at least 0 ns | 0.298 ns setup, 0.224 ns hold | slow and fast libraries, 5 % derate, 45 to 55 % duty | routed logic, 04671f3 |
-| logic_route_violations | 0 | 0 | | routed logic, 04671f3 |
-| logic_power (stretch) | | 100.0 uW | tt library, activity of 40 conversions | routed logic, 04671f3 |
+| decision_time | at most 1.5 ns | 1.401 ns (1.403 ns in comparator.toml) | ss | comparator extracted |
+| offset_sigma | at most 6 mV | 3.80 mV | tt, 30 samples | comparator extracted |
+| noise (stretch, .noise estimate) | at most 0.5 mV rms | 0.382 mV rms | ff | comparator extracted |
+| sampler_sfdr | at least 68 dB | 87.50 dB (87.47 dB in sampler.toml) | ss_hot | every block extracted |
+| cdac_dnl (cdac.toml) | at most 0.5 LSB | 0.198 LSB | ff | array extracted |
+| converter_dc_tt, converter_dc | at most 3 LSB | 0.478 LSB at tt, 0.493 LSB | ss_hot | IP top, every block extracted |
+| converter_ends (own) | at most 3 LSB | 0.704 LSB; codes 1008 and 14 for +-1.1895 V at tt | ff | IP top, every block extracted |
+| power | at most 120 uW | 111.99 uW, every pin counted | tt | IP top, every block extracted |
+| sndr | at least 56 dB | 60.21 dB at 0 dBFS (59.71 dB at -0.5 dBFS) | ff | model of the extracted blocks |
+| model_agreement | at most 1 LSB | 1 LSB | every corner | model against the IP top |
+| dnl (stretch) | at most 0.5 LSB | 0.343 LSB | ss | model of the extracted blocks |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL and synthesised netlist |
+| logic_setup_slack, logic_hold_slack | at least 0 ns | 0.298 ns setup, 0.224 ns hold | slow and fast libraries, 5 % derate, 45 to 55 % duty | routed logic |
+| logic_route_violations | 0 | 0 | | routed logic |
+| logic_power (stretch) | | 100.0 uW | tt library, activity of 40 conversions | routed logic |
 
-A `signoff sim` of the model at tt, on the design before the last change
-to the tracking line's drive, read 60.65 dB at 0 dBFS with end transitions
-at -1.22578 and +1.22593 V (28.12 mV outside an ideal quantiser's), and at
-ff, 1.9 V and -20 C 60.84 dB with +-1.2216 V (23.97 mV).
+sndr reads 60.63 dB at tt, 60.52 dB at ss and 60.31 dB at ss_hot, and the
+model's end transitions lie 23.81 mV (ff) to 31.50 mV (ss_hot) outside
+those of an ideal +-1.2 V quantiser (range_margin_mv).
 
 The comparator's device voltage reads 1.9601 V at ff and 1.9762 V at ff,
 1.9 V and -20 C with a buf_6 on its clock, against 1.95 V, after three
-recorded attempts (doc/design_notes.rst, section 10, 04671f3); both rows
-stand in signoff/pending. The drivers' device voltage read 1.9483 V at ff,
-1.9 V and -20 C and 1.9495 V at ff, 1.9 V and 105 C against 1.95 V in
-`signoff sim` on this design, and the sampler's 1.9399 V at ff, 1.9 V and
--20 C before the last change to the tracking line's drive; neither CI run
-reported them. The sampler's tracking time constant reads 1.4655 ns at
-ss_hot against 1.5 ns (04671f3), and each control pin's measured load is
-at most 0.907 of the load that the flow times it against (pin_load_cover,
-`signoff sim`, with sample's entry now 0.0315 pF).
+recorded attempts (doc/design_notes.rst, section 10); both rows stand in
+signoff/pending. The drivers' device voltage reads 1.9495 V at ff and
+1.9483 V at ff, 1.9 V and -20 C, over a forced conversion and the restart
+of tracking after it, a margin of 0.5 to 1.7 mV. The sampler's reads
+1.9337 V at ff and 1.9398 V at ff, 1.9 V and -20 C, and its tracking
+inverter, kicked by the drivers' edges, 1.9398 V and 1.9356 V. The
+sampler's tracking time constant reads 1.4655 ns at ss_hot against 1.5 ns,
+and each control pin's measured load is at most 0.907 of the load that the
+flow times it against (pin_load_cover).
 
 The top plates' unswitched capacitance shortens each bit's step by
 1.715 % at tt and 2.077 % at ff (attenuation_pct of the model bench),
 and the plates of bits 4 and 2, which track the input while it is sampled,
 take 3.835 % of it off the held difference at tt (tracked_share_pct), so
 the model's end transitions lie 23.81 mV or more outside those of an ideal
-+-1.2 V quantiser at ff and ss_hot (range_margin_mv, 04671f3), against
-about 11 mV for a 3-sigma comparator offset. model_dc, which prints the
-difference between the model's decision levels and the transistors'
-(level_error_lsb), was not reported by CI for this design.
++-1.2 V quantiser, against about 11 mV for a 3-sigma comparator offset.
+model_dc prints the difference between the model's decision levels and the
+transistors' (level_error_lsb): 0.52 LSB at ff and up to 6.1 LSB at ss,
+where the tracked plates are still parking when D9 is taken, an error that
+follows the input (doc/design_notes.rst 13.7); the codes agree within 1 LSB
+at every corner. The model's DNL reads 0.343 LSB at ss, where the fitted
+step of bit 1 is 4.516 mV against 4.610 mV at tt (model_steps).
 
 ### 3.1 Power
 
@@ -138,15 +131,15 @@ Power counts vdd, vref, vrefmid and the charge drawn into every control
 input of sar_core at 1.8 V, 27 C and 5 MS/s, over eight conversions of the
 converter bench (datasheet section 13). The table gives each block against
 its goal, from the converter at tt and logic_flow in the `.ci/run` of commit
-04671f3.
+509e46b.
 
 | Part | Measured | Goal |
 |---|---|---|
-| comparator with its clk pin | 48.6 uW, 0.972 pJ a decision (3.1 uW into clk) | at most 25 uW, 0.5 pJ |
-| sampler with its sample pin | 14.0 uW (1.1 uW into sample) | at most 10 uW |
+| comparator with its clk pin | 48.7 uW, 0.975 pJ a decision (3.2 uW into clk) | at most 25 uW, 0.5 pJ |
+| sampler with its sample pin | 14.0 uW (1.0 uW into sample) | at most 10 uW |
 | DAC charge from vref and vrefmid | 16.4 uW | at most 15 uW |
-| drivers with set, bitp and bitn | 32.8 uW (10.5 uW into the pins) | at most 10 uW |
-| analog in all | 111.8 uW | at most 60 uW |
+| drivers with set, bitp and bitn | 32.9 uW (10.6 uW into the pins) | at most 10 uW |
+| analog in all | 112.0 uW | at most 60 uW |
 | logic, from 40 conversions' activity | 100.0 uW (clock 31.4, registers 42.3, port cells 20.5, other 17.3, less 11.5 of pin charge counted above) | at most 40 uW |
 
 No block meets its goal now that every block is drawn, and each miss stands
@@ -155,7 +148,7 @@ flow now places on their pins took them from 17.9 to 27.3 uW, and the
 sampler's wiring took it from 8.8 to 11.5 uW (the schematic figures of the
 `.ci/run` of commit aba24a6). The tracking drivers, with their loads on held
 and pgate, and the sampler's tracking switches and logic took them on to
-32.8 and 14.0 uW.
+32.9 and 14.0 uW.
 
 ### 3.2 Run times
 

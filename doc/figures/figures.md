@@ -2,18 +2,18 @@
 
 # Datasheet figures
 
-Each plot below was drawn from the bench run named beside it, on commit 2c67902.
+Each plot below was drawn from the bench run named beside it, on commit 509e46b.
 
 | Plot | Bench | Corner | Date | Command |
 |---|---|---|---|---|
-| comparator_delay.png | comparator_delay | ss, the worst corner of row decision_time (ss) | 2026-12-25 | `signoff sim signoff/snecta.toml comparator_delay --corner ss` |
-| sampler_spectrum.png | sampler_sfdr | ss_hot, the worst corner of row sampler_sfdr (ss_hot) | 2026-12-25 | `signoff sim signoff/snecta.toml sampler_sfdr --corner ss_hot` |
-| model_spectrum.png | model | ss_hot, the worst corner of row sndr (ss_hot) | 2026-12-25 | `signoff sim signoff/snecta.toml model --corner ss_hot` |
-| model_dnl.png | model | ss, the worst corner of row dnl (ss) | 2026-12-25 | `signoff sim signoff/snecta.toml model --corner ss` |
+| comparator_delay.png | comparator_delay | ss, the worst corner of row decision_time (ss) | 2026-12-27 | `signoff sim signoff/snecta.toml comparator_delay --corner ss` |
+| sampler_spectrum.png | sampler_sfdr | ss_hot, the worst corner of row sampler_sfdr (ss_hot) | 2026-12-27 | `signoff sim signoff/snecta.toml sampler_sfdr --corner ss_hot` |
+| model_spectrum.png | model | ff, the worst corner of row sndr (ff) | 2026-12-27 | `signoff sim signoff/snecta.toml model --corner ff` |
+| model_dnl.png | model | ss, the worst corner of row dnl (ss) | 2026-12-27 | `signoff sim signoff/snecta.toml model --corner ss` |
 
 The figures that each run gave are listed below.
 
-- comparator_delay.png: Fits with t0 at 1 V: q rising t0 = 0.695 ns and tau = 98.2 ps, q falling t0 = 0.767 ns and tau = 84.3 ps.
-- sampler_spectrum.png: 64 held samples at 5 MS/s, signal at 2.42 MHz. The bench printed sfdr_db = 85.24, and the plot gives 85.24 dB.
-- model_spectrum.png: 4096 conversions of sine_1002.codes, the worst of 4 mismatch draws, at 5 MS/s with the signal at 2.42 MHz. The bench printed sndr_db = 60.33.
-- model_dnl.png: DNL of ramp_1001.codes, the worst of 4 mismatch draws. The bench printed dnl_lsb = 0.1.
+- comparator_delay.png: Fits with t0 at 1 V: q rising t0 = 0.636 ns and tau = 102.2 ps, q falling t0 = 0.670 ns and tau = 82.7 ps.
+- sampler_spectrum.png: 64 held samples at 5 MS/s, signal at 2.42 MHz. The bench printed sfdr_db = 87.5, and the plot gives 87.50 dB.
+- model_spectrum.png: 4096 conversions of sine_1001.codes, the worst of 4 mismatch draws, at 5 MS/s with the signal at 2.42 MHz. The bench printed sndr_db = 60.21.
+- model_dnl.png: DNL of ramp_1001.codes, the worst of 4 mismatch draws. The bench printed dnl_lsb = 0.343.
