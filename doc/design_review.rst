@@ -380,10 +380,10 @@ open again, because its bench now carries the IP's loads (W5).
      - One array cell for both sides, extracted once, and its run timed
        before the CI budget is settled.
      - the CI time recorded in the README
-     - open: the ``.ci/run`` of commit 628d05b took 40 min 55 s and 280
-       CPU-minutes on 8 cores with every block drawn. The array extracts in
-       about 2 s and its fault takes 4 s; the cost is the decks that hold
-       sar_core with the drawn drivers (signoff/pending, ci_time).
+     - open: the ``.ci/run`` of commit 509e46b took 79 min 50 s on 8 cores
+       with every block drawn. The array extracts in about 2 s and its
+       fault takes 4 s; the cost is the decks that hold sar_core with the
+       drawn and tracking drivers (signoff/pending, ci_time).
 
 The lesser remarks of that review that bear on the drawn array are covered
 as follows. The ring dummies keep their top plates off the array's: each

@@ -152,47 +152,46 @@ and pgate, and the sampler's tracking switches and logic took them on to
 
 ### 3.2 Run times
 
-No `.ci/run` of this design has completed yet. With the tracking drivers,
-the decks that hold sar_core are slower: in the run of 04671f3 the four
-configurations kept the 8 cores at a load near 18, converter's longest run
-took 26.4 minutes, and sampler_sfdr, model and model_dc passed signoff's 30
-minute time-out, so those four now have 90 minutes and dac_drivers 60. The
-figures below are of the `.ci/run` of commit 628d05b, before the range was
-mended. It took 40 min 55 s and 280 CPU-minutes on 8 cores, which
-misses the 30 minute aim (signoff/pending, ci_time). The drawn blocks' configurations run beside
-snecta.toml, which takes 31.7 minutes for its benches and 7.7 for its three
-planted faults. Each bench's longest run and the sum of its runs are given
-below, from the run folders' times, with the four configurations sharing
-the cores. Every run then kept signoff's 30 minute time-out, and cdac_steps 5
-minutes, at least three times its longest run on an idle machine (about 40 s
-for cdac_steps).
+The `.ci/run` of commit 509e46b took 79 min 50 s on 8 cores, against the 30 minute
+aim (signoff/pending, ci_time), with `make figures` running beside it for
+its first 38 minutes. The table below is of the `.ci/run` of commit
+f5da7b3, which ran alone: its benches are those of 509e46b but for the model
+bench's handling of a ramp short of the end codes. It took 70 min 16 s, 51
+minutes for snecta.toml's benches and 16 for its three planted faults, and
+then failed on the boost-capacitor fault (doc/design_notes.rst 11.6). Each
+bench's longest run and the sum of its runs are given from the run folders'
+times, with the four configurations sharing the cores.
+
+Every deck that holds sar_core solves with KLU, and sampler_sfdr and
+converter take larger steps where nothing moves (doc/design_notes.rst
+11.5). Every run keeps signoff's 30 minute time-out but sampler_sfdr,
+converter, model and model_dc, which have 90 minutes, dac_drivers 60 and
+cdac_steps 15: at least three times each one's run on an idle machine,
+where sampler_sfdr took 13.5 minutes, converter 9.7, dac_drivers 6.5 and
+cdac_steps about 40 s; model and model_dc took 18 and 25 minutes with Sparse
+beside three other benches.
 
 | Bench | Configuration | Runs | Longest run | Sum of runs |
 |---|---|---|---|---|
-| sampler_sfdr | sampler | 4 | 16.8 min | 55.0 min |
-| sampler_sfdr | snecta | 5 | 12.8 min | 54.2 min |
-| model_dc | snecta | 4 | 14.6 min | 54.1 min |
-| model | snecta | 4 | 14.1 min | 51.9 min |
-| converter | snecta | 4 | 8.6 min | 32.1 min |
-| dac_drivers | snecta | 5 | 4.4 min | 19.8 min |
-| comparator_offset | snecta | 30 | 37 s | 14.8 min |
-| comparator_delay | snecta, comparator | 6, 4 | 1.7 min | 8.0, 6.1 min |
-| cdac_steps | cdac | 4 | 2.0 min | 6.1 min |
-| pin_loads | snecta | 4 | 1.3 min | 4.8 min |
-| sampler_tracking | snecta | 4 | 1.5 min | 4.6 min |
-| dac_settling | snecta | 4 | 41 s | 2.3 min |
-| comparator_noise | snecta | 4 | 4 s | 12 s |
-| logic_flow, logic_bench, logic_reset | snecta | 1 each | 7 s | under 1 min |
+| sampler_sfdr | snecta, sampler | 5, 4 | 23.0 min | 99.1 min, 87.1 min |
+| converter | snecta | 4 | 18.5 min | 71.1 min |
+| model_dc | snecta | 4 | 15.8 min | 59.9 min |
+| model | snecta | 4 | 15.1 min | 58.8 min |
+| dac_drivers | snecta | 5 | 12.3 min | 55.1 min |
+| comparator_delay | snecta, comparator | 6, 4 | 3.6 min | 18.6 min, 12.6 min |
+| comparator_offset | snecta | 30 | 1.3 min | 29.7 min |
+| pin_loads | snecta | 4 | 3.8 min | 14.6 min |
+| cdac_steps | cdac | 4 | 3.4 min | 11.9 min |
+| sampler_tracking | snecta | 4 | 2.7 min | 9.6 min |
+| dac_settling | snecta | 4 | 1.5 min | 5.5 min |
+| comparator_noise | snecta | 4 | 6 s | 22 s |
+| logic_bench | snecta | 1 | 10 s | 10 s |
+| logic_flow | snecta | 1 | 9 s | 9 s |
+| logic_reset | snecta | 1 | 3 s | 3 s |
 
-The array extracts in about 2 s, so the extraction that the plan feared
-costs nothing. The cost is in every deck that holds sar_core, which the
-drawn drivers made about 40 % slower, and in sampler.toml running the
-sampler's deck again (doc/design_notes.rst 11.4). A deck that tied the
-bottom plates to vrefmid in place of the parked drivers brought the run to
-29 min 48 s, but put an ideal switch between blocks and was dropped. The
-`.ci/run` of commit ee0b37b, whose benches and configurations are those of
-628d05b, gave the same figures in every row and took 42 min 59 s and 292
-CPU-minutes.
+The array extracts in about 2 s. The cost is in every deck that holds
+sar_core, and in sampler.toml running the sampler's deck again
+(doc/design_notes.rst 11.4 and 11.5).
 
 ### 3.3 Runs outside CI
 
