@@ -189,9 +189,10 @@ xcore vinp vinn vref vrefmid sample cmp_clk
 * 10 ps. Each driver gets its own table of its ports and inner nodes,
 * tracking.txt holds the nodes of the sampler's tracking inverter, whose
 * output the drivers' edges kick, and power.txt holds the drivers' supply
-* strap, the cells' supply and the current into each pin. A 50 ps step, tried by hand at tt, missed edges:
-* 1.8598 V and 20.1 uW into the pins against 1.8436 V and 5.3 uW. KLU
-* solves the same steps as Sparse in about 60 % of the time.
+* strap, the cells' supply and the current into each pin. A 50 ps step,
+* tried by hand at tt before the restart was added, missed edges: 1.8598 V
+* and 20.1 uW into the pins against 1.8436 V and 5.3 uW. KLU solved the
+* same steps as Sparse in about 60 % of the time.
 
 .options klu
 .tran 10p {stop} 0 10p

@@ -67,8 +67,9 @@ xcore vinp vinn vref vrefmid sample 0
 *
 * KLU and a 2 ns largest step: at tt, hand runs of this deck gave 91.64 dB,
 * 1.8393 V and 18.2008 uW against 91.62 dB, 1.8393 V and 18.2003 uW with
-* Sparse and 0.5 ns steps, in 13.5 minutes instead of 30. The edges still
-* get the small steps that the truncation error asks for.
+* Sparse and 0.5 ns steps, in 13.5 minutes alone against 18.3 with KLU and
+* 0.5 ns steps alone and 30 with Sparse beside four other benches. The
+* edges still get the small steps that the truncation error asks for.
 *
 * Sampler devices (analog/sampler.spice, instance xcore.xsampler) and the
 * inner nodes written for them:
