@@ -250,7 +250,9 @@ and xofn1, tied to midp and midn. The turn-off devices are drawn in finger
 pairs about a shared source, so each drain is a column of its own and keeps
 the junction that the schematic gives. The sampler's own configuration,
 signoff/sampler.toml, checks DRC in KLayout and Magic, LVS in netgen and
-sampler_sfdr on the extracted sampler with every other block extracted. A
+sampler_sfdr on the extracted sampler with every other block extracted. The
+kit's rule licon.15, npc around poly contacts, is not in the KLayout deck
+that sign-off runs; the drawing script checks it (design notes 12.7). A
 planted layout fault that leaves the deep n-well out under the N half fails
 its LVS.
 

@@ -838,6 +838,14 @@ drawn, before commit 50d78dc brought the three together.
    logic keeps 0.341 ns of setup slack with no transition or capacitance
    violation.
 
+12.7 NPC around poly contacts
+   The kit's periphery rule licon.15 asks npc to enclose every poly licon
+   by 0.1 um; the KLayout deck that sign-off runs does not check it. In the
+   sampler the npc over each row of gate contacts reaches 0.105 um past the
+   licons' far edge, and each resistor head's licon stops 0.08 um short of
+   the poly's end, so npc encloses it by 0.175 um. layout/sampler.py checks
+   the rule on its merged npc and writes no GDS that breaks it.
+
 13 Input range
 --------------
 

@@ -184,7 +184,9 @@ def strip(art, kind, w, l, seq, ix0, orient, rail_y, rail_net, near=(), local_ra
         art.box(LI, cx - 0.165, gate_y - 0.105, cx + 0.165, gate_y + 0.105)
         art.pad(net, cx, gate_y)
         contacts.append(cx)
-    art.box(NPC, min(contacts) - 0.185, far + s * 0.13, max(contacts) + 0.185, far + s * 0.5)
+    # npc encloses each poly licon by 0.1 um on every side (licon.15): 0.105
+    # beyond the licon's far edge, at far + 0.405
+    art.box(NPC, min(contacts) - 0.185, far + s * 0.13, max(contacts) + 0.185, far + s * 0.51)
 
     # implant, threshold and well
     implant = NSDM if nmos else PSDM
@@ -238,9 +240,12 @@ def resistor(art, x0, y, length, end_a, end_b):
     art.box(RPM, x0 - 0.2, y - 0.635, x0 + total + 0.2, y + 0.635)
     art.box(PSDM, x0 - 0.11, y - 0.285, x0 + total + 0.11, y + 0.285)
     art.box(NPC, x0 - 0.095, y - 0.27, x0 + total + 0.095, y + 0.27)
+    # each head's licon runs from the body to 0.08 um short of the poly's end
+    # (poly encloses it by 0.05 at least), so npc encloses it by 0.175
     for start, net in ((x0, end_a), (x0 + total - head, end_b)):
-        art.box(LICON, start + 0.08, y - 0.095, start + head, y + 0.095)
-        art.box(LI, start, y - 0.175, start + head + 0.08, y + 0.175)
+        left, right = (start + 0.08, start + head) if start == x0 else (start, start + head - 0.08)
+        art.box(LICON, left, y - 0.095, right, y + 0.095)
+        art.box(LI, left - 0.08, y - 0.175, right + 0.08, y + 0.175)
         middle = at(round((start + head / 2 + 0.04) / G))
         row = at(math.floor(y / G + 1e-6))
         if row < y - 1e-6:
@@ -758,6 +763,16 @@ shapes_npc = db.Region(cell.shapes(npc))
 merged = shapes_npc.sized(135).merged().sized(-135)
 cell.shapes(npc).clear()
 cell.shapes(npc).insert(merged)
+
+# The kit's periphery rule licon.15 (npc encloses every poly licon by 0.1 um)
+# is not in the deck that sign-off runs, so the drawing refuses to break it.
+poly_licon = db.Region(cell.begin_shapes_rec(layout.layer(*LICON))) & db.Region(cell.begin_shapes_rec(layout.layer(*POLY)))
+short = merged.enclosing_check(poly_licon, round(0.1 / layout.dbu))
+bare = poly_licon - merged
+if not short.is_empty() or not bare.is_empty():
+    places = [str(pair.second.bbox().center().to_dtype(layout.dbu)) for pair in short.each()]
+    places += [str(polygon.bbox().center().to_dtype(layout.dbu)) for polygon in bare.each()]
+    sys.exit(f"sampler: npc encloses {len(places)} poly licons by less than 0.1 um (licon.15), at {', '.join(places[:4])}")
 
 box = cell.dbbox()
 out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/sampler.gds")
