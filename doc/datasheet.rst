@@ -90,13 +90,13 @@ The pins of the IP are listed below.
 
 Full scale is +-1.2 V differential, so one LSB is 2.34 mV. The converter's
 end transitions lie at -1.22147 and +1.22178 V at ff (range_low_v and
-range_high_v of the model bench, ``.ci/run`` of commit 509e46b), so a
+range_high_v of the model bench, ``.ci/run`` of commit 3cbb00c), so a
 full-scale sine converts without clipping even with a comparator offset of
 three times its sigma (section 9). The results
 hold with a source of 100 ohm on each of vinp and vinn and of 10 ohm on each
 of vref and vrefmid, the impedances of the converter bench. Each input charges
 the sampled capacitance of its array, 4.93 pF at tt (array_pf of the
-model bench, ``.ci/run`` of commit 509e46b), within the 50 ns of tracking.
+model bench, ``.ci/run`` of commit 3cbb00c), within the 50 ns of tracking.
 
 The IP holds no feedback amplifier, bias generator or other self-biased
 circuit. The references come from outside and every analog block is clocked,
@@ -510,7 +510,7 @@ Magic and by LVS in netgen, in the configurations signoff/comparator.toml,
 signoff/sampler.toml and signoff/cdac.toml. The table below gives each
 cell's size as ``make layout`` reports it, and its area and extracted wiring
 capacitance (capacitance only) from signoff/cdac.toml in the ``.ci/run`` of
-commit 509e46b, whose layouts are those of this tree. The wiring between the
+commit 3cbb00c, whose layouts are those of this tree. The wiring between the
 blocks is not drawn yet.
 
 .. list-table::
@@ -578,4 +578,4 @@ the model bench in the same run). The tracked plates of bits 4 and 2 take
 3.835 % of the input off the held difference at tt (tracked_share_pct),
 which more than makes up for that loss: the model's end transitions lie
 23.81 mV or more outside those of an ideal +-1.2 V quantiser at ff and
-ss_hot (range_margin_mv, ``.ci/run`` of commit 509e46b).
+ss_hot (range_margin_mv, ``.ci/run`` of commit 3cbb00c).

@@ -17,7 +17,7 @@ The faults are listed below with their fix and the test or run that covers
 each. Status gives the state of the cover in this tree, from the ``.ci/run``
 of commit 511ef97 and the runs of ``signoff sim signoff/snecta.toml BENCH
 --corner CORNER``, all made on 2026-12-25; R8's and P5's are from the
-``.ci/run`` of commit 509e46b on 2026-12-27.
+``.ci/run`` of commit 3cbb00c on 2026-12-27.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ of commit 511ef97 and the runs of ``signoff sim signoff/snecta.toml BENCH
      - high
      - Bits 4 and 2 track the input, bits 3 and 1 ground, while sampling.
      - model sndr at 0 dBFS; converter_ends
-     - met at all four corners, worst 60.21 dB and 0.704 LSB at ff
+     - met at all four corners, worst 60.20 dB and 0.704 LSB at ff
    * - R9
      - The delay bench loaded q with one flip-flop and held the input sign,
        so the slow case after an opposite decision never ran and the cmp
@@ -380,8 +380,8 @@ open again, because its bench now carries the IP's loads (W5).
      - One array cell for both sides, extracted once, and its run timed
        before the CI budget is settled.
      - the CI time recorded in the README
-     - open: the ``.ci/run`` of commit 509e46b took 79 min 50 s on 8 cores
-       with every block drawn. The array extracts in about 2 s and its
+     - open: the ``.ci/run`` of commit 3cbb00c took 85 min 49 s on 8 cores,
+       alone, with every block drawn. The array extracts in about 2 s and its
        fault takes 4 s; the cost is the decks that hold sar_core with the
        drawn and tracking drivers (signoff/pending, ci_time).
 
@@ -392,6 +392,6 @@ LVS of cdac.toml drops them as shorted dummies, and cdac_steps reads the
 array's own top-plate parasitic as 41.9 fF, 0.85 % of the array at tt. The
 met4 straps run over the unit columns, parallel to the met3 bottom-plate
 routes, and cross none of them, and cdac_dnl reads at most 0.198 LSB at ff
-(``.ci/run`` of commit 509e46b). The remarks on power-down (the boost
+(``.ci/run`` of commit 3cbb00c). The remarks on power-down (the boost
 capacitors' charge and the comparator keeper's 0.7 uA) wait for the modes
 (signoff/pending, modes).

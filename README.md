@@ -57,12 +57,12 @@ The IP's pins are listed below.
 
 Full scale is +-1.2 V differential, and the converter's end transitions lie at
 -1.22147 and +1.22178 V at ff (range_low_v and range_high_v of the model
-bench, .ci/run of commit 509e46b), so a full-scale sine converts without
+bench, .ci/run of commit 3cbb00c), so a full-scale sine converts without
 clipping with a 3-sigma comparator offset. The results hold with a source of
 100 ohm on each of vinp and vinn and of 10 ohm on each of vref and vrefmid,
 the impedances of the converter bench; each input charges the sampled
 capacitance of its array, 4.93 pF at tt (array_pf of the model bench, .ci/run
-of commit 509e46b), within the 50 ns of tracking. No block needs a
+of commit 3cbb00c), within the 50 ns of tracking. No block needs a
 stability or start-up row: there is no feedback amplifier, bias generator or
 other self-biased circuit, the references come from outside, and every analog
 block is clocked.
@@ -70,7 +70,7 @@ block is clocked.
 ## 3 Results
 
 The table gives each row of the specification with its worst figure over tt,
-ss, ss_hot and ff, from the `.ci/run` of a clean clone of commit 509e46b
+ss, ss_hot and ff, from the `.ci/run` of a clean clone of commit 3cbb00c
 (2026-12-27) run with an empty HOME (`signoff run` on signoff/snecta.toml,
 sampler.toml, cdac.toml and comparator.toml). The datasheet,
 doc/datasheet.rst, gives the same rows with their source. Every bench
@@ -83,12 +83,12 @@ the routed logic's own cells on sar_core's pins.
 | decision_time | at most 1.5 ns | 1.401 ns (1.403 ns in comparator.toml) | ss | comparator extracted |
 | offset_sigma | at most 6 mV | 3.80 mV | tt, 30 samples | comparator extracted |
 | noise (stretch, .noise estimate) | at most 0.5 mV rms | 0.382 mV rms | ff | comparator extracted |
-| sampler_sfdr | at least 68 dB | 87.50 dB (87.47 dB in sampler.toml) | ss_hot | every block extracted |
+| sampler_sfdr | at least 68 dB | 87.50 dB (87.49 dB in sampler.toml) | ss_hot | every block extracted |
 | cdac_dnl (cdac.toml) | at most 0.5 LSB | 0.198 LSB | ff | array extracted |
 | converter_dc_tt, converter_dc | at most 3 LSB | 0.478 LSB at tt, 0.493 LSB | ss_hot | IP top, every block extracted |
 | converter_ends (own) | at most 3 LSB | 0.704 LSB; codes 1008 and 14 for +-1.1895 V at tt | ff | IP top, every block extracted |
-| power | at most 120 uW | 111.99 uW, every pin counted | tt | IP top, every block extracted |
-| sndr | at least 56 dB | 60.21 dB at 0 dBFS (59.71 dB at -0.5 dBFS) | ff | model of the extracted blocks |
+| power | at most 120 uW | 111.95 uW, every pin counted | tt | IP top, every block extracted |
+| sndr | at least 56 dB | 60.20 dB at 0 dBFS (59.71 dB at -0.5 dBFS) | ff | model of the extracted blocks |
 | model_agreement | at most 1 LSB | 1 LSB | every corner | model against the IP top |
 | dnl (stretch) | at most 0.5 LSB | 0.343 LSB | ss | model of the extracted blocks |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | RTL and synthesised netlist |
@@ -96,7 +96,7 @@ the routed logic's own cells on sar_core's pins.
 | logic_route_violations | 0 | 0 | | routed logic |
 | logic_power (stretch) | | 100.0 uW | tt library, activity of 40 conversions | routed logic |
 
-sndr reads 60.63 dB at tt, 60.52 dB at ss and 60.31 dB at ss_hot, and the
+sndr reads 60.63 dB at tt, 60.52 dB at ss and 60.32 dB at ss_hot, and the
 model's end transitions lie 23.81 mV (ff) to 31.50 mV (ss_hot) outside
 those of an ideal +-1.2 V quantiser (range_margin_mv).
 
@@ -131,14 +131,14 @@ Power counts vdd, vref, vrefmid and the charge drawn into every control
 input of sar_core at 1.8 V, 27 C and 5 MS/s, over eight conversions of the
 converter bench (datasheet section 13). The table gives each block against
 its goal, from the converter at tt and logic_flow in the `.ci/run` of commit
-509e46b.
+3cbb00c.
 
 | Part | Measured | Goal |
 |---|---|---|
 | comparator with its clk pin | 48.7 uW, 0.975 pJ a decision (3.2 uW into clk) | at most 25 uW, 0.5 pJ |
 | sampler with its sample pin | 14.0 uW (1.0 uW into sample) | at most 10 uW |
 | DAC charge from vref and vrefmid | 16.4 uW | at most 15 uW |
-| drivers with set, bitp and bitn | 32.9 uW (10.6 uW into the pins) | at most 10 uW |
+| drivers with set, bitp and bitn | 32.9 uW (10.5 uW into the pins) | at most 10 uW |
 | analog in all | 112.0 uW | at most 60 uW |
 | logic, from 40 conversions' activity | 100.0 uW (clock 31.4, registers 42.3, port cells 20.5, other 17.3, less 11.5 of pin charge counted above) | at most 40 uW |
 
@@ -152,13 +152,13 @@ and pgate, and the sampler's tracking switches and logic took them on to
 
 ### 3.2 Run times
 
-The `.ci/run` of commit 509e46b took 79 min 50 s on 8 cores, against the 30 minute
-aim (signoff/pending, ci_time), with `make figures` running beside it for
-its first 38 minutes. The table below is of the `.ci/run` of commit
-f5da7b3, which ran alone: its benches are those of 509e46b but for the model
-bench's handling of a ramp short of the end codes. It took 70 min 16 s, 51
-minutes for snecta.toml's benches and 16 for its three planted faults, and
-then failed on the boost-capacitor fault (doc/design_notes.rst 11.6). Each
+The `.ci/run` of commit 3cbb00c took 85 min 49 s on 8 cores, alone, against
+the 30 minute aim (signoff/pending, ci_time), and that of 509e46b 79 min 50 s
+with `make figures` running beside it for its first 38 minutes. The table
+below is of the `.ci/run` of commit f5da7b3, which ran alone: its benches
+are those of 509e46b but for the model bench's handling of a ramp short of
+the end codes. It took 70 min 16 s, 51 minutes for snecta.toml's benches
+and 16 for its three planted faults, and then failed on the boost-capacitor fault (doc/design_notes.rst 11.6). Each
 bench's longest run and the sum of its runs are given from the run folders'
 times, with the four configurations sharing the cores.
 
