@@ -241,7 +241,7 @@ def resistor(art, x0, y, length, end_a, end_b):
     art.box(PSDM, x0 - 0.11, y - 0.285, x0 + total + 0.11, y + 0.285)
     art.box(NPC, x0 - 0.095, y - 0.27, x0 + total + 0.095, y + 0.27)
     # each head's licon runs from the body to 0.08 um short of the poly's end
-    # (poly encloses it by 0.05 at least), so npc encloses it by 0.175
+    # (poly encloses it by 0.08, licon.8 asks 0.05), so npc encloses it by 0.175
     for start, net in ((x0, end_a), (x0 + total - head, end_b)):
         left, right = (start + 0.08, start + head) if start == x0 else (start, start + head - 0.08)
         art.box(LICON, left, y - 0.095, right, y + 0.095)

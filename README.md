@@ -158,9 +158,10 @@ with `make figures` running beside it for its first 38 minutes. The table
 below is of the `.ci/run` of commit f5da7b3, which ran alone: its benches
 are those of 509e46b but for the model bench's handling of a ramp short of
 the end codes. It took 70 min 16 s, 51 minutes for snecta.toml's benches
-and 16 for its three planted faults, and then failed on the boost-capacitor fault (doc/design_notes.rst 11.6). Each
-bench's longest run and the sum of its runs are given from the run folders'
-times, with the four configurations sharing the cores.
+and 16 for its three planted faults, and then failed on the boost-capacitor
+fault (doc/design_notes.rst 11.6). Each bench's longest run and the sum of
+its runs are given from the run folders' times, with the four
+configurations sharing the cores.
 
 Every deck that holds sar_core solves with KLU, and sampler_sfdr and
 converter take larger steps where nothing moves (doc/design_notes.rst
